@@ -1,3 +1,28 @@
-.subckt pass_stage A B C D
-R1 A B 1k
+* Diffusion estimate for the 5 V devices: 0.29 um of diffusion beside each gate edge,
+* shared between fingers, so ad = as = 0.29*W and pd = ps = W + 0.58*nf.
+
+.subckt pass_stage RFP RFN VOUT GATEP GATEN WELLP WELLN GND
+
+* HIGH-SIDE SWITCHES
+* 400 um keeps Rp near 18 Ohm at tt, so the loop stays near 30 Ohm with MN
+XMP1 VOUT GATEP RFP WELLP sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=412 ps=412
+XMP2 VOUT GATEN RFN WELLN sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=412 ps=412
+
+* LOW-SIDE CROSS-COUPLED NMOS
+* 200 um gives Rn near 12 Ohm with the opposite terminal as gate drive
+XMN1 RFP RFN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=206 ps=206
+XMN2 RFN RFP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=206 ps=206
+
+* Native devices beside MN1 and MN2 hold the low terminal near ground while
+* the opposite terminal is still below the 5 V threshold at start-up.
+XMN3 RFP RFN GND GND sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+XMN4 RFN RFP GND GND sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+
+* WIRE LOAD ESTIMATE
+CWRFP RFP GND 150f
+CWRFN RFN GND 150f
+CWGP GATEP GND 40f
+CWGN GATEN GND 40f
+CWOUT VOUT GND 200f
+
 .ends pass_stage

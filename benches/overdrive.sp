@@ -1,0 +1,92 @@
+* abarect overdrive, 13.56 MHz, fast mode, clamp and junctions at {vdd}
+
+.include ../cells/abarect.spice
+.include junction_save.inc
+
+.param freq = 13.56meg
+.param lcoil = 1u
+.param rcoil = 4.26
+.param cin = 3p
+.param ctune = {1/((6.283185307*freq)**2*lcoil) - cin}
+.param amp = {vdd*0.131}
+.param vout0 = {vdd*0.89}
+.csparam target = {vdd}
+.csparam freq = {freq}
+
+* COIL AND TANK
+VEMF COILE TN sin(0 {amp} {freq})
+RCOIL COILE L1 {rcoil}
+LCOIL L1 TP {lcoil}
+CTUNE TP TN {ctune}
+VIP TP RFP 0
+VIN TN RFN 0
+
+* RECTIFIER AND LOAD
+XDUT RFP RFN VOUT 0 SLOW abarect
+RSLOW SLOW SLOWDRV 10k
+VSLOW SLOWDRV 0 0
+RLOAD VOUT 0 2k
+CLOAD VOUT 0 1n
+.ic v(vout)={vout0}
+
+.save v(rfp) v(rfn) v(vout)
+
+.control
+let period = 1/freq
+let tstep = period/200
+let tcal = 50*period
+let tstop = 140*period
+let amp = target*0.131
+let pass = 0
+let amplast = 0
+let vpklast = 0
+let slope = 1
+
+* CALIBRATION
+while pass < 4
+  let pass = pass + 1
+  tran $&tstep $&tcal
+  let window = time ge (tcal - 20*period)
+  let vpk = vecmax((v(rfp) - v(rfn))*window)
+  let ratio = target/vpk
+  let vnext = v(vout)[length(time) - 1]
+  echo "calibration pass $&pass amplitude $&amp peak $&vpk"
+  if abs(ratio - 1) lt 0.004
+    break
+  end
+  let slope = 1
+  if pass gt 1
+    let slope = ln(vpk/vpklast)/ln(amp/amplast)
+  end
+  if slope lt 0.3
+    let slope = 0.3
+  end
+  if slope gt 3
+    let slope = 3
+  end
+  let amplast = amp
+  let vpklast = vpk
+  let amp = amp*ratio^(1/slope)
+  let vnext = vnext*ratio
+  alterparam amp = $&amp
+  alterparam vout0 = $&vnext
+  reset
+end
+
+* MEASURED RUN
+alterparam vout0 = $&vnext
+reset
+tran $&tstep $&tstop
+let vrfp = v(rfp)
+let vrfn = v(rfn)
+let vout = v(vout)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata overdrive.dat all
+echo "period = $&period" > overdrive.par
+echo "target_peak = $&target" >> overdrive.par
+echo "tstop = $&tstop" >> overdrive.par
+.endc
+
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+A second review of the plan found cases S1 and S2. Each row gives the failing
+case, its severity, the fix and the run or test that covers it. Status is as of
+the first whole-circuit schematic at typical. Figures are from the schematic at
+tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - Fast mode at tt. A turn-off offset sized on the unloaded sine slope sits
+       above the switch drop (at most about 0.18 V), so the switch chatters.
+     - high
+     - Voff set by the turn-off sense load (about 96 mV). A ready latch arms
+       turn-off only once the closed switch shows a drop above Voff.
+     - fast bench ``gate_edges`` (2 per period at tt) and ``lateness_ns``
+       (1.46 ns at tt, above the 0.85 ns that 3% allows). The comparator bench
+       prints both thresholds and delays. Open: lateness.
+   * - R2
+     - Switch sizes from a wrong on-resistance give a 55 Ohm loop and a VOUT
+       ratio near 0.855 at ss_hot.
+     - high
+     - MP 400 um and MN 200 um.
+     - pass_stage bench at tt: Rp 16.6 Ohm, Rn 10.0 Ohm, gate charge 1.90 pC.
+       ``vout_ratio_fast`` 0.894 at tt. Corners not yet run.
+   * - R3
+     - CI CPU time over 120 minutes on 2 cores.
+     - high
+     - Warm-started calibration with short passes, faults on the one-run row
+       ``function_typ``, CPU counted per run.
+     - CPU seconds of each bench from the CI run, in the notes.
+   * - R4
+     - Junction forward bias at start-up: the low terminal below ground, a
+       floating well, a switch gate coupled above VDDC.
+     - high
+     - Sense PMOS and the driver's output PMOS sit in the switch well. Native
+       NMOS beside MN1 and MN2 and a native diode from each terminal to its
+       well.
+     - ``forward_bias_fast`` and ``forward_bias_slow``. A test holds the bench's
+       junction list to every MOS device of abarect.
+   * - R5
+     - Switch gates near ground at start-up drain VOUT into the grounded
+       terminal once VOUT passes 1 V.
+     - medium
+     - The driver holds an idle switch gate at VDDC, so the switch starts as a
+       diode to VOUT and never conducts backwards. This replaces the plan's
+       weak pull toward the opposite terminal, which needs either a resistor
+       that costs tens of uA or a time constant longer than the carrier period.
+     - start-up benches print ``handover_v``; ``settle_us`` against the
+       calibrated final value.
+   * - R6
+     - Comparator current taken from the core's VOUT escapes the VDDC ammeter
+       and counts as reverse charge.
+     - high
+     - Comparators and bank connect to VDDC only.
+     - test that no comparator or bank device touches the core's VOUT.
+       ``control_current_fast`` 115 uA at tt.
+   * - R7
+     - Slow mode with loads switched alone moves the offset about 3.5 times.
+     - medium
+     - The bank switches whole legs (reference, sense and load) at the same
+       density.
+     - slow bench ``reverse_charge_pct``. Open: slow mode misses turn-ons, see
+       the notes.
+   * - R8
+     - Delay follows mobility over temperature while a sized offset does not.
+     - medium
+     - Voff comes from the sense pair's current density and a triode load from
+       the same supply.
+     - ``reverse_charge_fast`` at every corner. Not yet run at the corners.
+   * - R9
+     - A stalled start-up or a stale calibration measure passes the benches.
+     - medium
+     - Final value from the deck's own calibrated steady state; the post script
+       measures the input peak again and fails outside 1%.
+     - measurement tests with a stalled start-up and a wrong-amplitude record,
+       both of which must fail. Done.
+   * - S1
+     - A 1 MHz carrier in fast mode: the switch opens with current left, the
+       terminal is still above the turn-on threshold, the switch recloses and
+       turn-off is never armed again, so VOUT collapses.
+     - high
+     - After turn-off, turn-on waits until the terminal has fallen below VOUT
+       (ready latch). The gate latch is reset whenever the terminal is below
+       VOUT, armed or not.
+     - ``slow_fast_mode`` bench (1 MHz, SLOW low) and its row at tt. Raising
+       SLOW during a run is not yet benched.
+   * - S2
+     - The clamp stability row can pass at a clamp current where the loop is
+       barely active.
+     - medium
+     - clamp_loop forces clamp currents from 20 uA to 5 mA, prints the lowest
+       phase margin and fails if the 5 mA point has no crossover or the clamp
+       does not carry the forced current.
+     - ``clamp_stability``: lowest margin 71.1 deg at tt, 67.9 deg at ss_cold.
+       Done.

@@ -1,0 +1,307 @@
+"""Figures of the rectifier benches, computed from loaded records.
+
+The steady-state figures use a window of the last NCYC whole carrier cycles,
+ending at the last sample, which is accepted only when the record is long
+enough, complete and settled (see ``steady_window``).
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .data import Record
+from .errors import MeasureError
+from .wave import average, crossings, positive_pulses, segment, signed_parts
+
+NCYC = 20
+"""Carrier cycles in the measurement window (and in the settling reference)."""
+
+SETTLE_TOL = 1e-3
+"""Largest relative change of mean vout between the two last NCYC-cycle spans."""
+
+LEVEL_TOL = 0.01
+"""Largest relative error of the input peak against the target."""
+
+FINAL_TOL = 0.01
+"""Largest relative error of the final mean vout of a start-up against final_vout."""
+
+TSTOP_RTOL = 1e-6
+"""Relative tolerance of the last sample time against tstop (print rounding)."""
+
+SPAN_RTOL = 1e-9
+"""Relative tolerance of the record span against a whole number of periods."""
+
+SETTLE_LEVEL = 0.9
+"""Share of final_vout that ends the start-up time."""
+
+HANDOVER_DROP = 1.0
+"""vout minus a gate voltage (V) that marks a comparator pulling the gate low."""
+
+SIGNIFICANT_PULSE = 0.1
+"""Share of the largest switch current below which a positive pulse is not a conduction."""
+
+
+@dataclass(frozen=True)
+class Window:
+    """The measurement window ``[t0, t1]`` of ``ncyc`` cycles of ``period``."""
+
+    t0: float
+    t1: float
+    period: float
+    ncyc: int = NCYC
+
+    def edges(self) -> np.ndarray:
+        """Cycle limits, ``ncyc + 1`` values from ``t0`` to exactly ``t1``."""
+        return self.t1 - self.period * np.arange(self.ncyc, -1, -1, dtype=float)
+
+    def cycles(self):
+        """``(c0, c1)`` limits of each cycle, oldest first."""
+        e = self.edges()
+        return list(zip(e[:-1], e[1:]))
+
+
+def check_span(rec: Record, period: float, tstop: float | None, min_periods: int) -> None:
+    """Raise if the record is truncated or shorter than ``min_periods`` periods."""
+    if not period > 0:
+        raise MeasureError(f"{rec.source}: period must be positive, got {period!r}")
+    last = float(rec.time[-1])
+    if tstop is not None and last < tstop * (1.0 - TSTOP_RTOL):
+        raise MeasureError(
+            f"{rec.source}: record ends at {last:.6g} s, short of tstop {tstop:.6g} s "
+            "(truncated run)"
+        )
+    span = last - float(rec.time[0])
+    if span < min_periods * period * (1.0 - SPAN_RTOL):
+        raise MeasureError(
+            f"{rec.source}: record spans {span / period:.3f} periods, needs {min_periods}"
+        )
+
+
+def _mean_between(rec: Record, name: str, t0: float, t1: float) -> float:
+    t = rec.time
+    return average(t, rec.col(name), max(t0, float(t[0])), t1)
+
+
+def steady_window(rec: Record, period: float, tstop: float | None = None) -> Window:
+    """The last NCYC cycles, checked for length, truncation and settling.
+
+    The record must span 2 * NCYC periods and reach ``tstop`` when given. The
+    mean of vout over the NCYC cycles before the window must differ from the
+    mean over the window by less than SETTLE_TOL of the window mean.
+    """
+    check_span(rec, period, tstop, 2 * NCYC)
+    t1 = float(rec.time[-1])
+    t0 = t1 - NCYC * period
+    m_win = _mean_between(rec, "vout", t0, t1)
+    m_pre = _mean_between(rec, "vout", t0 - NCYC * period, t0)
+    if not abs(m_pre - m_win) < SETTLE_TOL * abs(m_win):
+        raise MeasureError(
+            f"{rec.source}: vout not settled: mean {m_pre:.6g} V over the {NCYC} cycles "
+            f"before the window, {m_win:.6g} V over the window "
+            f"(limit {SETTLE_TOL:.1%} of the window mean)"
+        )
+    return Window(t0, t1, period)
+
+
+def input_peak(rec: Record, win: Window) -> float:
+    """Mean over the window cycles of each cycle's largest |vrfp - vrfn|."""
+    t = rec.time
+    diff = np.abs(rec.col("vrfp") - rec.col("vrfn"))
+    peaks = [segment(t, diff, c0, c1)[1].max() for c0, c1 in win.cycles()]
+    return float(np.mean(peaks))
+
+
+def check_level(measured: float, target: float, tol: float = LEVEL_TOL) -> None:
+    """Raise when ``|measured / target - 1| > tol``."""
+    if not target > 0:
+        raise MeasureError(f"target level must be positive, got {target!r}")
+    error = measured / target - 1.0
+    if not abs(error) <= tol:
+        raise MeasureError(
+            f"input peak {measured:.6g} V is {error:+.2%} off the target {target:.6g} V "
+            f"(limit {tol:.0%})"
+        )
+
+
+def input_power(rec: Record, win: Window) -> float:
+    """Window average of vrfp*irfp + vrfn*irfn (W)."""
+    p = rec.col("vrfp") * rec.col("irfp") + rec.col("vrfn") * rec.col("irfn")
+    return average(rec.time, p, win.t0, win.t1)
+
+
+def output_power(rec: Record, win: Window) -> float:
+    """Window average of vout*iload (W)."""
+    return average(rec.time, rec.col("vout") * rec.col("iload"), win.t0, win.t1)
+
+
+def pce_pct(rec: Record, win: Window) -> float:
+    """100 * output power / input power; a non-positive input power raises."""
+    p_in = input_power(rec, win)
+    if not p_in > 0:
+        raise MeasureError(
+            f"{rec.source}: input power {p_in:.6g} W is not positive "
+            "(irfp/irfn must flow from the tank into the terminals)"
+        )
+    return 100.0 * output_power(rec, win) / p_in
+
+
+def vout_ratio(rec: Record, win: Window) -> float:
+    """Window average of vout over the input peak."""
+    return _mean_between(rec, "vout", win.t0, win.t1) / input_peak(rec, win)
+
+
+def reverse_charge_pct(rec: Record, win: Window) -> float:
+    """Largest over the cycles of 100 * reverse charge / forward charge of icore."""
+    t = rec.time
+    icore = rec.col("icore")
+    worst = -np.inf
+    for k, (c0, c1) in enumerate(win.cycles()):
+        forward, reverse = signed_parts(*segment(t, icore, c0, c1))
+        if not forward > 0:
+            raise MeasureError(
+                f"{rec.source}: no forward charge in icore in window cycle {k + 1}"
+            )
+        worst = max(worst, 100.0 * reverse / forward)
+    return float(worst)
+
+
+def control_current_ua(rec: Record, win: Window) -> float:
+    """Window average of iddc in uA."""
+    return 1e6 * average(rec.time, rec.col("iddc"), win.t0, win.t1)
+
+
+def gate_edges(rec: Record, win: Window, gate: str) -> float:
+    """Crossings of 0.5 * mean(vout) by ``gate`` over the window, per cycle."""
+    level = 0.5 * _mean_between(rec, "vout", win.t0, win.t1)
+    tt, gg = segment(rec.time, rec.col(gate), win.t0, win.t1)
+    return crossings(tt, gg - level, "both").size / win.ncyc
+
+
+def gate_edge_range(rec: Record, win: Window, gates=("gatep", "gaten")) -> tuple[float, float]:
+    """Largest and smallest gate_edges over the gate columns."""
+    counts = [gate_edges(rec, win, g) for g in gates]
+    return max(counts), min(counts)
+
+
+def switch_lateness(rec: Record, win: Window, current: str, gate: str) -> list[float]:
+    """Lateness (s) of each opening of one switch that ends a conduction in the window.
+
+    A conduction is a run of positive ``current`` whose peak reaches
+    SIGNIFICANT_PULSE of the largest current over the window; it ends where
+    the current falls through zero. Its opening is the nearest upward
+    crossing of ``gate`` through 0.5 * vout within half a period of that end.
+    Conductions sharing one opening form one conduction that ends at the
+    last of their ends. Lateness = opening time - end of conduction.
+
+    Conductions ending in the window are judged. One that ends within the
+    last half period, and whose gate has not yet opened by the last sample,
+    is cut by the record end and left out; any other conduction without an
+    opening raises.
+    """
+    t = rec.time
+    i = rec.col(current)
+    v = rec.col("vout")
+    g = rec.col(gate)
+    half = 0.5 * win.period
+    last = float(t[-1])
+
+    i_max = segment(t, i, win.t0, win.t1)[1].max()
+    if not i_max > 0:
+        raise MeasureError(f"{rec.source}: {current} never flows forward in the window")
+    openings = crossings(t, g - 0.5 * v, "up")
+    t_end, peak = positive_pulses(t, i)
+    chosen = (t_end >= win.t0) & (t_end <= win.t1) & (peak >= SIGNIFICANT_PULSE * i_max)
+
+    latest_end: dict[int, float] = {}
+    for tz in t_end[chosen]:
+        near = np.flatnonzero(np.abs(openings - tz) <= half)
+        if near.size == 0:
+            if tz + half > last:
+                continue
+            raise MeasureError(
+                f"{rec.source}: {gate} does not open within half a period of the end of "
+                f"{current} conduction at t = {tz:.6g} s"
+            )
+        k = int(near[np.argmin(np.abs(openings[near] - tz))])
+        latest_end[k] = max(latest_end.get(k, -np.inf), float(tz))
+    if not latest_end:
+        raise MeasureError(
+            f"{rec.source}: no {current} conduction with a {gate} opening in the window"
+        )
+    return [float(openings[k]) - tz for k, tz in sorted(latest_end.items())]
+
+
+def lateness_ns(
+    rec: Record, win: Window, switches=(("isp", "gatep"), ("isn", "gaten"))
+) -> float:
+    """Largest switch lateness over all cycles and both switches, in ns."""
+    late = []
+    for current, gate in switches:
+        late.extend(switch_lateness(rec, win, current, gate))
+    return 1e9 * max(late)
+
+
+def settle_us(rec: Record, period: float, final_vout: float, tstop: float | None = None) -> float:
+    """First time (us) vout reaches SETTLE_LEVEL * final_vout.
+
+    The mean of vout over the last NCYC cycles must lie within FINAL_TOL of
+    ``final_vout``, so a start-up that stalls anywhere else fails.
+    """
+    if not final_vout > 0:
+        raise MeasureError(f"{rec.source}: final_vout must be positive, got {final_vout!r}")
+    check_span(rec, period, tstop, NCYC)
+    t = rec.time
+    vout = rec.col("vout")
+    t1 = float(t[-1])
+    final_mean = average(t, vout, t1 - NCYC * period, t1)
+    error = final_mean / final_vout - 1.0
+    if not abs(error) <= FINAL_TOL:
+        raise MeasureError(
+            f"{rec.source}: start-up did not reach final_vout: mean vout {final_mean:.6g} V "
+            f"over the last {NCYC} cycles is {error:+.2%} off {final_vout:.6g} V "
+            f"(limit {FINAL_TOL:.0%})"
+        )
+    level = SETTLE_LEVEL * final_vout
+    if vout[0] >= level:
+        return 1e6 * float(t[0])
+    times = crossings(t, vout - level, "up")
+    if times.size == 0:
+        raise MeasureError(f"{rec.source}: vout never reaches {level:.6g} V")
+    return 1e6 * float(times[0])
+
+
+def handover_v(rec: Record, gates=("gatep", "gaten")) -> float:
+    """vout at the first time vout - gate exceeds HANDOVER_DROP for any gate."""
+    t = rec.time
+    vout = rec.col("vout")
+    first = np.inf
+    for gate in gates:
+        d = vout - rec.col(gate) - HANDOVER_DROP
+        if d[0] > 0:
+            first = min(first, float(t[0]))
+            continue
+        times = crossings(t, d, "up")
+        if times.size:
+            first = min(first, float(times[0]))
+    if not np.isfinite(first):
+        raise MeasureError(
+            f"{rec.source}: no gate is ever pulled {HANDOVER_DROP:g} V below vout (no handover)"
+        )
+    return float(np.interp(first, t, vout))
+
+
+def forward_bias_v(rec: Record, pairs: list[tuple[str, str]]) -> float:
+    """Largest v(anode) - v(cathode) over the whole record and all pairs."""
+    if not pairs:
+        raise MeasureError(f"{rec.source}: no junction pairs to judge")
+    worst = -np.inf
+    for anode, cathode in pairs:
+        worst = max(worst, float(np.max(rec.node(anode) - rec.node(cathode))))
+    return worst
+
+
+def vout_max_v(rec: Record) -> float:
+    """Largest vout over the whole record."""
+    return float(np.max(rec.col("vout")))

@@ -1,0 +1,59 @@
+"""Structural checks of the product netlist in cells/."""
+
+import re
+from pathlib import Path
+
+from conftest import ROOT
+from measure.junctions import flatten, junction_pairs, parse, uncovered
+from measure.data import read_pairs
+
+CELLS = sorted((ROOT / "cells").glob("*.spice"))
+BENCH_NETS = ["rfp", "rfn", "vout", "0", "slow"]
+
+
+def abarect_devices():
+    return flatten(parse(CELLS), "abarect", "xdut", BENCH_NETS)
+
+
+def test_pairs_file_covers_every_device():
+    pairs = set(read_pairs(ROOT / "benches" / "junctions.txt"))
+    devices = abarect_devices()
+    assert len(devices) > 100
+    assert uncovered(devices, pairs) == []
+
+
+def test_pairs_file_is_current():
+    pairs = read_pairs(ROOT / "benches" / "junctions.txt")
+    assert sorted(pairs) == sorted(junction_pairs(abarect_devices()))
+
+
+def test_start_up_decks_save_every_junction_net():
+    saved = set(re.findall(r"\.save v\(([^)]+)\)", (ROOT / "benches" / "junction_save.inc").read_text()))
+    nets = {n for pair in read_pairs(ROOT / "benches" / "junctions.txt") for n in pair if n != "0"}
+    assert nets <= saved
+    for deck in ("startup_fast.sp", "startup_slow.sp", "overdrive.sp"):
+        assert ".include junction_save.inc" in (ROOT / "benches" / deck).read_text()
+
+
+def test_control_blocks_never_touch_core_vout():
+    # Comparators and bank take VOUT only through VDDC, so the VDDC ammeter sees
+    # all of their current and none of it returns through the core's VOUT pin.
+    devices = flatten(parse(CELLS), "rect_core", "xcore",
+                      ["rfp", "rfn", "vcore", "vddc", "0", "slow"])
+    control = [d for d in devices if d.path.startswith(("xcore.xcmpp.", "xcore.xcmpn.", "xcore.xbank."))]
+    assert len(control) > 50
+    for dev in control:
+        assert "vcore" not in (dev.d, dev.g, dev.s, dev.b), dev.path
+
+
+def test_fault_patches_apply(tmp_path):
+    import shutil
+    import subprocess
+
+    for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
+        copy = tmp_path / patch.stem
+        shutil.copytree(ROOT / "cells", copy / "cells")
+        done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert patch.read_text().lower().startswith("deliberate test bug")
