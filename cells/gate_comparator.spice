@@ -87,9 +87,10 @@ XMG7P G RDYB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XMD1N D1 G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMD1P D1 G VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMD2N D2 D1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.3 as=2.3 pd=8.6 ps=8.6
-XMD2P D2 D1 VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.6 as=4.6 pd=17.2 ps=17.2
+XMD2P D2 D1 VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.6 as=4.6 pd=17.2 ps=17.2
 XMD3N GATE D2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=31.2 ps=31.2
-* Output PMOS sits in the switch well because the switch gate couples above VDDC
+* The last two PMOS sit in the switch well, because the switch gate couples above
+* VDDC and drags D2 up through the output stage
 XMD3P GATE D2 VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=17.4 pd=62.3 ps=62.3
 
 * WIRE LOAD ESTIMATE

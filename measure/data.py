@@ -161,8 +161,13 @@ def load_dat(path: str | Path) -> Record:
     names = [t.lower() for t in header]
     if names[0] != "time":
         raise MeasureError(f"{source}: first column is {names[0]!r}, expected 'time'")
-    if len(set(names)) != len(names):
-        dup = sorted({n for n in names if names.count(n) > 1})
+    # "wrdata ... all" writes the scale once more as a plain vector
+    scale_again = [j for j, n in enumerate(names) if j and n == "time"]
+    if len(scale_again) > 1:
+        raise MeasureError(f"{source}: column names repeated: time")
+    rest = [n for j, n in enumerate(names) if j not in scale_again]
+    if len(set(rest)) != len(rest):
+        dup = sorted({n for n in rest if rest.count(n) > 1})
         raise MeasureError(f"{source}: column names repeated: {' '.join(dup)}")
 
     ncol = len(names)
@@ -178,8 +183,11 @@ def load_dat(path: str | Path) -> Record:
         raise MeasureError(f"{source}: header only, no data rows")
     if data.shape[1] != ncol:
         _diagnose(p, ncol)
-    cols = {name: data[:, j].copy() for j, name in enumerate(names)}
+    cols = {name: data[:, j].copy() for j, name in enumerate(names) if j not in scale_again}
     time = cols.pop("time")
+    for j in scale_again:
+        if not np.array_equal(data[:, j], time):
+            raise MeasureError(f"{source}: column {j + 1} is named time but differs from the scale")
     _check_samples(source, time, cols)
     return Record(source=source, time=time, columns=cols)
 

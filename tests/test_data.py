@@ -151,3 +151,17 @@ def test_loaded_arrays_match_written(tmp_path):
     rec = load_dat(path)
     np.testing.assert_allclose(rec.time, case.columns["time"], rtol=1e-9)
     np.testing.assert_allclose(rec.col("vrfp"), case.columns["vrfp"], rtol=1e-9, atol=1e-15)
+
+
+def test_second_time_column_equal_to_the_scale_is_dropped(tmp_path):
+    path = tmp_path / "all.dat"
+    path.write_text(" time vout time\n 0 1 0\n 1e-9 2 1e-9\n")
+    rec = load_dat(path)
+    assert list(rec.columns) == ["vout"]
+
+
+def test_second_time_column_that_differs_is_refused(tmp_path):
+    path = tmp_path / "all.dat"
+    path.write_text(" time vout time\n 0 1 0\n 1e-9 2 2e-9\n")
+    with pytest.raises(MeasureError):
+        load_dat(path)
