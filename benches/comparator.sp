@@ -6,7 +6,9 @@
 
 .param vddc = 3.3
 .param slow = 0
+.param ts = {1 + 12.56*slow}
 .csparam vsupply = {vddc}
+.csparam tend = {700n+60n*ts}
 
 * SUPPLY, SLOW PIN AND SWITCH LOAD
 VDDC VDDC 0 {vddc}
@@ -20,12 +22,14 @@ XMP VDDC GATE RF VDDC sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=1
 * TERMINAL STIMULUS
 * Slow sweeps up and down for the static thresholds, then the slopes that the
 * terminal and the switch drop show at the carrier: 0.15 V/ns before turn-on and
-* 0.09 V/ns near turn-off in fast mode.
-VRF RFS 0 pwl(0 2.8 100n 2.8 300n 3.5 400n 3.5 600n 2.8 700n 2.8 710n 3.1 712n {vddc} 714n 3.6 740n 3.6 741.3n {vddc+0.18} 743.3n {vddc} 746n 3.0 760n 3.0)
+* 0.09 V/ns near turn-off in fast mode, 13.56 times slower in slow mode.
+VRF RFS 0 pwl(0 2.8 100n 2.8 300n 3.5 400n 3.5 600n 2.8 700n 2.8 {700n+10n*ts} 3.1 {700n+12n*ts} {vddc}
++ {700n+14n*ts} 3.6 {700n+40n*ts} 3.6 {700n+41.3n*ts} {vddc+0.18} {700n+43.3n*ts} {vddc}
++ {700n+46n*ts} 3.0 {700n+60n*ts} 3.0)
 RRF RFS RF 5
 
 .control
-tran 10p 760n
+tran 10p $&tend
 let vsw = vsupply/2
 meas tran t_on_static when v(gate)=$&vsw fall=1
 meas tran t_off_static when v(gate)=$&vsw rise=1

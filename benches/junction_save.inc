@@ -23,6 +23,7 @@
 .save v(xdut.xcore.xbank.xlegp.na)
 .save v(xdut.xcore.xcmpn.a)
 .save v(xdut.xcore.xcmpn.ab)
+.save v(xdut.xcore.xcmpn.ac)
 .save v(xdut.xcore.xcmpn.b)
 .save v(xdut.xcore.xcmpn.bb)
 .save v(xdut.xcore.xcmpn.d1)
@@ -57,6 +58,7 @@
 .save v(xdut.xcore.xcmpn.rdyb)
 .save v(xdut.xcore.xcmpp.a)
 .save v(xdut.xcore.xcmpp.ab)
+.save v(xdut.xcore.xcmpp.ac)
 .save v(xdut.xcore.xcmpp.b)
 .save v(xdut.xcore.xcmpp.bb)
 .save v(xdut.xcore.xcmpp.d1)

@@ -98,8 +98,11 @@ let icore = i(vicore)
 let iddc = i(viddc)
 let gatep = v(xcore.gatep)
 let gaten = v(xcore.gaten)
-let isp = i(vip)
-let isn = i(vin)
+* Switch currents. While a terminal is the higher one its NMOS is off, so its
+* terminal current is the switch current plus a few uA of sense current. The
+* other half cycle, which carries the NMOS return current, is masked.
+let isp = i(vip)*(v(rfp) gt v(rfn))
+let isn = i(vin)*(v(rfn) gt v(rfp))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -197,8 +197,10 @@ def switch_lateness(rec: Record, win: Window, current: str, gate: str) -> list[f
 
     Conductions ending in the window are judged. One that ends within the
     last half period, and whose gate has not yet opened by the last sample,
-    is cut by the record end and left out; any other conduction without an
-    opening raises.
+    is cut by the record end and left out. Any other conduction without an
+    opening within half a period counts as half a period late, the most that
+    this measure can resolve, so a switch stuck closed gives a large finite
+    figure rather than none.
     """
     t = rec.time
     i = rec.col(current)
@@ -215,22 +217,19 @@ def switch_lateness(rec: Record, win: Window, current: str, gate: str) -> list[f
     chosen = (t_end >= win.t0) & (t_end <= win.t1) & (peak >= SIGNIFICANT_PULSE * i_max)
 
     latest_end: dict[int, float] = {}
+    stuck = []
     for tz in t_end[chosen]:
         near = np.flatnonzero(np.abs(openings - tz) <= half)
         if near.size == 0:
-            if tz + half > last:
-                continue
-            raise MeasureError(
-                f"{rec.source}: {gate} does not open within half a period of the end of "
-                f"{current} conduction at t = {tz:.6g} s"
-            )
+            if tz + half <= last:
+                stuck.append(half)
+            continue
         k = int(near[np.argmin(np.abs(openings[near] - tz))])
         latest_end[k] = max(latest_end.get(k, -np.inf), float(tz))
-    if not latest_end:
-        raise MeasureError(
-            f"{rec.source}: no {current} conduction with a {gate} opening in the window"
-        )
-    return [float(openings[k]) - tz for k, tz in sorted(latest_end.items())]
+    late = [float(openings[k]) - tz for k, tz in sorted(latest_end.items())] + stuck
+    if not late:
+        raise MeasureError(f"{rec.source}: no {current} conduction ends in the window")
+    return late
 
 
 def lateness_ns(

@@ -87,8 +87,8 @@ def test_stuck_gate(stuck):
     case.columns[stuck] = case.columns["vout"].copy()
     rec, win = window_of(case)
     assert gate_edge_range(rec, win) == (2.0, 0.0)
-    with pytest.raises(MeasureError, match="does not open"):
-        lateness_ns(rec, win)
+    # A switch that never opens counts as half a period late
+    assert lateness_ns(rec, win) == pytest.approx(0.5e9 * case.par["period"])
 
 
 def test_glitching_gate_counts_extra_edges():
