@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 A second review of the plan found cases S1 and S2. Each row gives the failing
 case, its severity, the fix and the run or test that covers it. Status is as of
-the first whole-circuit schematic at typical. Figures are from the schematic at
-tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
+the first whole-circuit schematic. Figures are from the schematic, from the CI
+sign-off run of commit 14e0ed3 and from the block benches at tt.
 
 .. list-table::
    :header-rows: 1
@@ -23,21 +23,23 @@ tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
      - Voff set by the turn-off sense load (about 96 mV). A ready latch arms
        turn-off only once the closed switch shows a drop above Voff.
      - fast bench ``gate_edges`` (2 per period at tt) and ``lateness_ns``
-       (1.46 ns at tt, above the 0.85 ns that 3% allows). The comparator bench
-       prints both thresholds and delays. Open: lateness.
+       (1.40 ns at tt, above the 0.85 ns that 3% allows). The comparator bench
+       prints both thresholds and delays. No chatter at any corner or sample.
+       Open: lateness.
    * - R2
      - Switch sizes from a wrong on-resistance give a 55 Ohm loop and a VOUT
        ratio near 0.855 at ss_hot.
      - high
      - MP 400 um and MN 200 um.
      - pass_stage bench at tt: Rp 16.6 Ohm, Rn 10.0 Ohm, gate charge 1.90 pC.
-       ``vout_ratio_fast`` 0.894 at tt. Corners not yet run.
+       ``vout_ratio_fast`` 0.895 at tt and 0.870 at ss_hot.
    * - R3
      - CI CPU time over 120 minutes on 2 cores.
      - high
      - Warm-started calibration with short passes, faults on the one-run row
        ``function_typ``, CPU counted per run.
-     - CPU seconds of each bench from the CI run, in the notes.
+     - CPU seconds of each bench from the CI run, in the notes: 66 CPU-min
+       and 11 minutes on 8 cores. Done for this stage.
    * - R4
      - Junction forward bias at start-up: the low terminal below ground, a
        floating well, a switch gate coupled above VDDC.
@@ -46,7 +48,7 @@ tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
        NMOS beside MN1 and MN2 and a native diode from each terminal to its
        well.
      - ``forward_bias_fast`` and ``forward_bias_slow``. A test holds the bench's
-       junction list to every MOS device of abarect.
+       junction list to every MOS device of abarect. Open: 0.73 V at ss_cold.
    * - R5
      - Switch gates near ground at start-up drain VOUT into the grounded
        terminal once VOUT passes 1 V.
@@ -55,28 +57,29 @@ tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
        diode to VOUT and never conducts backwards. This replaces the plan's
        weak pull toward the opposite terminal, which needs either a resistor
        that costs tens of uA or a time constant longer than the carrier period.
-     - start-up benches print ``handover_v``; ``settle_us`` against the
-       calibrated final value.
+     - start-up benches print ``handover_v`` (0.56 to 1.2 V over the corners);
+       ``startup_fast`` 3.6 us at worst, met.
    * - R6
      - Comparator current taken from the core's VOUT escapes the VDDC ammeter
        and counts as reverse charge.
      - high
      - Comparators and bank connect to VDDC only.
      - test that no comparator or bank device touches the core's VOUT.
-       ``control_current_fast`` 115 uA at tt.
+       ``control_current_fast`` 116.4 uA at tt.
    * - R7
      - Slow mode with loads switched alone moves the offset about 3.5 times.
      - medium
      - The bank switches whole legs (reference, sense and load) at the same
        density.
-     - slow bench ``reverse_charge_pct``. Open: slow mode misses turn-ons, see
-       the notes.
+     - slow bench ``reverse_charge_pct``. Open: the slow unit's series triode
+       stacks do not keep the fast legs' density, and slow mode misses
+       turn-ons.
    * - R8
      - Delay follows mobility over temperature while a sized offset does not.
      - medium
      - Voff comes from the sense pair's current density and a triode load from
        the same supply.
-     - ``reverse_charge_fast`` at every corner. Not yet run at the corners.
+     - ``reverse_charge_fast`` at every corner: 10.8% to 30.5%, missed. Open.
    * - R9
      - A stalled start-up or a stale calibration measure passes the benches.
      - medium
@@ -92,8 +95,9 @@ tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
      - After turn-off, turn-on waits until the terminal has fallen below VOUT
        (ready latch). The gate latch is reset whenever the terminal is below
        VOUT, armed or not.
-     - ``slow_fast_mode`` bench (1 MHz, SLOW low) and its row at tt. Raising
-       SLOW during a run is not yet benched.
+     - ``slow_fast_mode`` bench (1 MHz, SLOW low) and its two rows at tt. Open:
+       VOUT does not settle there yet. Raising SLOW during a run is not yet
+       benched.
    * - S2
      - The clamp stability row can pass at a clamp current where the loop is
        barely active.
@@ -101,5 +105,5 @@ tt, run with ``signoff sim signoff/abarect.toml BENCH --corner tt``.
      - clamp_loop forces clamp currents from 20 uA to 5 mA, prints the lowest
        phase margin and fails if the 5 mA point has no crossover or the clamp
        does not carry the forced current.
-     - ``clamp_stability``: lowest margin 71.1 deg at tt, 67.9 deg at ss_cold.
-       Done.
+     - ``clamp_stability``: lowest margin 71.1 deg at tt, 67.9 deg at ss_cold,
+       met. Done.

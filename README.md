@@ -42,7 +42,49 @@ Liu, Electronics Letters, 2007), Fig. 2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by the
+`signoff run signoff/abarect.toml` of CI on commit 14e0ed3, on a clean clone. The
+value at typical (tt) comes first, then the worst over the four corners (tt,
+ss_cold, ss_hot, ff_hot) or over the twelve mismatch samples where the row has
+them. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|
+| function_typ: fast-mode PCE, whole circuit | at least 65% | 84.2% | 84.2% (tt only) | met |
+| pce_fast: fast-mode PCE, 13.56 MHz, 3.6 V peak | at least 65% | 84.2% | 82.1% (ss_hot) | met on the schematic |
+| pce_fast_mismatch | at least 65% | | 84.2% (sample 10) | met on the schematic |
+| vout_ratio_fast | at least 0.85 | 0.895 | 0.870 (ss_hot) | met on the schematic |
+| vout_ratio_fast_mismatch | at least 0.85 | | 0.892 (sample 7) | met on the schematic |
+| reverse_charge_fast | at most 3% | 30.5% | 30.5% (tt), 10.8% at best | missed |
+| control_current_fast | at most 120 uA | 116.4 uA | (tt only) | met |
+| pce_slow: slow-mode PCE, 1 MHz | at least 70% | not measured | | open, VOUT does not settle |
+| startup_fast: 0 V to 90% of final | at most 8 us | 3.32 us | 3.58 us (ss_hot) | met |
+| startup_slow | at most 40 us | not measured | | open, VOUT does not settle |
+| forward_bias_fast | at most 0.3 V | 0.634 V | 0.730 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not measured | | open, VOUT does not settle |
+| clamp_stability: lowest phase margin, 20 uA to 5 mA | at least 45 deg | 71.1 deg | 67.9 deg (ss_cold) | met |
+| model_agreement | at most 3 pp | not built | | open, no model yet |
+| pce_fast_stretch (stretch) | at least 75% | 84.2% | 82.1% (ss_hot) | met |
+| clamp_hold at 5.0 V peak (stretch) | at most 4.6 V | 4.64 V | 4.67 V (ss_cold) | missed |
+| fast_mode_1mhz_opens (own row) | at least 2 edges | not measured | | open, VOUT does not settle |
+| fast_mode_1mhz_no_chatter (own row) | at most 2 edges | not measured | | open, VOUT does not settle |
+
+Block benches at tt on the schematic of the same commit. Fast mode and the pass
+stage were run with `make comparator` and `make pass_stage`. Slow mode was run
+with the same comparator deck set to `.param slow = 1`, in plain ngspice with the
+kit's tt models, because signoff sim has no switch for a deck parameter.
+
+| Figure | Fast mode | Slow mode |
+|---|---|---|
+| Turn-on threshold Von (3.5 mV/ns sweep) | 2.6 mV | 104 mV |
+| Turn-off threshold Voff (3.5 mV/ns sweep) | 97 mV | 35 mV |
+| Turn-on delay at 0.15 V/ns (slow mode: 13.56 times slower slope) | 2.55 ns | 21 ns |
+| Turn-off lateness at 0.09 V/ns (slow mode: likewise) | 1.46 ns | 5.3 ns |
+| Idle comparator current, one side | 17.0 uA | 1.3 uA |
+| Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 10.0 Ohm, 1.90 pC | |
+
+The slow-mode thresholds on the sweep include the slow-mode delay, which is
+about 75 mV of the sweep at 3.5 mV/ns.
 
 ## Commands
 
