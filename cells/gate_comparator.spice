@@ -1,8 +1,8 @@
 .subckt gate_comparator RF VDDC WELL GATE DON DOFF GND
 
 * REFERENCE LEG
-* Slow-mode unit. The fast legs in speed_bank add twelve more units at the same
-* density, so the sense offsets below hold in both modes.
+* Slow-mode unit. The fast legs in speed_bank add twelve units in fast mode. Its
+* series stacks scale unlike the legs' single devices, so slow-mode offsets differ.
 XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * About 2 MOhm of triode NMOS sets 1 uA; the model bins stop at 20 um of length
 XMRR1 NA VDDC NR1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4

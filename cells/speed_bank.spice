@@ -19,7 +19,7 @@ XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
 .ends speed_bank
 
 * Twelve comparator units in parallel with the comparator's own unit, enabled by FAST.
-* Sense and reference devices switch together, so each sense pair keeps its density.
+* Sense and reference devices switch together to hold each sense pair's density.
 .subckt speed_leg RF VDDC WELL DON DOFF FAST GND
 XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=11 ps=11
 XMRR NA FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.4 ps=1.4
