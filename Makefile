@@ -1,6 +1,6 @@
 CONFIG := signoff/abarect.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := fast slow startup_fast startup_slow overdrive clamp_loop clamp_dc comparator pass_stage
+BENCHES := fast slow slow_fast_mode startup_fast startup_slow overdrive clamp_loop clamp_dc comparator pass_stage
 CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 
 .PHONY: all run test signoff ci junctions $(BENCHES)
