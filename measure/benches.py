@@ -89,16 +89,18 @@ class Run:
         return read_pairs(self.folder / PAIRS_FILE)
 
     def check_steady(self) -> None:
+        peak = self.peak
         try:
-            f.check_level(self.peak, self.target_peak)
+            f.check_level(peak, self.target_peak)
         except MeasureError as exc:
             raise MeasureError(f"{self.rec.source}: {exc}") from None
 
     def check_calibration(self) -> None:
         cal = load_dat(self.folder / f"{self.bench}_cal.dat")
         win = f.steady_window(cal, self.period, self.par.get("cal_tstop"))
+        peak = f.input_peak(cal, win)
         try:
-            f.check_level(f.input_peak(cal, win), self.target_peak)
+            f.check_level(peak, self.target_peak)
         except MeasureError as exc:
             raise MeasureError(f"{cal.source}: {exc}") from None
         f.check_span(self.rec, self.period, self.par.get("tstop"), f.NCYC)
@@ -126,16 +128,33 @@ FIGURES: dict[str, Callable[[Run], float]] = {
 }
 
 
+CURRENTS: dict[str, tuple[str, ...]] = {
+    "pce_pct": ("irfp", "irfn", "iload"),
+    "reverse_charge_pct": ("icore",),
+    "control_current_ua": ("iddc",),
+    "lateness_ns": ("isp", "isn"),
+}
+
+
+def currents_of(figures) -> list[str]:
+    """The current columns that ``figures`` read, each once, in figure order."""
+    return list(dict.fromkeys(c for name in figures for c in CURRENTS.get(name, ())))
+
+
 def measure_bench(bench: str, folder: str | Path = ".") -> dict[str, float]:
     """All figures of ``bench`` from its files in ``folder``, in table order.
 
-    Raises MeasureError before returning anything if any check or figure fails.
+    Raises MeasureError before returning anything if any check or figure fails,
+    or if a current that a figure reads rings (``figures.check_ringing``).
     """
     spec = BENCHES.get(bench)
     if spec is None:
         raise MeasureError(f"unknown bench {bench!r}; known: {', '.join(BENCHES)}")
     run = Run(bench, Path(folder))
     CHECKS[spec.kind](run)
+    currents = currents_of(spec.figures)
+    if currents:
+        f.check_ringing(run.rec, currents)
     out: dict[str, float] = {}
     for name in spec.figures:
         value = float(FIGURES[name](run))

@@ -42,6 +42,12 @@ HANDOVER_DROP = 1.0
 SIGNIFICANT_PULSE = 0.1
 """Share of the largest switch current below which a positive pulse is not a conduction."""
 
+RING_FLIPS = 10
+"""Sign changes of a current at successive samples that mark integration ringing."""
+
+RING_FLOOR = 1e-4
+"""Share of a current's largest magnitude below which a sample is taken as zero."""
+
 
 @dataclass(frozen=True)
 class Window:
@@ -77,6 +83,41 @@ def check_span(rec: Record, period: float, tstop: float | None, min_periods: int
         raise MeasureError(
             f"{rec.source}: record spans {span / period:.3f} periods, needs {min_periods}"
         )
+
+
+def longest_alternation(values: np.ndarray, floor: float = 0.0) -> tuple[int, int]:
+    """Longest run of sign changes between successive samples, and its first sample.
+
+    A sample within ``floor`` of zero has no sign, so it ends a run.
+    """
+    sign = np.where(values > floor, 1, np.where(values < -floor, -1, 0))
+    flip = np.concatenate(([False], sign[:-1] * sign[1:] < 0, [False])).astype(np.int8)
+    starts = np.flatnonzero(np.diff(flip) == 1)
+    ends = np.flatnonzero(np.diff(flip) == -1)
+    if starts.size == 0:
+        return 0, 0
+    k = int(np.argmax(ends - starts))
+    return int(ends[k] - starts[k]), int(starts[k])
+
+
+def check_ringing(rec: Record, currents) -> None:
+    """Raise if a current alternates sign over RING_FLIPS successive samples.
+
+    A real current (sines, switch pulses) needs several samples to change
+    sign twice. Trapezoidal integration leaves a current that flips sign at
+    every time point between conductions (design review V1), and no figure
+    may be read from it.
+    """
+    for name in currents:
+        values = rec.col(name)
+        floor = RING_FLOOR * float(np.max(np.abs(values)))
+        flips, first = longest_alternation(values, floor)
+        if flips >= RING_FLIPS:
+            raise MeasureError(
+                f"{rec.source}: {name} changes sign at {flips} successive samples from "
+                f"{rec.time[first]:.6g} s (limit {RING_FLIPS - 1}): integration ringing, "
+                "so no figure is read from this record"
+            )
 
 
 def _mean_between(rec: Record, name: str, t0: float, t1: float) -> float:

@@ -176,6 +176,30 @@ def fast_case(uniform: bool = False, late_p=None, late_n=None, reverse_pct=None,
     return Case(cols, {"period": T, "target_peak": TARGET, "tstop": t_end}, expect)
 
 
+def ringing_case(column: str = "icore", amplitude: float = 2.7e-3, flips: int | None = None,
+                 uniform: bool = True) -> Case:
+    """The fast case with trapezoidal ringing added to one current.
+
+    The ringing alternates sign at every sample, as the core's VOUT ammeter
+    showed under trapezoidal integration. It fills the last tenth of every
+    half period, between conductions. With ``flips`` it is a single burst of
+    that many sign changes instead, from 0.6 T of period NCYC, where the
+    switch currents isp and isn are exactly zero.
+    """
+    case = fast_case(uniform=uniform)
+    t = case.columns["time"]
+    T = 1.0 / F_FAST
+    if flips is None:
+        where = np.flatnonzero((t / T) % 0.5 >= 0.45)
+    else:
+        first = int(np.searchsorted(t, (NCYC + 0.6) * T))
+        where = np.arange(first, first + flips + 1)
+    values = case.columns[column].copy()
+    values[where] += amplitude * (-1.0) ** np.arange(where.size)
+    case.columns[column] = values
+    return case
+
+
 def calibration_case(freq: float = F_FAST, amplitude: float = TARGET, vout: float = 3.25,
                      per_period: int = 64) -> Case:
     """A settled steady record with vrfp, vrfn and vout only."""
