@@ -2,8 +2,10 @@
 
 Reads ``$SIGNOFF_DIR/BENCH.dat`` and ``$SIGNOFF_DIR/BENCH.par`` (SIGNOFF_DIR
 defaults to the current directory) and prints the bench's figures as
-``name = number``, one per line, exit status 0. On any MeasureError it prints
-the reason to stderr, prints no figure and exits with status 1.
+``name = number``, one per line, exit status 0. The worst junctions of a
+bench with a forward-bias figure follow on lines of another form. On any
+MeasureError it prints the reason to stderr, prints no figure and exits with
+status 1.
 """
 
 from __future__ import annotations
@@ -28,12 +30,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("bench", help="bench name; files BENCH.dat and BENCH.par")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    notes: list[str] = []
     try:
-        figures = measure_bench(args.bench, folder)
+        figures = measure_bench(args.bench, folder, notes)
     except MeasureError as exc:
+        sys.stdout.write("".join(f"{line}\n" for line in notes))
         print(f"measure {args.bench}: {exc}", file=sys.stderr)
         return 1
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    sys.stdout.write("".join(f"{line}\n" for line in notes))
     return 0
 
 

@@ -142,8 +142,22 @@ def currents_of(figures) -> list[str]:
     return list(dict.fromkeys(c for name in figures for c in CURRENTS.get(name, ())))
 
 
-def measure_bench(bench: str, folder: str | Path = ".") -> dict[str, float]:
+def junction_lines(run: Run, count: int = 3) -> list[str]:
+    """The worst junctions of a run, one line each, never in the form ``name = number``."""
+    return [
+        f"worst junction {k}: {j.anode} over {j.cathode} by {j.excess:.4f} V "
+        f"at {1e6 * j.time:.4f} us"
+        for k, j in enumerate(f.worst_junctions(run.rec, run.pairs, count), start=1)
+    ]
+
+
+def measure_bench(bench: str, folder: str | Path = ".",
+                  notes: list[str] | None = None) -> dict[str, float]:
     """All figures of ``bench`` from its files in ``folder``, in table order.
+
+    A bench with a forward-bias figure adds its worst junctions to ``notes``
+    when they can be found, before any check, so that a failed run names them
+    too.
 
     Raises MeasureError before returning anything if any check or figure fails,
     or if a current that a figure reads rings (``figures.check_ringing``).
@@ -152,6 +166,11 @@ def measure_bench(bench: str, folder: str | Path = ".") -> dict[str, float]:
     if spec is None:
         raise MeasureError(f"unknown bench {bench!r}; known: {', '.join(BENCHES)}")
     run = Run(bench, Path(folder))
+    if notes is not None and "forward_bias_v" in spec.figures:
+        try:
+            notes.extend(junction_lines(run))
+        except MeasureError:
+            pass  # the forward_bias_v figure raises the same error below
     CHECKS[spec.kind](run)
     currents = currents_of(spec.figures)
     if currents:

@@ -332,14 +332,32 @@ def handover_v(rec: Record, gates=("gatep", "gaten")) -> float:
     return float(np.interp(first, t, vout))
 
 
-def forward_bias_v(rec: Record, pairs: list[tuple[str, str]]) -> float:
-    """Largest v(anode) - v(cathode) over the whole record and all pairs."""
+@dataclass(frozen=True)
+class Junction:
+    """The worst moment of one junction pair: v(anode) - v(cathode) at ``time``."""
+
+    anode: str
+    cathode: str
+    excess: float
+    time: float
+
+
+def worst_junctions(rec: Record, pairs: list[tuple[str, str]], count: int = 3) -> list[Junction]:
+    """The ``count`` pairs with the largest forward bias over the whole record, worst first."""
     if not pairs:
         raise MeasureError(f"{rec.source}: no junction pairs to judge")
-    worst = -np.inf
+    found = []
     for anode, cathode in pairs:
-        worst = max(worst, float(np.max(rec.node(anode) - rec.node(cathode))))
-    return worst
+        bias = rec.node(anode) - rec.node(cathode)
+        k = int(np.argmax(bias))
+        found.append(Junction(anode, cathode, float(bias[k]), float(rec.time[k])))
+    found.sort(key=lambda j: j.excess, reverse=True)
+    return found[:count]
+
+
+def forward_bias_v(rec: Record, pairs: list[tuple[str, str]]) -> float:
+    """Largest v(anode) - v(cathode) over the whole record and all pairs."""
+    return worst_junctions(rec, pairs, 1)[0].excess
 
 
 def vout_max_v(rec: Record) -> float:

@@ -1,6 +1,7 @@
 """Whole benches: window checks, start-up figures and the command line."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -34,6 +35,10 @@ def check_figures(got, expect, bench):
             assert value == pytest.approx(expect[name], abs=ABS_TOL[name]), name
         else:
             assert value == pytest.approx(expect[name], rel=FIG_TOL[name]), name
+
+
+def figure_lines(out):
+    return [line for line in out.splitlines() if re.fullmatch(r"\S+ = \S+", line)]
 
 
 def run_cli(folder, bench, capsys, monkeypatch):
@@ -201,8 +206,34 @@ def test_cli_startup(write, capsys, monkeypatch):
     folder = write("startup_fast", case, cal)
     code, out, err = run_cli(folder, "startup_fast", capsys, monkeypatch)
     assert code == 0, err
-    names = [line.split(" = ")[0] for line in out.splitlines()]
+    names = [line.split(" = ")[0] for line in figure_lines(out)]
     assert names == list(BENCHES["startup_fast"].figures)
+    assert out.splitlines()[len(names):] == WORST_JUNCTIONS
+
+
+WORST_JUNCTIONS = [
+    "worst junction 1: vout over xdut.xcore.wellp by 0.2200 V at 3.0000 us",
+    "worst junction 2: 0 over xdut.xcore.nd by 0.1500 V at 5.0000 us",
+    "worst junction 3: rfp over xdut.xcore.wellp by 0.1184 V at 2.9720 us",
+]
+
+
+def test_cli_failed_startup_still_names_its_junctions(write, capsys, monkeypatch):
+    folder = write("startup_fast", make_cases.startup_case(stall=0.5), make_cases.calibration_case())
+    code, out, err = run_cli(folder, "startup_fast", capsys, monkeypatch)
+    assert code == 1 and figure_lines(out) == []
+    assert [line.split(" by ")[0] for line in out.splitlines()] == [
+        line.split(" by ")[0] for line in WORST_JUNCTIONS]
+    assert "did not reach final_vout" in err
+
+
+def test_cli_overdrive_names_its_junctions(write, capsys, monkeypatch):
+    folder = write("overdrive", make_cases.overdrive_case())
+    code, out, err = run_cli(folder, "overdrive", capsys, monkeypatch)
+    assert code == 0, err
+    notes = out.splitlines()[len(figure_lines(out)):]
+    assert len(notes) == 3
+    assert notes[0].startswith("worst junction 1: vout over xdut.xcore.wellp by 0.0800 V at ")
 
 
 def edit_lines(path, fn):
@@ -287,7 +318,7 @@ def test_cli_bench_fault_exits_1(bench, make, reason, write, capsys, monkeypatch
     folder = write(bench, case, cal)
     code, out, err = run_cli(folder, bench, capsys, monkeypatch)
     assert code == 1
-    assert out == ""
+    assert figure_lines(out) == []
     assert reason in err
 
 
@@ -296,7 +327,7 @@ def test_cli_flat_stalled_startup_exits_1(write, capsys, monkeypatch):
     case.columns["vout"] = np.full_like(case.columns["vout"], 0.5 * case.par["final_vout"])
     folder = write("startup_fast", case, make_cases.calibration_case())
     code, out, err = run_cli(folder, "startup_fast", capsys, monkeypatch)
-    assert (code, out) == (1, "")
+    assert code == 1 and figure_lines(out) == []
     assert "did not reach final_vout" in err
 
 
@@ -306,7 +337,7 @@ def test_cli_missing_column_exits_1(missing, write, capsys, monkeypatch):
     del case.columns[missing]
     folder = write("fast", case)
     code, out, err = run_cli(folder, "fast", capsys, monkeypatch)
-    assert (code, out) == (1, "")
+    assert code == 1 and figure_lines(out) == []
     assert f"'{missing}' is absent" in err
 
 
@@ -316,11 +347,11 @@ def test_cli_junction_faults_exit_1(bench, write, capsys, monkeypatch):
     folder = write(bench, case, cal)
     (folder / "junctions.txt").write_text("vout xdut.xcore.wellp\n0 xdut.xcore.absent\n")
     code, out, err = run_cli(folder, bench, capsys, monkeypatch)
-    assert (code, out) == (1, "")
+    assert code == 1 and figure_lines(out) == []
     assert "'xdut.xcore.absent' is absent" in err
     (folder / "junctions.txt").unlink()
     code, out, err = run_cli(folder, bench, capsys, monkeypatch)
-    assert (code, out) == (1, "")
+    assert code == 1 and figure_lines(out) == []
     assert "junctions.txt: missing file" in err
 
 
@@ -328,7 +359,7 @@ def test_cli_cal_truncated_exits_1(write, capsys, monkeypatch):
     folder = write("startup_fast", *all_benches()["startup_fast"])
     edit_lines(folder / "startup_fast_cal.dat", lambda ls: ls[:-3])
     code, out, err = run_cli(folder, "startup_fast", capsys, monkeypatch)
-    assert (code, out) == (1, "")
+    assert code == 1 and figure_lines(out) == []
     assert "short of tstop" in err
 
 
