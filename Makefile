@@ -1,24 +1,31 @@
 CONFIG := signoff/abarect.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := fast slow slow_fast_mode startup_fast startup_slow overdrive clamp_loop clamp_dc comparator pass_stage
+BENCHES := fast slow slow_fast_mode startup_fast startup_slow overdrive clamp_loop clamp_dc \
+	comparator pass_stage
 CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
+PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
+PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all run test signoff ci junctions $(BENCHES)
+.PHONY: all deps run test signoff ci junctions $(BENCHES)
 
 all: test
 
-run:
+deps:
+	$(PIP) $(PACKAGES)
+
+run: deps
 	$(SIM) fast --corner tt --samples 0
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
-ci: test signoff
+ci:
+	.ci/run
 
-$(BENCHES):
+$(BENCHES): deps
 	$(SIM) $@ --corner tt --samples 0
 
 junctions:

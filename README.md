@@ -88,18 +88,17 @@ about 75 mV of the sweep at 3.5 mV/ns.
 
 ## Commands
 
-The tests and the sign-off, as CI runs them:
+The tests, and the fast bench at typical (the main job while designing):
 
-    python3 -m pytest -q tests && signoff run signoff/abarect.toml
-
-The fast bench at typical, the main job while designing:
-
+    make test
     make run
 
-`make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode, startup_fast,
-startup_slow, overdrive, clamp_loop, clamp_dc, comparator, pass_stage), and
-`make junctions` writes the start-up benches' junction list again from the
-netlist.
+Both install the Python packages that they use before they run.
+`make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
+startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
+comparator, pass_stage), and `make junctions` writes the start-up benches'
+junction list again from the netlist. CI runs `.ci/run`, which runs
+`make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Tools
 
@@ -107,7 +106,7 @@ The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with
 numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this
 machine. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`
-with its reason. `.ci/run` installs what it uses and runs the command above.
+with its reason. `.ci/run` installs what it uses, apt packages too.
 
 ## Layout of the repository
 
