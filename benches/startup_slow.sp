@@ -37,44 +37,13 @@ let tstep = period/200
 let tsteady = 120*period
 let tcal = 60*period
 let tstop = 80*period
-let amp = target*0.131
-let pass = 0
-let amplast = 0
-let vpklast = 0
-let slope = 1
 
 * CALIBRATION
-* The same warm-started passes as the slow bench. The last one is kept as the
-* steady state that the start-up must reach.
-while pass < 4
-  let pass = pass + 1
-  tran $&tstep $&tcal
-  let window = time ge (tcal - 20*period)
-  let vpk = vecmax((v(rfp) - v(rfn))*window)
-  let ratio = target/vpk
-  let vnext = v(vout)[length(time) - 1]
-  echo "calibration pass $&pass amplitude $&amp peak $&vpk"
-  if abs(ratio - 1) lt 0.004
-    break
-  end
-  let slope = 1
-  if pass gt 1
-    let slope = ln(vpk/vpklast)/ln(amp/amplast)
-  end
-  if slope lt 0.3
-    let slope = 0.3
-  end
-  if slope gt 3
-    let slope = 3
-  end
-  let amplast = amp
-  let vpklast = vpk
-  let amp = amp*ratio^(1/slope)
-  let vnext = vnext*ratio
-  alterparam amp = $&amp
-  alterparam vout0 = $&vnext
-  reset
-end
+.include calibrate.inc
+
+* STEADY STATE
+* A warm run from the calibrated state gives the final VOUT that the start-up
+* must reach.
 alterparam vout0 = $&vnext
 reset
 tran $&tstep $&tsteady

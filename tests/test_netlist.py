@@ -57,3 +57,36 @@ def test_fault_patches_apply(tmp_path):
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
         assert patch.read_text().lower().startswith("deliberate test bug")
+
+
+CALIBRATED = ["fast", "slow", "slow_fast_mode", "startup_fast", "startup_slow", "overdrive"]
+
+
+def control_lines(text):
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if line == ".control":
+            inside = True
+        elif line == ".endc":
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def test_every_calibrating_deck_shares_one_calibration():
+    for bench in CALIBRATED:
+        lines = control_lines((ROOT / "benches" / f"{bench}.sp").read_text())
+        assert lines.count(".include calibrate.inc") == 1, bench
+        assert not any(line.startswith("while") for line in lines), bench
+
+
+def test_calibration_steps_at_period_over_100_or_finer():
+    text = (ROOT / "benches" / "calibrate.inc").read_text()
+    lines = [line.strip() for line in text.splitlines() if line.strip() and line[0] != "*"]
+    steps = {m.group(1): int(m.group(2)) for line in lines
+             if (m := re.fullmatch(r"let (\w+) = period/(\d+)", line))}
+    runs = [line.split() for line in lines if line.startswith("tran ")]
+    assert runs and all(run[1] == "$&calstep" for run in runs)
+    assert steps["calstep"] >= 100
