@@ -1,6 +1,6 @@
 CONFIG := signoff/abarect.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := fast slow slow_fast_mode startup_fast startup_slow overdrive clamp_loop clamp_dc \
+BENCHES := fast slow slow_fast_mode slow_change startup_fast startup_slow overdrive clamp_loop clamp_dc \
 	comparator pass_stage
 CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check

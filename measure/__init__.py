@@ -26,9 +26,12 @@ from .figures import (
     pce_pct,
     reverse_charge_pct,
     settle_us,
+    settled_window,
     steady_window,
+    vout_dip_ratio,
     vout_max_v,
     vout_ratio,
+    worst_junctions,
 )
 from .benches import BENCHES, measure_bench
 
@@ -58,7 +61,10 @@ __all__ = [
     "read_pairs",
     "reverse_charge_pct",
     "settle_us",
+    "settled_window",
     "steady_window",
+    "vout_dip_ratio",
     "vout_max_v",
     "vout_ratio",
+    "worst_junctions",
 ]

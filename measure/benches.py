@@ -7,10 +7,16 @@ A bench BENCH writes, in its run folder, ``BENCH.dat`` and ``BENCH.par``.
 * ``startup`` benches: ``BENCH_cal.dat`` (the calibration run) must be
   settled with its input peak within LEVEL_TOL of ``target_peak``;
   ``BENCH.dat`` is the start-up from 0 V.
+* ``change`` benches: SLOW rises at ``t_change``. VOUT must be settled, with
+  its input peak within LEVEL_TOL of ``target_peak``, over the NCYC cycles
+  before the change, and settled again at the end of ``BENCH.dat``, with the
+  window and its reference after the change. SLOW must be low before the
+  change and high over both spans at the end.
 
 Keys of ``BENCH.par``: ``period`` and ``target_peak`` (always needed),
-``final_vout`` (start-up), ``tstop`` (checked against the last sample of
-``BENCH.dat`` when given), ``cal_tstop`` (the same for ``BENCH_cal.dat``).
+``final_vout`` (start-up), ``t_change`` (change), ``tstop`` (checked against
+the last sample of ``BENCH.dat`` when given), ``cal_tstop`` (the same for
+``BENCH_cal.dat``).
 Junction pairs come from ``junctions.txt`` in the run folder.
 
 To add a bench, add a row to BENCHES; to add a figure, add it to FIGURES.
@@ -29,6 +35,8 @@ from .data import Record, load_dat, load_par, need, read_pairs
 from .errors import MeasureError
 
 PAIRS_FILE = "junctions.txt"
+SLOW_LOW = 0.3  # V, fast mode
+SLOW_HIGH = 1.5  # V, slow mode
 
 
 @dataclass(frozen=True)
@@ -47,6 +55,7 @@ BENCHES: dict[str, Bench] = {
     "overdrive": Bench("steady", ("vout_max_v", "forward_bias_v", "input_peak_v")),
     "startup_fast": Bench("startup", ("settle_us", "forward_bias_v", "handover_v")),
     "startup_slow": Bench("startup", ("settle_us", "forward_bias_v", "handover_v")),
+    "slow_change": Bench("change", ("vout_dip_ratio", "gate_edges", "gate_edges_min")),
 }
 
 
@@ -86,6 +95,14 @@ class Run:
         return f.gate_edge_range(self.rec, self.win)
 
     @cached_property
+    def change_time(self) -> float:
+        return need(self.par, "t_change")
+
+    @cached_property
+    def before(self) -> f.Window:
+        return f.settled_window(self.rec, self.period, self.change_time, "before the change")
+
+    @cached_property
     def pairs(self) -> list[tuple[str, str]]:
         return read_pairs(self.folder / PAIRS_FILE)
 
@@ -107,9 +124,31 @@ class Run:
         f.check_span(self.rec, self.period, self.par.get("tstop"), f.NCYC)
 
 
+    def check_change(self) -> None:
+        rec, period, t_change = self.rec, self.period, self.change_time
+        f.check_span(rec, period, self.par.get("tstop"), 4 * f.NCYC)
+        if not rec.time[0] < t_change < rec.time[-1]:
+            raise MeasureError(f"{rec.source}: t_change {t_change:.6g} s is outside the record")
+        f.check_pin(rec, "slow", float(rec.time[0]), t_change, low=SLOW_LOW)
+        peak = f.input_peak(rec, self.before)
+        try:
+            f.check_level(peak, self.target_peak)
+        except MeasureError as exc:
+            raise MeasureError(f"{rec.source}: before the change: {exc}") from None
+        t_end = float(rec.time[-1])
+        if t_end - 2 * f.NCYC * period < t_change - f.SPAN_RTOL * period:
+            raise MeasureError(
+                f"{rec.source}: the record ends {(t_end - t_change) / period:.1f} periods "
+                f"after the change, and the settled window needs {2 * f.NCYC}"
+            )
+        win = self.win
+        f.check_pin(rec, "slow", win.t0 - f.NCYC * period, win.t1, high=SLOW_HIGH)
+
+
 CHECKS: dict[str, Callable[[Run], None]] = {
     "steady": Run.check_steady,
     "startup": Run.check_calibration,
+    "change": Run.check_change,
 }
 
 FIGURES: dict[str, Callable[[Run], float]] = {
@@ -126,6 +165,7 @@ FIGURES: dict[str, Callable[[Run], float]] = {
     "settle_us": lambda r: f.settle_us(r.rec, r.period, need(r.par, "final_vout"),
                                        r.par.get("tstop")),
     "handover_v": lambda r: f.handover_v(r.rec),
+    "vout_dip_ratio": lambda r: f.vout_dip_ratio(r.rec, r.before, r.change_time),
 }
 
 

@@ -125,25 +125,38 @@ def _mean_between(rec: Record, name: str, t0: float, t1: float) -> float:
     return average(t, rec.col(name), max(t0, float(t[0])), t1)
 
 
-def steady_window(rec: Record, period: float, tstop: float | None = None) -> Window:
-    """The last NCYC cycles, checked for length, truncation and settling.
+def settled_window(rec: Record, period: float, t1: float, when: str = "") -> Window:
+    """The NCYC cycles that end at ``t1``, checked for settling.
 
-    The record must span 2 * NCYC periods and reach ``tstop`` when given. The
-    mean of vout over the NCYC cycles before the window must differ from the
-    mean over the window by less than SETTLE_TOL of the window mean.
+    The mean of vout over the NCYC cycles before the window must differ from
+    the mean over the window by less than SETTLE_TOL of the window mean.
+    ``when`` names the window in the error (for example "before the change").
     """
-    check_span(rec, period, tstop, 2 * NCYC)
-    t1 = float(rec.time[-1])
     t0 = t1 - NCYC * period
+    if t0 - NCYC * period < float(rec.time[0]) - SPAN_RTOL * period:
+        raise MeasureError(
+            f"{rec.source}: {2 * NCYC} periods are needed up to {t1:.6g} s"
+            f"{' ' + when if when else ''}, the record starts at {rec.time[0]:.6g} s"
+        )
     m_win = _mean_between(rec, "vout", t0, t1)
     m_pre = _mean_between(rec, "vout", t0 - NCYC * period, t0)
     if not abs(m_pre - m_win) < SETTLE_TOL * abs(m_win):
         raise MeasureError(
-            f"{rec.source}: vout not settled: mean {m_pre:.6g} V over the {NCYC} cycles "
-            f"before the window, {m_win:.6g} V over the window "
+            f"{rec.source}: vout not settled{' ' + when if when else ''}: mean {m_pre:.6g} V "
+            f"over the {NCYC} cycles before the window, {m_win:.6g} V over the window "
             f"(limit {SETTLE_TOL:.1%} of the window mean)"
         )
     return Window(t0, t1, period)
+
+
+def steady_window(rec: Record, period: float, tstop: float | None = None) -> Window:
+    """The last NCYC cycles, checked for length, truncation and settling.
+
+    The record must span 2 * NCYC periods and reach ``tstop`` when given, and
+    its last NCYC cycles must be settled (``settled_window``).
+    """
+    check_span(rec, period, tstop, 2 * NCYC)
+    return settled_window(rec, period, float(rec.time[-1]))
 
 
 def input_peak(rec: Record, win: Window) -> float:
@@ -363,3 +376,46 @@ def forward_bias_v(rec: Record, pairs: list[tuple[str, str]]) -> float:
 def vout_max_v(rec: Record) -> float:
     """Largest vout over the whole record."""
     return float(np.max(rec.col("vout")))
+
+
+def running_mean(t: np.ndarray, y: np.ndarray, span: float, start: float) -> np.ndarray:
+    """Means of ``y`` over ``[end - span, end]`` for every sample time ``end``
+    from ``start + span`` on, exact for the straight-line interpolant."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * np.diff(t) * (y[:-1] + y[1:]))))
+    ends = np.flatnonzero(t >= start + span)
+    begin = t[ends] - span
+    k = np.searchsorted(t, begin, side="right") - 1
+    y_begin = np.interp(begin, t, y)
+    area_begin = area[k] + 0.5 * (begin - t[k]) * (y[k] + y_begin)
+    return (area[ends] - area_begin) / span
+
+
+def vout_dip_ratio(rec: Record, before: Window, t_change: float) -> float:
+    """Lowest one-period mean of vout after ``t_change`` over its mean in ``before``.
+
+    A period mean is taken because the ripple of a 1 MHz carrier on the 1 nF
+    load is about a sixth of VOUT, and it would hide the dip of the level.
+    """
+    reference = _mean_between(rec, "vout", before.t0, before.t1)
+    if not reference > 0:
+        raise MeasureError(f"{rec.source}: vout before the change is {reference:.6g} V")
+    means = running_mean(rec.time, rec.col("vout"), before.period, t_change)
+    if means.size == 0:
+        raise MeasureError(f"{rec.source}: no whole period of vout after the change")
+    return float(np.min(means)) / reference
+
+
+def check_pin(rec: Record, pin: str, t0: float, t1: float, low: float | None = None,
+              high: float | None = None) -> None:
+    """Raise unless ``pin`` stays below ``low`` or above ``high`` over ``[t0, t1]``."""
+    values = segment(rec.time, rec.col(pin), t0, t1)[1]
+    if low is not None and not values.max() < low:
+        raise MeasureError(
+            f"{rec.source}: {pin} reaches {values.max():.4g} V between {t0:.6g} s and "
+            f"{t1:.6g} s, where it must stay below {low:g} V"
+        )
+    if high is not None and not values.min() > high:
+        raise MeasureError(
+            f"{rec.source}: {pin} falls to {values.min():.4g} V between {t0:.6g} s and "
+            f"{t1:.6g} s, where it must stay above {high:g} V"
+        )

@@ -24,7 +24,7 @@ from measure.__main__ import main
 
 FIG_TOL = {"pce_pct": 0.005, "vout_ratio": 0.005, "reverse_charge_pct": 0.01,
            "control_current_ua": 0.005, "input_peak_v": 0.005, "settle_us": 0.005,
-           "handover_v": 0.005, "vout_max_v": 0.005}
+           "handover_v": 0.005, "vout_max_v": 0.005, "vout_dip_ratio": 1e-5}
 ABS_TOL = {"gate_edges": 0.0, "gate_edges_min": 0.0, "lateness_ns": 0.01, "forward_bias_v": 0.002}
 
 
@@ -151,6 +151,7 @@ def all_benches():
         "startup_fast": (make_cases.startup_case(), make_cases.calibration_case()),
         "startup_slow": (make_cases.startup_case(freq=make_cases.F_SLOW, tau=5e-6, t_end=60e-6),
                          make_cases.calibration_case(freq=make_cases.F_SLOW)),
+        "slow_change": (make_cases.slow_change_case(), None),
     }
 
 

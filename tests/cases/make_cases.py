@@ -200,6 +200,57 @@ def ringing_case(column: str = "icore", amplitude: float = 2.7e-3, flips: int | 
     return case
 
 
+CHANGE_AT = 70  # period where SLOW rises in a slow_change record
+CHANGE_TOTAL = 150
+
+
+def gate_wave(u: np.ndarray, level: np.ndarray, close: float, open_: float,
+              ramp: float = 0.01) -> np.ndarray:
+    """A switch gate at ``level`` that falls at phase ``close`` and rises at ``open_``."""
+    down = np.clip((u - (close - ramp / 2)) / ramp, 0.0, 1.0)
+    up = np.clip((u - (open_ - ramp / 2)) / ramp, 0.0, 1.0)
+    return level * (1.0 - down + up)
+
+
+def slow_change_case(dip: float = 0.2, v_before: float = 3.2, v_after: float = 3.15,
+                     drift_before: float = 0.0, drift_after: float = 0.0,
+                     slow_after: float = 1.78, slow_before: float = 0.0,
+                     per_period: int = 120, uniform: bool = False,
+                     change_at: int = CHANGE_AT) -> Case:
+    """SLOW rises at ``change_at`` periods of a CHANGE_TOTAL period record at 1 MHz.
+
+    vout carries a ripple at twice the carrier, which averages to zero over
+    any whole period. From the change it falls by ``dip`` over one period,
+    stays there for three, and rises to ``v_after`` over two, so the lowest
+    one-period mean is exactly ``v_before - dip``. ``drift_before`` and
+    ``drift_after`` add a ramp of that share of vout over the 40 periods up
+    to the change and over the last 40. Each gate closes and opens once a
+    period, RFN's half a period after RFP's.
+    """
+    T = 1.0 / F_SLOW
+    t_change = change_at * T
+    t_end = CHANGE_TOTAL * T
+    shape = [t_change + k * T for k in (0, 1, 4, 6)]
+    t = time_grid(t_end, T, per_period, uniform, _cycle_breaks(T, CHANGE_TOTAL, (0.25, 0.75))
+                  + shape + [t_change + 5e-9], seed=17)
+    level = np.interp(t, shape, [v_before, v_before - dip, v_before - dip, v_after])
+    level *= 1.0 + drift_before * np.clip((t - (t_change - 40 * T)) / (40 * T), 0.0, 1.0) \
+        * (t <= t_change)
+    level *= 1.0 + drift_after * np.clip((t - (t_end - 40 * T)) / (40 * T), 0.0, 1.0)
+    vout = level + 0.1 * np.sin(4 * np.pi * t / T)
+    u = (t / T) % 1.0
+    slow = np.where(t < t_change, slow_before,
+                    slow_before + (slow_after - slow_before) * np.clip((t - t_change) / 5e-9, 0, 1))
+    vrfp, vrfn = sine_drive(t, T, TARGET)
+    cols = {"time": t, "vrfp": vrfp, "vrfn": vrfn, "vout": vout,
+            "gatep": gate_wave(u, vout, 0.05, 0.45), "gaten": gate_wave((u + 0.5) % 1.0, vout, 0.05, 0.45),
+            "slow": slow}
+    expect = {"vout_dip_ratio": (v_before - dip) / v_before, "gate_edges": 2.0,
+              "gate_edges_min": 2.0}
+    par = {"period": T, "target_peak": TARGET, "tstop": t_end, "t_change": t_change}
+    return Case(cols, par, expect)
+
+
 def calibration_case(freq: float = F_FAST, amplitude: float = TARGET, vout: float = 3.25,
                      per_period: int = 64) -> Case:
     """A settled steady record with vrfp, vrfn and vout only."""
@@ -317,6 +368,7 @@ def write_all(out: Path) -> list[Path]:
         write_case(out / "slow_fast_mode", "slow_fast_mode", fast_case(freq=F_SLOW, per_period=200)),
         write_case(out / "overdrive", "overdrive", overdrive_case()),
         write_case(out / "startup_fast", "startup_fast", startup_case(), calibration_case()),
+        write_case(out / "slow_change", "slow_change", slow_change_case()),
         write_case(out / "startup_slow", "startup_slow",
                    startup_case(freq=F_SLOW, tau=5e-6, t_end=60e-6),
                    calibration_case(freq=F_SLOW)),

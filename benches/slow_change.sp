@@ -1,0 +1,75 @@
+* abarect SLOW raised during a 1 MHz run, fast mode to slow mode, warm start with EMF calibration
+
+.include ../cells/rect_core.spice
+.include ../cells/clamp.spice
+
+.param freq = 1meg
+.param lcoil = 10u
+.param rcoil = 3.14
+.param cin = 3p
+.param ctune = {1/((6.283185307*freq)**2*lcoil) - cin}
+.param amp = {vdd*0.131}
+.param vout0 = {vdd*0.89}
+.param tchange = {70/freq}
+.csparam target = {vdd}
+.csparam freq = {freq}
+.csparam tchange = {tchange}
+
+* COIL AND TANK
+VEMF COILE TN sin(0 {amp} {freq})
+RCOIL COILE L1 {rcoil}
+LCOIL L1 TP {lcoil}
+CTUNE TP TN {ctune}
+VIP TP RFP 0
+VIN TN RFN 0
+
+* RECTIFIER
+* SLOW starts low, as an unpowered controller leaves it, and rises in 5 ns
+* after the calibration passes have ended.
+XCORE RFP RFN VCORE VDDC 0 SLOW rect_core
+VICORE VCORE VOUT 0
+VIDDC VOUT VDDC 0
+XCLAMP VOUT VOUT 0 clamp
+RSLOW SLOW SLOWDRV 10k
+VSLOW SLOWDRV 0 pwl(0 0 {tchange} 0 {tchange + 5e-9} 1.8)
+
+* LOAD
+VILOAD VOUT LOAD 0
+RLOAD LOAD 0 2k
+CLOAD LOAD 0 1n
+.ic v(load)={vout0} v(vout)={vout0}
+
+.save v(rfp) v(rfn) v(vout) v(slow) v(xcore.gatep) v(xcore.gaten)
+
+.control
+let period = 1/freq
+let tstep = period/200
+let tcal = 60*period
+let tstop = 150*period
+
+* CALIBRATION
+* In fast mode, since every pass ends before SLOW rises.
+.include calibrate.inc
+
+* MEASURED RUN
+* 70 periods in fast mode, then 80 in slow mode for VOUT to settle again.
+alterparam vout0 = $&vnext
+reset
+tran $&tstep $&tstop
+let vrfp = v(rfp)
+let vrfn = v(rfn)
+let vout = v(vout)
+let slow = v(slow)
+let gatep = v(xcore.gatep)
+let gaten = v(xcore.gaten)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata slow_change.dat vrfp vrfn vout slow gatep gaten
+echo "period = $&period" > slow_change.par
+echo "target_peak = $&target" >> slow_change.par
+echo "tstop = $&tstop" >> slow_change.par
+echo "t_change = $&tchange" >> slow_change.par
+.endc
+
+.end

@@ -69,6 +69,15 @@ them. Rows that are not met stand in `signoff/pending` with their reasons.
 | fast_mode_1mhz_opens (own row) | at least 2 edges | not measured | | open, VOUT does not settle |
 | fast_mode_1mhz_no_chatter (own row) | at most 2 edges | not measured | | open, VOUT does not settle |
 
+The own rows added later were run at tt alone, with `signoff sim`, and none
+gives a value yet, because VOUT does not settle at 1 MHz in either mode. They
+are slow_mode_opens and slow_mode_no_chatter (the slow bench's gate edges,
+exactly two a period), and the three rows of the slow_change bench, which
+raises SLOW part-way through a 1 MHz run in fast mode: slow_change_dip (the
+lowest one-period mean of VOUT after the change, at least 0.9 of the settled
+VOUT before it), slow_change_opens and slow_change_no_chatter (exactly two
+gate edges a period once slow mode has settled).
+
 Block benches at tt on the schematic of the same commit. Fast mode and the pass
 stage were run with `make comparator` and `make pass_stage`. Slow mode was run
 with the same comparator deck set to `.param slow = 1`, in plain ngspice with the
@@ -95,7 +104,7 @@ The tests, and the fast bench at typical (the main job while designing):
 
 Both install the Python packages that they use before they run.
 `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
-startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
+slow_change, startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
 comparator, pass_stage), and `make junctions` writes the start-up benches'
 junction list again from the netlist. CI runs `.ci/run`, which runs
 `make test` and then `signoff run` on every configuration in `signoff/`.
