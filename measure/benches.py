@@ -123,7 +123,6 @@ class Run:
             raise MeasureError(f"{cal.source}: {exc}") from None
         f.check_span(self.rec, self.period, self.par.get("tstop"), f.NCYC)
 
-
     def check_change(self) -> None:
         rec, period, t_change = self.rec, self.period, self.change_time
         f.check_span(rec, period, self.par.get("tstop"), 4 * f.NCYC)
@@ -211,10 +210,10 @@ def measure_bench(bench: str, folder: str | Path = ".",
             notes.extend(junction_lines(run))
         except MeasureError:
             pass  # the forward_bias_v figure raises the same error below
-    CHECKS[spec.kind](run)
     currents = currents_of(spec.figures)
     if currents:
         f.check_ringing(run.rec, currents)
+    CHECKS[spec.kind](run)
     out: dict[str, float] = {}
     for name in spec.figures:
         value = float(FIGURES[name](run))

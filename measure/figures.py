@@ -135,8 +135,9 @@ def settled_window(rec: Record, period: float, t1: float, when: str = "") -> Win
     t0 = t1 - NCYC * period
     if t0 - NCYC * period < float(rec.time[0]) - SPAN_RTOL * period:
         raise MeasureError(
-            f"{rec.source}: {2 * NCYC} periods are needed up to {t1:.6g} s"
-            f"{' ' + when if when else ''}, the record starts at {rec.time[0]:.6g} s"
+            f"{rec.source}: {2 * NCYC} periods of record are needed"
+            f"{' ' + when if when else ''} (up to {t1:.6g} s), and it starts at "
+            f"{rec.time[0]:.6g} s"
         )
     m_win = _mean_between(rec, "vout", t0, t1)
     m_pre = _mean_between(rec, "vout", t0 - NCYC * period, t0)

@@ -117,7 +117,7 @@ def test_change_too_late_for_a_settled_window(write):
 
 def test_change_too_early_for_a_settled_level(write):
     case = make_cases.slow_change_case(change_at=30)
-    with pytest.raises(MeasureError, match="40 periods are needed"):
+    with pytest.raises(MeasureError, match="40 periods of record are needed before the change"):
         measure(case, write)
 
 
