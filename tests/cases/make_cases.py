@@ -234,17 +234,17 @@ def slow_change_case(dip: float = 0.2, v_before: float = 3.2, v_after: float = 3
     t = time_grid(t_end, T, per_period, uniform, _cycle_breaks(T, CHANGE_TOTAL, (0.25, 0.75))
                   + shape + [t_change + 5e-9], seed=17)
     level = np.interp(t, shape, [v_before, v_before - dip, v_before - dip, v_after])
-    level *= 1.0 + drift_before * np.clip((t - (t_change - 40 * T)) / (40 * T), 0.0, 1.0) \
-        * (t <= t_change)
-    level *= 1.0 + drift_after * np.clip((t - (t_end - 40 * T)) / (40 * T), 0.0, 1.0)
+    ramp_before = np.clip((t - (t_change - 40 * T)) / (40 * T), 0.0, 1.0) * (t <= t_change)
+    ramp_after = np.clip((t - (t_end - 40 * T)) / (40 * T), 0.0, 1.0)
+    level *= (1.0 + drift_before * ramp_before) * (1.0 + drift_after * ramp_after)
     vout = level + 0.1 * np.sin(4 * np.pi * t / T)
     u = (t / T) % 1.0
     slow = np.where(t < t_change, slow_before,
                     slow_before + (slow_after - slow_before) * np.clip((t - t_change) / 5e-9, 0, 1))
     vrfp, vrfn = sine_drive(t, T, TARGET)
-    cols = {"time": t, "vrfp": vrfp, "vrfn": vrfn, "vout": vout,
-            "gatep": gate_wave(u, vout, 0.05, 0.45), "gaten": gate_wave((u + 0.5) % 1.0, vout, 0.05, 0.45),
-            "slow": slow}
+    cols = {"time": t, "vrfp": vrfp, "vrfn": vrfn, "vout": vout, "slow": slow,
+            "gatep": gate_wave(u, vout, 0.05, 0.45),
+            "gaten": gate_wave((u + 0.5) % 1.0, vout, 0.05, 0.45)}
     expect = {"vout_dip_ratio": (v_before - dip) / v_before, "gate_edges": 2.0,
               "gate_edges_min": 2.0}
     par = {"period": T, "target_peak": TARGET, "tstop": t_end, "t_change": t_change}
