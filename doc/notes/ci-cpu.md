@@ -20,3 +20,7 @@ The whole `.ci/run` took 11.1 minutes of wall time and 66 minutes of user time.
 On 2 cores we expect about 35 minutes, inside the 120 minute limit. The slow
 benches run their calibration to four passes without settling, so they cost more
 than they will once slow mode settles.
+
+The slow_change bench came later. One run at tt took 182 s under `signoff sim`,
+so its four corners add about 12 CPU-min and the total is near 78 CPU-min. On
+2 cores that is about 41 minutes.
