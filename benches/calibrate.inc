@@ -14,7 +14,7 @@ let vpklast = 0
 let slope = 1
 while pass < 4
   let pass = pass + 1
-  tran $&calstep $&tcal
+  tran $&calstep $&tcal 0 $&tmax
   let window = time ge (tcal - 20*period)
   let vpk = vecmax((v(rfp) - v(rfn))*window)
   let ratio = target/vpk

@@ -34,6 +34,12 @@ CLOAD VOUT 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
+* At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
+* where the solver may pick the wrong state, so the step is held to 2 ns.
+let tmax = tstep
+if tmax gt 2n
+  let tmax = 2n
+end
 let tcal = 50*period
 let tstop = 140*period
 
@@ -43,7 +49,7 @@ let tstop = 140*period
 * MEASURED RUN
 alterparam vout0 = $&vnext
 reset
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let vout = v(vout)

@@ -34,6 +34,12 @@ CLOAD VOUT 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
+* At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
+* where the solver may pick the wrong state, so the step is held to 2 ns.
+let tmax = tstep
+if tmax gt 2n
+  let tmax = 2n
+end
 let tsteady = 140*period
 let tcal = 50*period
 let tstop = 160*period
@@ -46,7 +52,7 @@ let tstop = 160*period
 * must reach.
 alterparam vout0 = $&vnext
 reset
-tran $&tstep $&tsteady
+tran $&tstep $&tsteady 0 $&tmax
 let tfrom = tsteady - 20*period
 meas tran final_vout avg v(vout) from=$&tfrom to=$&tsteady
 set final = "$&final_vout"
@@ -62,7 +68,7 @@ wrdata startup_fast_cal.dat vrfp vrfn vout
 * Every node starts at 0 V with the EMF already at its calibrated amplitude.
 alterparam vout0 = 0
 reset
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let gatep = v(xdut.xcore.gatep)
 let gaten = v(xdut.xcore.gaten)
 wrdata startup_fast.dat all

@@ -19,89 +19,97 @@ XMCA VDDC NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.6
 
 * TURN-ON SENSE
 * Triode load sized so the sense current crosses the squaring threshold just above VOUT
-XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLA1 DON VDDC LA1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLA2 LA1 VDDC LA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLA3 LA2 VDDC LA3 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLA4 LA3 VDDC LA4 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLA5 LA4 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLA1 DON VDDC LA1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA2 LA1 VDDC LA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA3 LA2 VDDC LA3 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA4 LA3 VDDC LA4 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA5 LA4 VDDC LA5 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA6 LA5 VDDC LA6 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA7 LA6 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TURN-OFF SENSE
 * Lower load resistance moves the trip to a switch drop near 95 mV (Voff), which
 * covers most of the 2.5 ns from sense to gate at the 0.09 V/ns fall of the drop
-XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLB1 DOFF VDDC LB1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLB2 LB1 VDDC LB2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLB3 LB2 VDDC LB3 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLB4 LB3 VDDC LB4 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMLB5 LB4 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMLB1 DOFF VDDC LB1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMLB2 LB1 VDDC LB2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMLB3 LB2 VDDC LB3 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMLB4 LB3 VDDC LB4 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMLB5 LB4 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * INPUT SQUARING
 * Strong pull-downs set the first thresholds near 1 V to shorten the sense swing
 XMI1N AB DON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMI1P AB DON VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMI2N A AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMI2P A AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMI3P BB DOFF VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMI4N B BB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMI4P B BB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* AC rises only once A has fallen. The ready latch is set from it, because setting
-* it from AB while A still lingers high on a slow edge pulses the gate latch.
+XMI2N A AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMI2P A AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMI5N AC A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI5P AC A VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* BB drives the turn-off stack of the driver directly, so its pull-up is wide
+XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMI3P BB DOFF VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMI4N B BB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMI4P B BB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* READY LATCH
-* Set while the terminal is below VOUT, cleared once the closed switch shows a drop
-* above Voff. Turn-on waits for it, so a switch opened early cannot close again in
-* the same half cycle, and turn-off is armed only after the switch has closed.
-* RDY = not(B and G, or RDYB)
-XMR1N RDY B R0 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMR0N R0 G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMR2N RDY RDYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMR1P R1 B VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMR0P R1 G VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMR2P RDY RDYB R1 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* RDYB = not(AC or RDY)
-XMR3N RDYB AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMR4N RDYB RDY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMR3P R2 AC VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMR4P RDYB RDY R2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* CLOSURE SENSE
+* CL rises once the switch gate is really down, past VDDC/2
+XMCLN CL GATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMCLP CL GATE VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ARM LATCH
+* Turn-off is armed by a drop above Voff with the switch closed, and disarmed
+* once the terminal is below VOUT. An armed switch cannot close again.
+* ARMB = not(CL and B, or ARM)
+XMA1N ARMB CL A1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA2N A1 B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA3N ARMB ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA1P A2 ARM VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA2P ARMB CL A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA3P ARMB B A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* ARM = not(AC or ARMB)
+XMA4N ARM AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA5N ARM ARMB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA4P A3 AC VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA5P ARM ARMB A3 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * GATE LATCH
-* GB = not(A and RDY, or G)
-XMG1N GB A G1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG2N G1 RDY GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG3N GB G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* GX = not(A and ARMB, or G)
+XMG1N GX A G1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG2N G1 ARMB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG3N GX G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMG1P G2 G VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG2P GB A G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG3P GB RDY G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* G = not(BB and RDYB, or AB, or GB)
-XMG4N G BB G3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG5N G3 RDYB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG6N G AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMG7N G GB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMG4P G4 AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMG5P G5 GB G4 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMG6P G BB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMG7P G RDYB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMG2P GX A G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG3P GX ARMB G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* G = not(AB, or GX, or ARM and BB)
+XMG4N G AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMG5N G GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMG6N G BB G3 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMG7N G3 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMG4P G4 AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG5P G5 GX G4 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG6P G BB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG7P G ARM G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 
 * DRIVER
-* Taper of about four into 0.55 pF of switch gate
-XMD1N D1 G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMD1P D1 G VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMD2N D2 D1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.3 as=2.3 pd=8.6 ps=8.6
-XMD2P D2 D1 VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.6 as=4.6 pd=17.2 ps=17.2
-XMD3N GATE D2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=31.2 ps=31.2
-* The last two PMOS sit in the switch well, because the switch gate couples above
-* VDDC and drags D2 up through the output stage
-XMD3P GATE D2 VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=17.4 pd=62.3 ps=62.3
+* DRV = not(GX, or ARM and BB). An armed turn-off reaches the switch gate in
+* two stages from BB, ahead of the latch, which follows in parallel.
+XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* The switch gate couples DRV above VDDC through the output stage, so its
+* pull-ups sit in the switch well
+XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 
 * WIRE LOAD ESTIMATE
 CWDON DON GND 3f
 CWDOFF DOFF GND 3f
 CWNA NA GND 5f
 CWG G GND 3f
-CWD2 D2 GND 10f
+CWDRV DRV GND 10f
 
 .ends gate_comparator
