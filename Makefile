@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 BENCHES := fast slow slow_fast_mode startup_fast startup_slow overdrive clamp_loop clamp_dc comparator pass_stage
 CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 
-.PHONY: all run test signoff ci junctions $(BENCHES)
+.PHONY: all run test signoff ci junctions layout layout_png $(BENCHES)
 
 all: test
 
@@ -24,3 +24,10 @@ $(BENCHES):
 junctions:
 	python3 -m measure.junctions $(CELLS) --top abarect --inst xdut --nets rfp rfn vout 0 slow \
 		-o benches/junctions.txt --save benches/junction_save.inc > /dev/null
+
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rect_core.tcl < /dev/null
+
+layout_png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png

@@ -40,6 +40,7 @@ class Bench:
 BENCHES: dict[str, Bench] = {
     "fast": Bench("steady", ("pce_pct", "vout_ratio", "reverse_charge_pct", "control_current_ua",
                              "gate_edges", "gate_edges_min", "lateness_ns", "input_peak_v")),
+    "core_fast": Bench("steady", ("pce_pct", "vout_ratio", "reverse_charge_pct", "control_current_ua", "gate_edges", "gate_edges_min", "lateness_ns", "input_peak_v")),
     "slow": Bench("steady", ("pce_pct", "vout_ratio", "reverse_charge_pct", "input_peak_v")),
     "slow_fast_mode": Bench("steady", ("pce_pct", "reverse_charge_pct", "gate_edges",
                                        "gate_edges_min", "input_peak_v")),
