@@ -30,5 +30,4 @@ XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=11
 XMLA DON FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.3 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=11 ps=11
 XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.3 ad=0.12 as=0.12 pd=1.4 ps=1.4
-CWNA NA GND 10f
 .ends speed_leg

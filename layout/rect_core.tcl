@@ -335,17 +335,95 @@ set taps [list \
 ]
 
 # ROWS
-# A row entry: name type w l nf drain gate source body. Even columns take the
-# drain. Each terminal rises on metal2 from its via1 to its net's track.
+# A device entry is: name type w l nf drain gate source body, with w the total
+# width and the drain on the even columns. A matched entry is: name type w l
+# fingers body, one single-finger device per {drain gate source} in fingers,
+# each on its own diffusion inside one guard ring.
 
 set row_gap 2.0
+set row_width 130.0
 set track_pitch 0.8
 set spine_pitch 0.8
 
-# Terminals of one placed device as {net x y_via kind}
+set kinds [dict create \
+    p5 sky130_fd_pr__pfet_g5v0d10v5 \
+    n5 sky130_fd_pr__nfet_g5v0d10v5 \
+    nn sky130_fd_pr__nfet_05v0_nvt]
+
+proc is_matched {entry} {
+    return [expr {[llength $entry] == 6}]
+}
+
+proc matched_pitch {l} {
+    return [expr {$l + 0.89}]
+}
+
+# Half width and half height of an entry's outline
+proc footprint {entry} {
+    global kinds
+    if {[is_matched $entry]} {
+        lassign $entry name type w l fingers
+        set n [llength $fingers]
+        set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $l / 2.0 + 0.145 + 0.67}]
+        return [list [expr {$rx + 0.5}] [half_height [dict get $kinds $type] $w]]
+    }
+    lassign $entry name type w l nf
+    set type [dict get $kinds $type]
+    return [list [half_width $type $l $nf] [half_height $type [expr {double($w) / $nf}]]]
+}
+
+proc draw_entry {entry} {
+    global kinds
+    lassign $entry name type w l
+    set type [dict get $kinds $type]
+    set p [sky130::${type}_defaults]
+    if {[is_matched $entry]} {
+        set nf [llength [lindex $entry 4]]
+        dict set p doverlap 0
+        dict set p w $w
+    } else {
+        set nf [lindex $entry 4]
+        dict set p w [expr {double($w) / $nf}]
+    }
+    dict set p l $l
+    dict set p nf $nf
+    dict set p viagl 100
+    dict set p viagr 100
+    cellname create dev_$name
+    load dev_$name
+    box values 0 0 0 0
+    sky130::${type}_draw $p
+    load rect_core
+    select clear
+}
+
+# Terminals of a placed entry as {net x y_via kind}
 proc terminals {entry x y} {
-    lassign $entry name type w l nf drain gate source body
+    global kinds
     set result {}
+    if {[is_matched $entry]} {
+        lassign $entry name type w l fingers body
+        set type [dict get $kinds $type]
+        set n [llength $fingers]
+        set offset [expr {$l / 2.0 + 0.145}]
+        set top [expr {$y + $w / 2.0 - 0.19}]
+        set i 0
+        foreach finger $fingers {
+            lassign $finger drain gate source
+            set xf [expr {$x + ($i - ($n - 1) / 2.0) * [matched_pitch $l]}]
+            set side [expr {$i % 2 == 0 ? -1 : 1}]
+            lappend result [list $drain [expr {$xf + $side * $offset}] $top column]
+            lappend result [list $source [expr {$xf - $side * $offset}] $top column]
+            lappend result [list $gate $xf [expr {$y + [gate_y $type $w]}] bar]
+            incr i
+        }
+        set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $offset + 0.67}]
+        lappend result [list $body [expr {$x + $rx}] [expr {$y + [ring_y $type $w] - 0.4}] column]
+        return $result
+    }
+    lassign $entry name type w l nf drain gate source body
+    set type [dict get $kinds $type]
+    set w [expr {double($w) / $nf}]
     set top [expr {$y + $w / 2.0 - 0.19}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
@@ -356,22 +434,70 @@ proc terminals {entry x y} {
     return $result
 }
 
+# Rename a block's entries for one instance: ports through the map, inner
+# nets and device names with the prefix
+proc instance {entries prefix map} {
+    set result {}
+    foreach entry $entries {
+        set renamed [list ${prefix}_[lindex $entry 0] {*}[lrange $entry 1 3]]
+        set rename {net {
+            upvar map map prefix prefix
+            if {[dict exists $map $net]} {
+                return [dict get $map $net]
+            }
+            return ${prefix}_$net
+        }}
+        if {[is_matched $entry]} {
+            set fingers {}
+            foreach finger [lindex $entry 4] {
+                lappend fingers [lmap net $finger {apply $rename $net}]
+            }
+            lappend renamed $fingers [apply $rename [lindex $entry 5]]
+        } else {
+            lappend renamed [lindex $entry 4] {*}[lmap net [lrange $entry 5 8] {apply $rename $net}]
+        }
+        lappend result $renamed
+    }
+    return $result
+}
+
+# Split entries into rows no wider than row_width
+proc fill {entries} {
+    global row_gap row_width
+    set rows {}
+    set current {}
+    set width 0.0
+    foreach entry $entries {
+        set size [expr {2.0 * [lindex [footprint $entry] 0] + $row_gap}]
+        if {$width + $size > $row_width && [llength $current] > 0} {
+            lappend rows $current
+            set current {}
+            set width 0.0
+        }
+        lappend current $entry
+        set width [expr {$width + $size}]
+    }
+    if {[llength $current] > 0} {
+        lappend rows $current
+    }
+    return $rows
+}
+
 # Place a row with its bottom at y; returns {terminals top_y right_x}
 proc row {entries x0 y} {
-    global row_gap
+    global row_gap kinds
     set x $x0
     set top $y
     set all {}
     foreach entry $entries {
-        lassign $entry name type w l nf
-        set hw [half_width $type $l $nf]
-        set hh [half_height $type $w]
+        lassign [footprint $entry] hw hh
         set cx [expr {$x + $hw}]
         set cy [expr {$y + $hh}]
-        device $name $type $w $l $nf
-        place $name $cx $cy
-        if {$nf > 1} {
-            gate_bars $type $cx $cy $w $l $nf
+        draw_entry $entry
+        place [lindex $entry 0] $cx $cy
+        if {![is_matched $entry] && [lindex $entry 4] > 1} {
+            lassign $entry name type w l nf
+            gate_bars [dict get $kinds $type] $cx $cy [expr {double($w) / $nf}] $l $nf
         }
         lappend all {*}[terminals $entry $cx $cy]
         set x [expr {$cx + $hw + $row_gap}]
@@ -382,15 +508,17 @@ proc row {entries x0 y} {
     return [list $all $top [expr {$x - $row_gap}]]
 }
 
-# Lift every terminal to the track of its net in the channel starting at y
-# (nets in the order of tracks). Returns the track y of each net.
-proc channel {terminals nets y} {
+# Lift every terminal on metal2 to its net's track in the channel starting at
+# y. Returns the track height of each net.
+proc channel {terminals y} {
     global track_pitch
     set tracks [dict create]
-    set i 0
-    foreach net $nets {
-        dict set tracks $net [expr {$y + 0.6 + $i * $track_pitch}]
-        incr i
+    set landings [dict create]
+    foreach t $terminals {
+        set net [lindex $t 0]
+        if {![dict exists $tracks $net]} {
+            dict set tracks $net [expr {$y + 0.6 + [dict size $tracks] * $track_pitch}]
+        }
     }
     foreach t $terminals {
         lassign $t net x yv kind
@@ -401,64 +529,224 @@ proc channel {terminals nets y} {
             centred via1 $x $yv 0.32 0.26
         }
         rect m2 [expr {$x - 0.08}] $yv [expr {$x + 0.08}] $ty
-        centred m2 $x $ty 0.28 0.46
-        centred via2 $x $ty 0.28 0.28
+        dict lappend landings $net $x
+    }
+
+    # Terminals of one net closer than a via pitch share one landing
+    dict for {net xs} $landings {
+        set ty [dict get $tracks $net]
+        set xs [lsort -real $xs]
+        set first [lindex $xs 0]
+        set last $first
+        foreach x [concat [lrange $xs 1 end] 1e9] {
+            if {$x - $last < 0.7} {
+                set last $x
+                continue
+            }
+            rect m2 [expr {$first - 0.14}] [expr {$ty - 0.23}] [expr {$last + 0.14}] [expr {$ty + 0.23}]
+            centred via2 $first $ty 0.28 0.28
+            set first $x
+            set last $x
+        }
     }
     return $tracks
-}
-
-# Draw the tracks of a channel from each net's leftmost point to its right end
-proc tracks {tracks spans} {
-    dict for {net ty} $tracks {
-        lassign [dict get $spans $net] x1 x2
-        rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
-    }
 }
 
 # BULK SWITCHES
 # XMB1 and XMB2 in the well they switch, the native start-up diode beside them
 
-set bulk_rows {
-    {XMB1P sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2 WELLP VOUT RFP WELLP}
-    {XMB2P sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2 WELLP RFP VOUT WELLP}
-    {XMB3P sky130_fd_pr__nfet_05v0_nvt 4 0.9 1 RFP RFP WELLP GND}
-    {XMB3N sky130_fd_pr__nfet_05v0_nvt 4 0.9 1 RFN RFN WELLN GND}
-    {XMB2N sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2 WELLN RFN VOUT WELLN}
-    {XMB1N sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2 WELLN VOUT RFN WELLN}
+set bulk_switch {
+    {XMB1 p5 20 0.5 2 WELL VOUT RF WELL}
+    {XMB2 p5 20 0.5 2 WELL RF VOUT WELL}
+    {XMB3 nn 4 0.9 1 RF RF WELL GND}
 }
+
+# GATE COMPARATOR
+# The reference diode XMPR sits between its two sense devices, with a dummy at
+# each end, so that the three see the same surroundings.
+
+set comparator_matched {
+    {XMPARB p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
+}
+
+set comparator {
+    {XMCA  p5 5    5   1 VDDC NA VDDC WELL}
+    {XMRR1 n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMRR2 n5 0.42 18  1 NR1 VDDC NR2 GND}
+    {XMRR3 n5 0.42 18  1 NR2 VDDC NR3 GND}
+    {XMRR4 n5 0.42 18  1 NR3 VDDC NR4 GND}
+    {XMRR5 n5 0.42 18  1 NR4 VDDC NR5 GND}
+    {XMRR6 n5 0.42 18  1 NR5 VDDC NR6 GND}
+    {XMRR7 n5 0.42 18  1 NR6 VDDC NR7 GND}
+    {XMRR8 n5 0.42 18  1 NR7 VDDC GND GND}
+    {XMLA1 n5 0.42 20  1 DON VDDC LA1 GND}
+    {XMLA2 n5 0.42 20  1 LA1 VDDC LA2 GND}
+    {XMLA3 n5 0.42 20  1 LA2 VDDC LA3 GND}
+    {XMLA4 n5 0.42 20  1 LA3 VDDC LA4 GND}
+    {XMLA5 n5 0.42 20  1 LA4 VDDC GND GND}
+    {XMLB1 n5 0.42 8   1 DOFF VDDC LB1 GND}
+    {XMLB2 n5 0.42 8   1 LB1 VDDC LB2 GND}
+    {XMLB3 n5 0.42 8   1 LB2 VDDC LB3 GND}
+    {XMLB4 n5 0.42 8   1 LB3 VDDC LB4 GND}
+    {XMLB5 n5 0.42 8   1 LB4 VDDC GND GND}
+    {XMI1N n5 2    0.5 1 AB DON GND GND}
+    {XMI1P p5 1    0.5 1 AB DON VDDC VDDC}
+    {XMI2N n5 1    0.5 1 A AB GND GND}
+    {XMI2P p5 2    0.5 1 A AB VDDC VDDC}
+    {XMI3N n5 2    0.5 1 BB DOFF GND GND}
+    {XMI3P p5 1    0.5 1 BB DOFF VDDC VDDC}
+    {XMI4N n5 1    0.5 1 B BB GND GND}
+    {XMI4P p5 2    0.5 1 B BB VDDC VDDC}
+    {XMI5N n5 1    0.5 1 AC A GND GND}
+    {XMI5P p5 2    0.5 1 AC A VDDC VDDC}
+    {XMR1N n5 1    0.5 1 RDY B R0 GND}
+    {XMR0N n5 1    0.5 1 R0 G GND GND}
+    {XMR2N n5 1    0.5 1 RDY RDYB GND GND}
+    {XMR1P p5 2    0.5 1 R1 B VDDC VDDC}
+    {XMR0P p5 2    0.5 1 R1 G VDDC VDDC}
+    {XMR2P p5 2    0.5 1 RDY RDYB R1 VDDC}
+    {XMR3N n5 1    0.5 1 RDYB AC GND GND}
+    {XMR4N n5 1    0.5 1 RDYB RDY GND GND}
+    {XMR3P p5 2    0.5 1 R2 AC VDDC VDDC}
+    {XMR4P p5 2    0.5 1 RDYB RDY R2 VDDC}
+    {XMG1N n5 2    0.5 1 GB A G1 GND}
+    {XMG2N n5 2    0.5 1 G1 RDY GND GND}
+    {XMG3N n5 1    0.5 1 GB G GND GND}
+    {XMG1P p5 2    0.5 1 G2 G VDDC VDDC}
+    {XMG2P p5 2    0.5 1 GB A G2 VDDC}
+    {XMG3P p5 2    0.5 1 GB RDY G2 VDDC}
+    {XMG4N n5 2    0.5 1 G BB G3 GND}
+    {XMG5N n5 2    0.5 1 G3 RDYB GND GND}
+    {XMG6N n5 1    0.5 1 G AB GND GND}
+    {XMG7N n5 1    0.5 1 G GB GND GND}
+    {XMG4P p5 4    0.5 1 G4 AB VDDC VDDC}
+    {XMG5P p5 4    0.5 1 G5 GB G4 VDDC}
+    {XMG6P p5 4    0.5 1 G BB G5 VDDC}
+    {XMG7P p5 4    0.5 1 G RDYB G5 VDDC}
+    {XMD1N n5 2    0.5 1 D1 G GND GND}
+    {XMD1P p5 4    0.5 1 D1 G VDDC VDDC}
+    {XMD2N n5 8    0.5 1 D2 D1 GND GND}
+    {XMD2P p5 16   0.5 1 D2 D1 VDDC WELL}
+    {XMD3N n5 30   0.5 2 GATE D2 GND GND}
+    {XMD3P p5 60   0.5 4 GATE D2 VDDC WELL}
+}
+
+# SPEED BANK
+# Each fast leg's sense pair and reference are split in two fingers and laid
+# out as A B R R B A between dummies, a common centroid for all three.
+
+set speed_bank {
+    {XMPD  n5 0.42 20  1 SLOW VDDC PD1 GND}
+    {XMPD2 n5 0.42 20  1 PD1 VDDC GND GND}
+    {XMS1N n5 4    0.5 1 FAST0 SLOW GND GND}
+    {XMS1P p5 0.42 4   1 FAST0 SLOW VDDC VDDC}
+    {XMS2N n5 0.42 0.5 1 SLOWB FAST0 GND GND}
+    {XMS2P p5 0.84 0.5 1 SLOWB FAST0 VDDC VDDC}
+    {XMS3N n5 0.42 0.5 1 FAST SLOWB GND GND}
+    {XMS3P p5 0.84 0.5 1 FAST SLOWB VDDC VDDC}
+}
+
+set speed_leg_matched {
+    {XMPARB p5 2.5 0.5 {{WELL WELL WELL} {DON NA RF} {DOFF NA RF} {NA NA VDDC} {NA NA VDDC} {DOFF NA RF} {DON NA RF} {WELL WELL WELL}} WELL}
+}
+
+set speed_leg {
+    {XMRR n5 0.42 12  1 NA FAST GND GND}
+    {XMSW p5 0.42 0.5 1 NA FAST VDDC WELL}
+    {XMCA p5 10   5   1 VDDC NA VDDC WELL}
+    {XMLA n5 0.42 8.3 1 DON FAST GND GND}
+    {XMLB n5 0.42 3.3 1 DOFF FAST GND GND}
+}
+
+# INSTANCES
+
+set side_p {RF RFP WELL WELLP GATE GATEP DON DONP DOFF DOFFP VDDC VDDC GND GND VOUT VOUT}
+set side_n {RF RFN WELL WELLN GATE GATEN DON DONN DOFF DOFFN VDDC VDDC GND GND VOUT VOUT}
+set bank_ports {SLOW SLOW VDDC VDDC GND GND}
+
+set blocks [list \
+    [concat [instance $bulk_switch BULKP $side_p] [instance $bulk_switch BULKN $side_n]] \
+    [concat [instance $speed_bank BANK $bank_ports] \
+        [instance [concat $speed_leg_matched $speed_leg] LEGP [concat $side_p FAST BANK_FAST]] \
+        [instance [concat $speed_leg_matched $speed_leg] LEGN [concat $side_n FAST BANK_FAST]]] \
+    [instance [concat $comparator_matched $comparator] CMPP $side_p] \
+    [instance [concat $comparator_matched $comparator] CMPN $side_n] \
+]
 
 # CHANNELS AND SPINES
 
 set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
 set channel0_y [expr {$top_of_pass + 0.5}]
-set channel0_top [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch}]
-
-set row_y [expr {$channel0_top + 1.0}]
-lassign [row $bulk_rows 7.5 $row_y] bulk_terms bulk_top bulk_right
-set bulk_nets {RFP RFN VOUT GND WELLP WELLN}
-set bulk_tracks [channel $bulk_terms $bulk_nets [expr {$bulk_top + 0.5}]]
-
-set right [expr {max($bulk_right, 2.0 * $axis) + 2.0}]
-set spine_x [dict create]
-set i 0
-foreach net $pass_nets {
-    dict set spine_x $net [expr {$right + $i * $spine_pitch}]
-    incr i
-}
-
-# Channel 0: tracks from the stage's tap points to the spines, and drops on
-# metal4 from each track down to its tap
 set tracks0 [dict create]
-set i 0
 foreach net $pass_nets {
-    dict set tracks0 $net [expr {$channel0_y + 0.6 + $i * $track_pitch}]
-    incr i
+    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
 }
 set spans0 [dict create]
 foreach tap $taps {
+    lassign $tap net x
+    dict set spans0 $net [list $x $x]
+}
+set channels [list [list $tracks0 $spans0]]
+
+set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
+set right [expr {2.0 * $axis}]
+foreach block $blocks {
+    foreach entries [fill $block] {
+        lassign [row $entries 0.0 $y] terms top row_right
+        set tracks [channel $terms [expr {$top + 0.5}]]
+        set spans [dict create]
+        foreach t $terms {
+            lassign $t net x
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] x1 x2
+                dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+        lappend channels [list $tracks $spans]
+        set right [expr {max($right, $row_right)}]
+        set y [expr {$top + 0.5 + 1.2 + [dict size $tracks] * $track_pitch + 1.0}]
+    }
+}
+
+# A spine for every net that meets more than one channel
+set count [dict create]
+foreach channel $channels {
+    foreach net [dict keys [lindex $channel 0]] {
+        dict incr count $net
+    }
+}
+set spine_x [dict create]
+dict for {net n} $count {
+    if {$n > 1} {
+        dict set spine_x $net [expr {$right + 2.0 + [dict size $spine_x] * $spine_pitch}]
+    }
+}
+
+set spine_y [dict create]
+foreach channel $channels {
+    lassign $channel tracks spans
+    dict for {net ty} $tracks {
+        lassign [dict get $spans $net] x1 x2
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set x2 [expr {max($x2, $sx)}]
+            centred via3 $sx $ty 0.32 0.32
+            dict lappend spine_y $net $ty
+        }
+        rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
+    }
+}
+dict for {net sx} $spine_x {
+    set ys [lsort -real [dict get $spine_y $net]]
+    rect m4 [expr {$sx - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx + 0.2}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# Drops on metal4 from channel 0 down to the pass stage
+foreach tap $taps {
     lassign $tap net x y kind
     set ty [dict get $tracks0 $net]
-    dict set spans0 $net [list $x [dict get $spine_x $net]]
     rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + 0.2}]
     centred via3 $x $ty 0.32 0.32
     if {$kind eq "bus"} {
@@ -470,49 +758,21 @@ foreach tap $taps {
         stack_m1_m4 $x $y
     }
 }
-tracks $tracks0 $spans0
-
-# Spans of the bulk channel reach the spines
-set spans1 [dict create]
-foreach t $bulk_terms {
-    lassign $t net x
-    if {[dict exists $spans1 $net]} {
-        lassign [dict get $spans1 $net] x1 x2
-        dict set spans1 $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        dict set spans1 $net [list $x $x]
-    }
-}
-dict for {net span} $spans1 {
-    lassign $span x1 x2
-    dict set spans1 $net [list $x1 [dict get $spine_x $net]]
-}
-tracks $bulk_tracks $spans1
-
-# Spines from channel 0 to the highest track of each net
-dict for {net sx} $spine_x {
-    set y1 [dict get $tracks0 $net]
-    set y2 $y1
-    if {[dict exists $bulk_tracks $net]} {
-        set y2 [dict get $bulk_tracks $net]
-        centred via3 $sx $y2 0.32 0.32
-    }
-    centred via3 $sx $y1 0.32 0.32
-    rect m4 [expr {$sx - 0.2}] [expr {$y1 - 0.3}] [expr {$sx + 0.2}] [expr {$y2 + 0.3}]
-}
 
 # LABELS
 label_at RFP metal3 3.0 4.0
 label_at RFN metal3 [expr {2.0 * $axis - 3.0}] 4.0
 label_at VOUT metal3 [expr {$axis - 1.5}] [expr {$top_of_pass - 1.0}]
-rect m3 0 [expr {$top_of_pass + 40}] 1 [expr {$top_of_pass + 41}]
-label_at VDDC metal3 0.5 [expr {$top_of_pass + 40.5}]
-rect m3 3 [expr {$top_of_pass + 40}] 4 [expr {$top_of_pass + 41}]
-label_at SLOW metal3 3.5 [expr {$top_of_pass + 40.5}]
 label_at GND metal3 $axis 10.0
-dict for {net ty} $tracks0 {
-    if {$net in {GATEP GATEN WELLP WELLN}} {
-        label_at $net metal3 [expr {[dict get $spine_x $net] - 1.0}] $ty
+foreach net {GATEP GATEN WELLP WELLN} {
+    label_at $net metal3 [expr {[dict get $spine_x $net] - 1.0}] [dict get $tracks0 $net]
+}
+set vddc_y [lindex [lsort -real [dict get $spine_y VDDC]] 0]
+label_at VDDC metal4 [dict get $spine_x VDDC] [expr {$vddc_y + 0.4}]
+foreach channel $channels {
+    lassign $channel tracks spans
+    if {[dict exists $tracks SLOW]} {
+        label_at SLOW metal3 [expr {[lindex [dict get $spans SLOW] 0] - 0.25}] [dict get $tracks SLOW]
     }
 }
 
