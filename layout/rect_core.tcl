@@ -1,22 +1,14 @@
-# Magic layout of rect_core, drawn with the kit's device generators.
-#
-# Units are microns. Devices are generator subcells, placed by their centres.
-# The pass stage has its own straps and buses. The other blocks sit in rows, and
-# every terminal of a row is lifted on metal2 to a channel above the row, where
-# each net owns one metal3 track. A net that meets more than one channel also
-# owns a metal4 spine at the right of the rows, with a via3 on each of its tracks.
-
 # CURRENT DENSITY
-# The switch paths are sized for 30 mA peak against the average-current limits
-# of the kit's technology LEF for sky130_fd_sc_hd (layers met1 to met3,
-# DCCURRENTDENSITY AVERAGE at Tj = 90 C): 2.8 mA/um on met1 and met2, 6.8 mA/um
-# on met3. Only the peak is held to the average limit, so the real margin is
-# several times larger (the switch average is about 1 mA).
+# The switch paths carry 30 mA peak within the average-current limits of the
+# SKY130 high-density standard cell library's technology LEF (nominal corner),
+# layer sections met1, met2 and met3, DCCURRENTDENSITY AVERAGE at Tj = 90 C:
+# 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3. The average switch current
+# is about 1 mA, so holding the peak to these limits leaves a wide margin.
 #  - RFP, RFN, VOUT and GND buses: met3, 6 um wide, 40 mA.
-#  - Straps: met2 and met3 stacked, two 4.425 um straps per net and device,
-#    43 mA each, with via2 between every pair of fingers.
-#  - Finger columns: met1, 0.23 um, fed every 5 um by a strap, so no column
-#    segment carries more than 0.6 mA at the 30 mA peak.
+#  - Straps: met2 and met3 stacked, 2.783 um wide, three per net and device,
+#    26 mA each, with via2 between every pair of fingers.
+#  - Finger columns: met1 widened to 0.4 um. A strap feeds them every 3.3 um,
+#    so a column carries at most 1.1 mA (2.8 mA/um) in MN and 0.55 mA in MP.
 
 drc off
 cellname create rect_core
@@ -149,8 +141,9 @@ proc gate_bars {type x y w l nf} {
 }
 
 # PASS STAGE
-# Columns alternate: even ones (both ends) carry the terminal on the outer bus
-# for MP and MN, the odd ones the centre bus. Each device has four strap levels.
+# Even columns (both ends) of MP and MN carry the terminal on the outer bus,
+# odd ones the centre bus (VOUT for MP, GND for MN). Six strap levels cross each
+# 20 um finger, alternating between the two nets.
 
 set pass_mn_y 15.3
 set pass_mp_y 40.1
@@ -162,21 +155,27 @@ proc mirror {x} {
 }
 
 proc level {y i} {
-    set y1 [expr {$y - 9.6 + $i * 4.925}]
-    return [list $y1 [expr {$y1 + 4.425}]]
+    set y1 [expr {$y - 9.6 + $i * 3.283}]
+    return [list $y1 [expr {$y1 + 2.783}]]
 }
 
-# Strap of one level over the listed devices, from the first column of its
-# parity to the bus edge at bus_x (the side of the bus facing the devices)
+# Strap of one level over the listed devices {x y l nf w}, from the first
+# column of its parity to the far edge of its bus. Columns outside the level
+# get no via.
 proc strap {side parity bus_lo bus_hi y1 y2 devices} {
-    set xs {}
+    set vias {}
     foreach dev $devices {
-        lassign $dev x l nf
+        lassign $dev x y l nf w
+        set vy1 [expr {max($y1 + 0.05, $y - $w / 2.0 + 0.1)}]
+        set vy2 [expr {min($y2 - 0.05, $y + $w / 2.0 - 0.1)}]
+        if {$vy2 - $vy1 < 0.4} {
+            continue
+        }
         for {set k $parity} {$k <= $nf} {incr k 2} {
-            lappend xs [expr {$x + [column_x $l $nf $k]}]
+            lappend vias [list [expr {$x + [column_x $l $nf $k]}] $vy1 $vy2]
         }
     }
-    set xs [lsort -real $xs]
+    set xs [lsort -real [lmap via $vias {lindex $via 0}]]
     if {$side eq "low"} {
         set x1 [expr {$bus_lo + 0.5}]
         set x2 [expr {[lindex $xs end] + 0.43}]
@@ -186,13 +185,14 @@ proc strap {side parity bus_lo bus_hi y1 y2 devices} {
     }
     rect m2 $x1 $y1 $x2 $y2
     rect m3 $x1 $y1 $x2 $y2
-    set vy1 [expr {$y1 + 0.05}]
-    set vy2 [expr {$y2 - 0.05}]
-    foreach cx $xs {
+    foreach via $vias {
+        lassign $via cx vy1 vy2
         rect via1 [expr {$cx - 0.13}] $vy1 [expr {$cx + 0.13}] $vy2
     }
+    set vy1 [expr {$y1 + 0.05}]
+    set vy2 [expr {$y2 - 0.05}]
     foreach dev $devices {
-        lassign $dev x l nf
+        lassign $dev x y l nf
         for {set i 0} {$i < $nf} {incr i} {
             set fx [expr {$x + [finger_x $l $nf $i]}]
             if {$fx - 0.14 > $x1 + 0.05 && $fx + 0.14 < $x2 - 0.05} {
@@ -207,7 +207,7 @@ proc strap {side parity bus_lo bus_hi y1 y2 devices} {
 # Via1 where a ground strap crosses an NMOS guard ring side
 proc ring_taps {x1 x2 y1 y2 devices} {
     foreach dev $devices {
-        lassign $dev x l nf
+        lassign $dev x y l nf
         foreach rx [list [expr {$x - [ring_x $l $nf]}] [expr {$x + [ring_x $l $nf]}]] {
             if {$rx - 0.3 > $x1 && $rx + 0.3 < $x2} {
                 rect via1 [expr {$rx - 0.13}] [expr {$y1 + 0.05}] [expr {$rx + 0.13}] [expr {$y2 - 0.05}]
@@ -216,13 +216,21 @@ proc ring_taps {x1 x2 y1 y2 devices} {
     }
 }
 
+# Finger columns widened to 0.4 um of metal1 for current
+proc columns {x y l nf w} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + [column_x $l $nf $k]}]
+        rect m1 [expr {$cx - 0.2}] [expr {$y - $w / 2.0}] [expr {$cx + 0.2}] [expr {$y + $w / 2.0}]
+    }
+}
+
 # One side of the pass stage. sign is +1 for the RFP side (outer bus at the
 # left) and -1 for the RFN side.
 proc pass_side {sign mp mn mnat} {
     global pass_mn_y pass_mp_y bus_width axis
+    set centre [list [expr {$axis - $bus_width / 2.0}] [expr {$axis + $bus_width / 2.0}]]
     if {$sign > 0} {
         set outer [list 0 $bus_width]
-        set centre [list [expr {$axis - $bus_width / 2.0}] [expr {$axis + $bus_width / 2.0}]]
         set outer_side low
         set centre_side high
         set mp_x 16.6
@@ -230,7 +238,6 @@ proc pass_side {sign mp mn mnat} {
         set nat_x 20.6
     } else {
         set outer [list [expr {2.0 * $axis - $bus_width}] [expr {2.0 * $axis}]]
-        set centre [list [expr {$axis - $bus_width / 2.0}] [expr {$axis + $bus_width / 2.0}]]
         set outer_side high
         set centre_side low
         set mp_x [mirror 16.6]
@@ -247,13 +254,15 @@ proc pass_side {sign mp mn mnat} {
     gate_bars pfet $mp_x $pass_mp_y 20 0.5 20
     gate_bars nfet $mn_x $pass_mn_y 20 0.5 10
     gate_bars nfet $nat_x $pass_mn_y 10 0.9 2
+    columns $mp_x $pass_mp_y 0.5 20 20
+    columns $mn_x $pass_mn_y 0.5 10 20
+    columns $nat_x $pass_mn_y 0.9 2 10
 
-    set mp_dev [list [list $mp_x 0.5 20]]
-    set mn_dev [list [list $mn_x 0.5 10]]
-    set both [list [list $mn_x 0.5 10] [list $nat_x 0.9 2]]
+    set mp_dev [list [list $mp_x $pass_mp_y 0.5 20 20]]
+    set mn_dev [list [list $mn_x $pass_mn_y 0.5 10 20]]
+    set both [concat $mn_dev [list [list $nat_x $pass_mn_y 0.9 2 10]]]
 
-    # MP: levels 0 and 2 to the outer bus, 1 and 3 to VOUT
-    foreach i {0 1 2 3} {
+    foreach i {0 1 2 3 4 5} {
         lassign [level $pass_mp_y $i] y1 y2
         if {$i % 2 == 0} {
             strap $outer_side 1 {*}$outer $y1 $y2 $mp_dev
@@ -262,22 +271,18 @@ proc pass_side {sign mp mn mnat} {
         }
     }
 
-    # MN and the native device: level 0 reaches MN only, level 3 passes over the
-    # native device's top, and levels 1 and 2 take both
-    lassign [level $pass_mn_y 0] y1 y2
-    if {$sign > 0} {
-        strap $outer_side 0 {*}$outer $y1 $y2 $mn_dev
-    } else {
-        strap $outer_side 0 {*}$outer $y1 $y2 $mn_dev
+    # Level 1 stays off the native device, whose gate rises through it
+    foreach i {0 1 2 3 4 5} {
+        lassign [level $pass_mn_y $i] y1 y2
+        if {$i % 2 == 0} {
+            set span [strap $centre_side 1 {*}$centre $y1 $y2 $both]
+            ring_taps {*}$span $y1 $y2 $both
+        } elseif {$i == 1} {
+            strap $outer_side 0 {*}$outer $y1 $y2 $mn_dev
+        } else {
+            strap $outer_side 0 {*}$outer $y1 $y2 $both
+        }
     }
-    lassign [level $pass_mn_y 1] y1 y2
-    set span [strap $centre_side 1 {*}$centre $y1 $y2 $both]
-    ring_taps {*}$span $y1 $y2 $both
-    lassign [level $pass_mn_y 2] y1 y2
-    strap $outer_side 0 {*}$outer $y1 $y2 $both
-    lassign [level $pass_mn_y 3] y1 y2
-    set span [strap $centre_side 1 {*}$centre $y1 $y2 $mn_dev]
-    ring_taps {*}$span $y1 $y2 $both
 }
 
 pass_side 1 MP1 MN1 MN3
@@ -294,13 +299,8 @@ rect m3 $centre_lo 0 $centre_hi [expr {$split_y - 0.5}]
 rect m3 $centre_lo [expr {$split_y + 0.5}] $centre_hi $top_of_pass
 
 # Low-side gates: each NMOS pair takes its gate from the opposite terminal on
-# metal4 under the stage, dropped from the bottom gate bars on metal2
-proc low_gate {x y_bar y_wire} {
-    centred via1 $x $y_bar 0.32 0.26
-    rect m2 [expr {$x - 0.2}] [expr {$y_wire - 0.2}] [expr {$x + 0.2}] [expr {$y_bar + 0.13}]
-    stack_m2_m4 $x $y_wire
-}
-
+# a metal4 wire under the stage. MN drops from its bottom gate bar on metal2,
+# the native device on metal4 across the straps below it.
 set mn_bar [expr {$pass_mn_y - [gate_y nfet 20]}]
 set nat_bar [expr {$pass_mn_y - [gate_y nfet 10]}]
 set mn_drop [expr {12.45 + [finger_x 0.5 10 0]}]
@@ -308,10 +308,26 @@ set nat_drop [expr {20.6 + [finger_x 0.9 2 0]}]
 set gate_rfn_y 2.4
 set gate_rfp_y 1.0
 
+proc low_gate {x y_bar y_wire} {
+    centred via1 $x $y_bar 0.32 0.26
+    rect m2 [expr {$x - 0.2}] [expr {$y_wire - 0.2}] [expr {$x + 0.2}] [expr {$y_bar + 0.13}]
+    stack_m2_m4 $x $y_wire
+}
+
+# The native drop returns to metal2 under the straps, to pass the other wire
+proc native_gate {x y_bar y_wire} {
+    set y_turn 5.0
+    stack_m1_m4 $x $y_bar
+    rect m4 [expr {$x - 0.2}] $y_turn [expr {$x + 0.2}] $y_bar
+    stack_m2_m4 $x $y_turn
+    rect m2 [expr {$x - 0.2}] $y_wire [expr {$x + 0.2}] $y_turn
+    stack_m2_m4 $x $y_wire
+}
+
 low_gate $mn_drop $mn_bar $gate_rfn_y
-low_gate $nat_drop $nat_bar $gate_rfn_y
+native_gate $nat_drop $nat_bar $gate_rfn_y
 low_gate [mirror $mn_drop] $mn_bar $gate_rfp_y
-low_gate [mirror $nat_drop] $nat_bar $gate_rfp_y
+native_gate [mirror $nat_drop] $nat_bar $gate_rfp_y
 rect m4 [expr {$mn_drop - 0.2}] [expr {$gate_rfn_y - 0.3}] [expr {2.0 * $axis - 3.0}] [expr {$gate_rfn_y + 0.3}]
 centred via3 [expr {2.0 * $axis - 3.0}] $gate_rfn_y 0.32 0.32
 rect m4 3.0 [expr {$gate_rfp_y - 0.3}] [expr {[mirror $mn_drop] + 0.2}] [expr {$gate_rfp_y + 0.3}]
@@ -434,53 +450,44 @@ proc terminals {entry x y} {
     return $result
 }
 
-# Rename a block's entries for one instance: ports through the map, inner
-# nets and device names with the prefix
+# Rename a block's entries for one instance: ports through the map, inner nets
+# and device names with the prefix. Returns {row entry} pairs, the row taken
+# out of the entry.
 proc instance {entries prefix map} {
+    set rename {net {
+        upvar map map prefix prefix
+        if {[dict exists $map $net]} {
+            return [dict get $map $net]
+        }
+        return ${prefix}_$net
+    }}
     set result {}
     foreach entry $entries {
-        set renamed [list ${prefix}_[lindex $entry 0] {*}[lrange $entry 1 3]]
-        set rename {net {
-            upvar map map prefix prefix
-            if {[dict exists $map $net]} {
-                return [dict get $map $net]
-            }
-            return ${prefix}_$net
-        }}
-        if {[is_matched $entry]} {
+        set row [lindex $entry 1]
+        set renamed [list ${prefix}_[lindex $entry 0] {*}[lrange $entry 2 4]]
+        if {[llength $entry] == 7} {
             set fingers {}
-            foreach finger [lindex $entry 4] {
+            foreach finger [lindex $entry 5] {
                 lappend fingers [lmap net $finger {apply $rename $net}]
             }
-            lappend renamed $fingers [apply $rename [lindex $entry 5]]
+            lappend renamed $fingers [apply $rename [lindex $entry 6]]
         } else {
-            lappend renamed [lindex $entry 4] {*}[lmap net [lrange $entry 5 8] {apply $rename $net}]
+            lappend renamed [lindex $entry 5] {*}[lmap net [lrange $entry 6 9] {apply $rename $net}]
         }
-        lappend result $renamed
+        lappend result $row $renamed
     }
     return $result
 }
 
-# Split entries into rows no wider than row_width
-proc fill {entries} {
-    global row_gap row_width
-    set rows {}
-    set current {}
-    set width 0.0
-    foreach entry $entries {
-        set size [expr {2.0 * [lindex [footprint $entry] 0] + $row_gap}]
-        if {$width + $size > $row_width && [llength $current] > 0} {
-            lappend rows $current
-            set current {}
-            set width 0.0
+# Entries of one row, in table order
+proc pick {pairs name} {
+    set result {}
+    foreach {row entry} $pairs {
+        if {$row eq $name} {
+            lappend result $entry
         }
-        lappend current $entry
-        set width [expr {$width + $size}]
     }
-    if {[llength $current] > 0} {
-        lappend rows $current
-    }
-    return $rows
+    return $result
 }
 
 # Place a row with its bottom at y; returns {terminals top_y right_x}
@@ -556,122 +563,142 @@ proc channel {terminals y} {
 # XMB1 and XMB2 in the well they switch, the native start-up diode beside them
 
 set bulk_switch {
-    {XMB1 p5 20 0.5 2 WELL VOUT RF WELL}
-    {XMB2 p5 20 0.5 2 WELL RF VOUT WELL}
-    {XMB3 nn 4 0.9 1 RF RF WELL GND}
+    {XMB1 bulk p5 20 0.5 2 WELL VOUT RF WELL}
+    {XMB2 bulk p5 20 0.5 2 WELL RF VOUT WELL}
+    {XMB3 bulk nn 4 0.9 1 RF RF WELL GND}
 }
 
 # GATE COMPARATOR
 # The reference diode XMPR sits between its two sense devices, with a dummy at
-# each end, so that the three see the same surroundings.
-
-set comparator_matched {
-    {XMPARB p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
-}
+# each end. Each sense node stays inside the sense row, because its wiring
+# adds straight to the few femtofarads that the sense current charges.
 
 set comparator {
-    {XMCA  p5 5    5   1 VDDC NA VDDC WELL}
-    {XMRR1 n5 0.42 18  1 NA VDDC NR1 GND}
-    {XMRR2 n5 0.42 18  1 NR1 VDDC NR2 GND}
-    {XMRR3 n5 0.42 18  1 NR2 VDDC NR3 GND}
-    {XMRR4 n5 0.42 18  1 NR3 VDDC NR4 GND}
-    {XMRR5 n5 0.42 18  1 NR4 VDDC NR5 GND}
-    {XMRR6 n5 0.42 18  1 NR5 VDDC NR6 GND}
-    {XMRR7 n5 0.42 18  1 NR6 VDDC NR7 GND}
-    {XMRR8 n5 0.42 18  1 NR7 VDDC GND GND}
-    {XMLA1 n5 0.42 20  1 DON VDDC LA1 GND}
-    {XMLA2 n5 0.42 20  1 LA1 VDDC LA2 GND}
-    {XMLA3 n5 0.42 20  1 LA2 VDDC LA3 GND}
-    {XMLA4 n5 0.42 20  1 LA3 VDDC LA4 GND}
-    {XMLA5 n5 0.42 20  1 LA4 VDDC GND GND}
-    {XMLB1 n5 0.42 8   1 DOFF VDDC LB1 GND}
-    {XMLB2 n5 0.42 8   1 LB1 VDDC LB2 GND}
-    {XMLB3 n5 0.42 8   1 LB2 VDDC LB3 GND}
-    {XMLB4 n5 0.42 8   1 LB3 VDDC LB4 GND}
-    {XMLB5 n5 0.42 8   1 LB4 VDDC GND GND}
-    {XMI1N n5 2    0.5 1 AB DON GND GND}
-    {XMI1P p5 1    0.5 1 AB DON VDDC VDDC}
-    {XMI2N n5 1    0.5 1 A AB GND GND}
-    {XMI2P p5 2    0.5 1 A AB VDDC VDDC}
-    {XMI3N n5 2    0.5 1 BB DOFF GND GND}
-    {XMI3P p5 1    0.5 1 BB DOFF VDDC VDDC}
-    {XMI4N n5 1    0.5 1 B BB GND GND}
-    {XMI4P p5 2    0.5 1 B BB VDDC VDDC}
-    {XMI5N n5 1    0.5 1 AC A GND GND}
-    {XMI5P p5 2    0.5 1 AC A VDDC VDDC}
-    {XMR1N n5 1    0.5 1 RDY B R0 GND}
-    {XMR0N n5 1    0.5 1 R0 G GND GND}
-    {XMR2N n5 1    0.5 1 RDY RDYB GND GND}
-    {XMR1P p5 2    0.5 1 R1 B VDDC VDDC}
-    {XMR0P p5 2    0.5 1 R1 G VDDC VDDC}
-    {XMR2P p5 2    0.5 1 RDY RDYB R1 VDDC}
-    {XMR3N n5 1    0.5 1 RDYB AC GND GND}
-    {XMR4N n5 1    0.5 1 RDYB RDY GND GND}
-    {XMR3P p5 2    0.5 1 R2 AC VDDC VDDC}
-    {XMR4P p5 2    0.5 1 RDYB RDY R2 VDDC}
-    {XMG1N n5 2    0.5 1 GB A G1 GND}
-    {XMG2N n5 2    0.5 1 G1 RDY GND GND}
-    {XMG3N n5 1    0.5 1 GB G GND GND}
-    {XMG1P p5 2    0.5 1 G2 G VDDC VDDC}
-    {XMG2P p5 2    0.5 1 GB A G2 VDDC}
-    {XMG3P p5 2    0.5 1 GB RDY G2 VDDC}
-    {XMG4N n5 2    0.5 1 G BB G3 GND}
-    {XMG5N n5 2    0.5 1 G3 RDYB GND GND}
-    {XMG6N n5 1    0.5 1 G AB GND GND}
-    {XMG7N n5 1    0.5 1 G GB GND GND}
-    {XMG4P p5 4    0.5 1 G4 AB VDDC VDDC}
-    {XMG5P p5 4    0.5 1 G5 GB G4 VDDC}
-    {XMG6P p5 4    0.5 1 G BB G5 VDDC}
-    {XMG7P p5 4    0.5 1 G RDYB G5 VDDC}
-    {XMD1N n5 2    0.5 1 D1 G GND GND}
-    {XMD1P p5 4    0.5 1 D1 G VDDC VDDC}
-    {XMD2N n5 8    0.5 1 D2 D1 GND GND}
-    {XMD2P p5 16   0.5 1 D2 D1 VDDC WELL}
-    {XMD3N n5 30   0.5 2 GATE D2 GND GND}
-    {XMD3P p5 60   0.5 4 GATE D2 VDDC WELL}
+    {XMLA1 sense   n5 0.42 20  1 DON VDDC LA1 GND}
+    {XMI1N sense   n5 2    0.5 1 AB DON GND GND}
+    {XMI1P sense   p5 1    0.5 1 AB DON VDDC VDDC}
+    {XMPARB sense  p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMI3P sense   p5 1    0.5 1 BB DOFF VDDC VDDC}
+    {XMI3N sense   n5 2    0.5 1 BB DOFF GND GND}
+    {XMLB1 sense   n5 0.42 8   1 DOFF VDDC LB1 GND}
+    {XMLA2 ladder  n5 0.42 20  1 LA1 VDDC LA2 GND}
+    {XMLA3 ladder  n5 0.42 20  1 LA2 VDDC LA3 GND}
+    {XMLA4 ladder  n5 0.42 20  1 LA3 VDDC LA4 GND}
+    {XMLA5 ladder  n5 0.42 20  1 LA4 VDDC GND GND}
+    {XMLB2 ladder  n5 0.42 8   1 LB1 VDDC LB2 GND}
+    {XMLB3 ladder  n5 0.42 8   1 LB2 VDDC LB3 GND}
+    {XMLB4 ladder  n5 0.42 8   1 LB3 VDDC LB4 GND}
+    {XMLB5 ladder  n5 0.42 8   1 LB4 VDDC GND GND}
+    {XMCA  bias    p5 5    5   1 VDDC NA VDDC WELL}
+    {XMRR1 bias    n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMRR2 bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
+    {XMRR3 bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
+    {XMRR4 bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
+    {XMRR5 bias    n5 0.42 18  1 NR4 VDDC NR5 GND}
+    {XMRR6 bias2   n5 0.42 18  1 NR5 VDDC NR6 GND}
+    {XMRR7 bias2   n5 0.42 18  1 NR6 VDDC NR7 GND}
+    {XMRR8 bias2   n5 0.42 18  1 NR7 VDDC GND GND}
+    {XMI2N latch   n5 1    0.5 1 A AB GND GND}
+    {XMI2P latch   p5 2    0.5 1 A AB VDDC VDDC}
+    {XMI4N latch   n5 1    0.5 1 B BB GND GND}
+    {XMI4P latch   p5 2    0.5 1 B BB VDDC VDDC}
+    {XMI5N latch   n5 1    0.5 1 AC A GND GND}
+    {XMI5P latch   p5 2    0.5 1 AC A VDDC VDDC}
+    {XMR1N latch   n5 1    0.5 1 RDY B R0 GND}
+    {XMR0N latch   n5 1    0.5 1 R0 G GND GND}
+    {XMR2N latch   n5 1    0.5 1 RDY RDYB GND GND}
+    {XMR1P latch   p5 2    0.5 1 R1 B VDDC VDDC}
+    {XMR0P latch   p5 2    0.5 1 R1 G VDDC VDDC}
+    {XMR2P latch   p5 2    0.5 1 RDY RDYB R1 VDDC}
+    {XMR3N latch   n5 1    0.5 1 RDYB AC GND GND}
+    {XMR4N latch   n5 1    0.5 1 RDYB RDY GND GND}
+    {XMR3P latch   p5 2    0.5 1 R2 AC VDDC VDDC}
+    {XMR4P latch   p5 2    0.5 1 RDYB RDY R2 VDDC}
+    {XMG1N gate    n5 2    0.5 1 GB A G1 GND}
+    {XMG2N gate    n5 2    0.5 1 G1 RDY GND GND}
+    {XMG3N gate    n5 1    0.5 1 GB G GND GND}
+    {XMG1P gate    p5 2    0.5 1 G2 G VDDC VDDC}
+    {XMG2P gate    p5 2    0.5 1 GB A G2 VDDC}
+    {XMG3P gate    p5 2    0.5 1 GB RDY G2 VDDC}
+    {XMG4N gate    n5 2    0.5 1 G BB G3 GND}
+    {XMG5N gate    n5 2    0.5 1 G3 RDYB GND GND}
+    {XMG6N gate    n5 1    0.5 1 G AB GND GND}
+    {XMG7N gate    n5 1    0.5 1 G GB GND GND}
+    {XMG4P gate    p5 4    0.5 1 G4 AB VDDC VDDC}
+    {XMG5P gate    p5 4    0.5 1 G5 GB G4 VDDC}
+    {XMG6P gate    p5 4    0.5 1 G BB G5 VDDC}
+    {XMG7P gate    p5 4    0.5 1 G RDYB G5 VDDC}
+    {XMD1N gate    n5 2    0.5 1 D1 G GND GND}
+    {XMD1P gate    p5 4    0.5 1 D1 G VDDC VDDC}
+    {XMD2N gate    n5 8    0.5 1 D2 D1 GND GND}
+    {XMD2P gate    p5 16   0.5 1 D2 D1 VDDC WELL}
+    {XMD3N gate    n5 30   0.5 2 GATE D2 GND GND}
+    {XMD3P gate    p5 60   0.5 4 GATE D2 VDDC WELL}
 }
 
 # SPEED BANK
-# Each fast leg's sense pair and reference are split in two fingers and laid
-# out as A B R R B A between dummies, a common centroid for all three.
+# The SLOW input sits with the bulk switches. Each fast leg joins the rows of
+# its comparator, with its sense pair and reference split in two fingers each
+# and laid out as A B R R B A between dummies.
 
 set speed_bank {
-    {XMPD  n5 0.42 20  1 SLOW VDDC PD1 GND}
-    {XMPD2 n5 0.42 20  1 PD1 VDDC GND GND}
-    {XMS1N n5 4    0.5 1 FAST0 SLOW GND GND}
-    {XMS1P p5 0.42 4   1 FAST0 SLOW VDDC VDDC}
-    {XMS2N n5 0.42 0.5 1 SLOWB FAST0 GND GND}
-    {XMS2P p5 0.84 0.5 1 SLOWB FAST0 VDDC VDDC}
-    {XMS3N n5 0.42 0.5 1 FAST SLOWB GND GND}
-    {XMS3P p5 0.84 0.5 1 FAST SLOWB VDDC VDDC}
-}
-
-set speed_leg_matched {
-    {XMPARB p5 2.5 0.5 {{WELL WELL WELL} {DON NA RF} {DOFF NA RF} {NA NA VDDC} {NA NA VDDC} {DOFF NA RF} {DON NA RF} {WELL WELL WELL}} WELL}
+    {XMPD  bulk n5 0.42 20  1 SLOW VDDC PD1 GND}
+    {XMPD2 bulk n5 0.42 20  1 PD1 VDDC GND GND}
+    {XMS1N bulk n5 4    0.5 1 FAST0 SLOW GND GND}
+    {XMS1P bulk p5 0.42 4   1 FAST0 SLOW VDDC VDDC}
+    {XMS2N bulk n5 0.42 0.5 1 SLOWB FAST0 GND GND}
+    {XMS2P bulk p5 0.84 0.5 1 SLOWB FAST0 VDDC VDDC}
+    {XMS3N bulk n5 0.42 0.5 1 FAST SLOWB GND GND}
+    {XMS3P bulk p5 0.84 0.5 1 FAST SLOWB VDDC VDDC}
 }
 
 set speed_leg {
-    {XMRR n5 0.42 12  1 NA FAST GND GND}
-    {XMSW p5 0.42 0.5 1 NA FAST VDDC WELL}
-    {XMCA p5 10   5   1 VDDC NA VDDC WELL}
-    {XMLA n5 0.42 8.3 1 DON FAST GND GND}
-    {XMLB n5 0.42 3.3 1 DOFF FAST GND GND}
+    {XMLA   sense n5 0.42 8.3 1 DON FAST GND GND}
+    {XMPARB sense p5 2.5  0.5 {{WELL WELL WELL} {DON NA RF} {DOFF NA RF} {NA NA VDDC} {NA NA VDDC} {DOFF NA RF} {DON NA RF} {WELL WELL WELL}} WELL}
+    {XMLB   sense n5 0.42 3.3 1 DOFF FAST GND GND}
+    {XMCA   bias2 p5 10   5   1 VDDC NA VDDC WELL}
+    {XMRR   bias2 n5 0.42 12  1 NA FAST GND GND}
+    {XMSW   bias2 p5 0.42 0.5 1 NA FAST VDDC WELL}
 }
 
 # INSTANCES
+# The RFP side's blocks fill the left half of each row, the RFN side's the
+# right half.
 
-set side_p {RF RFP WELL WELLP GATE GATEP DON DONP DOFF DOFFP VDDC VDDC GND GND VOUT VOUT}
-set side_n {RF RFN WELL WELLN GATE GATEN DON DONN DOFF DOFFN VDDC VDDC GND GND VOUT VOUT}
+set side_p {RF RFP WELL WELLP GATE GATEP DON DONP DOFF DOFFP VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
+set side_n {RF RFN WELL WELLN GATE GATEN DON DONN DOFF DOFFN VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
 set bank_ports {SLOW SLOW VDDC VDDC GND GND}
 
-set blocks [list \
-    [concat [instance $bulk_switch BULKP $side_p] [instance $bulk_switch BULKN $side_n]] \
-    [concat [instance $speed_bank BANK $bank_ports] \
-        [instance [concat $speed_leg_matched $speed_leg] LEGP [concat $side_p FAST BANK_FAST]] \
-        [instance [concat $speed_leg_matched $speed_leg] LEGN [concat $side_n FAST BANK_FAST]]] \
-    [instance [concat $comparator_matched $comparator] CMPP $side_p] \
-    [instance [concat $comparator_matched $comparator] CMPN $side_n] \
-]
+set left [concat \
+    [instance $bulk_switch BULKP $side_p] \
+    [instance $speed_bank BANK $bank_ports] \
+    [instance $comparator CMPP $side_p] \
+    [instance $speed_leg LEGP $side_p]]
+set right [concat \
+    [instance $bulk_switch BULKN $side_n] \
+    [instance $comparator CMPN $side_n] \
+    [instance $speed_leg LEGN $side_n]]
+
+# Legs' sense devices go to the ends of the sense row, next to their loads
+proc sense_row {pairs} {
+    set entries [pick $pairs sense]
+    set legs [lsearch -all -inline -glob $entries LEG*]
+    set units [lsearch -all -inline -not -glob $entries LEG*]
+    return [list [lindex $legs 0] {*}[lrange $units 0 2] [lindex $legs 1] {*}[lrange $units 3 end] [lindex $legs 2]]
+}
+
+set row_names {bulk sense ladder bias bias2 latch gate}
+set half_width 0.0
+foreach side [list $left $right] {
+    foreach name $row_names {
+        set width 0.0
+        foreach entry [pick $side $name] {
+            set width [expr {$width + 2.0 * [lindex [footprint $entry] 0] + $row_gap}]
+        }
+        set half_width [expr {max($half_width, $width)}]
+    }
+}
+set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
 
 # CHANNELS AND SPINES
 
@@ -689,58 +716,91 @@ foreach tap $taps {
 set channels [list [list $tracks0 $spans0]]
 
 set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
-set right [expr {2.0 * $axis}]
-foreach block $blocks {
-    foreach entries [fill $block] {
-        lassign [row $entries 0.0 $y] terms top row_right
-        set tracks [channel $terms [expr {$top + 0.5}]]
-        set spans [dict create]
-        foreach t $terms {
-            lassign $t net x
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] x1 x2
-                dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
-        }
-        lappend channels [list $tracks $spans]
-        set right [expr {max($right, $row_right)}]
-        set y [expr {$top + 0.5 + 1.2 + [dict size $tracks] * $track_pitch + 1.0}]
+foreach name $row_names {
+    if {$name eq "sense"} {
+        set left_entries [sense_row $left]
+        set right_entries [sense_row $right]
+    } else {
+        set left_entries [pick $left $name]
+        set right_entries [pick $right $name]
     }
+    lassign [row $left_entries 0.0 $y] terms top
+    lassign [row $right_entries $right_x0 $y] more top_right
+    lappend terms {*}$more
+    set top [expr {max($top, $top_right)}]
+    set tracks [channel $terms [expr {$top + 0.5}]]
+    set spans [dict create]
+    foreach t $terms {
+        lassign $t net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    lappend channels [list $tracks $spans]
+    set y [expr {$top + 0.5 + 1.2 + [dict size $tracks] * $track_pitch + 1.0}]
 }
 
-# A spine for every net that meets more than one channel
-set count [dict create]
+# A spine for every net that meets more than one channel, as near the middle
+# of its tracks as the spines already placed allow. Drops from channel 0 into
+# the pass stage take their places first.
+set occupied {}
+foreach tap $taps {
+    lassign $tap net x y
+    lappend occupied [list $x $y [dict get $tracks0 $net]]
+}
+set spine_tracks [dict create]
+set spine_middles [dict create]
 foreach channel $channels {
-    foreach net [dict keys [lindex $channel 0]] {
-        dict incr count $net
+    lassign $channel tracks spans
+    dict for {net ty} $tracks {
+        dict lappend spine_tracks $net $ty
+        dict lappend spine_middles $net [expr {([lindex [dict get $spans $net] 0] + [lindex [dict get $spans $net] 1]) / 2.0}]
     }
 }
 set spine_x [dict create]
-dict for {net n} $count {
-    if {$n > 1} {
-        dict set spine_x $net [expr {$right + 2.0 + [dict size $spine_x] * $spine_pitch}]
+dict for {net ys} $spine_tracks {
+    if {[llength $ys] < 2} {
+        continue
     }
+    set ys [lsort -real $ys]
+    set y1 [expr {[lindex $ys 0] - 0.3}]
+    set y2 [expr {[lindex $ys end] + 0.3}]
+    set middles [lsort -real [dict get $spine_middles $net]]
+    set want [expr {round([lindex $middles [expr {[llength $middles] / 2}]] / $spine_pitch) * $spine_pitch}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $spine_pitch}]
+        set free 1
+        foreach used $occupied {
+            lassign $used ux uy1 uy2
+            if {abs($ux - $x) < $spine_pitch - 0.01 && $uy1 < $y2 + 0.5 && $y1 < $uy2 + 0.5} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            break
+        }
+    }
+    dict set spine_x $net $x
+    lappend occupied [list $x $y1 $y2]
+    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
-set spine_y [dict create]
 foreach channel $channels {
     lassign $channel tracks spans
     dict for {net ty} $tracks {
         lassign [dict get $spans $net] x1 x2
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
+            set x1 [expr {min($x1, $sx)}]
             set x2 [expr {max($x2, $sx)}]
             centred via3 $sx $ty 0.32 0.32
-            dict lappend spine_y $net $ty
         }
         rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
     }
-}
-dict for {net sx} $spine_x {
-    set ys [lsort -real [dict get $spine_y $net]]
-    rect m4 [expr {$sx - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$sx + 0.2}] [expr {[lindex $ys end] + 0.3}]
 }
 
 # Drops on metal4 from channel 0 down to the pass stage
@@ -765,9 +825,9 @@ label_at RFN metal3 [expr {2.0 * $axis - 3.0}] 4.0
 label_at VOUT metal3 [expr {$axis - 1.5}] [expr {$top_of_pass - 1.0}]
 label_at GND metal3 $axis 10.0
 foreach net {GATEP GATEN WELLP WELLN} {
-    label_at $net metal3 [expr {[dict get $spine_x $net] - 1.0}] [dict get $tracks0 $net]
+    label_at $net metal3 [expr {[lindex [dict get $spans0 $net] 0] - 0.25}] [dict get $tracks0 $net]
 }
-set vddc_y [lindex [lsort -real [dict get $spine_y VDDC]] 0]
+set vddc_y [lindex [lsort -real [dict get $spine_tracks VDDC]] 0]
 label_at VDDC metal4 [dict get $spine_x VDDC] [expr {$vddc_y + 0.4}]
 foreach channel $channels {
     lassign $channel tracks spans
