@@ -27,6 +27,7 @@ junctions:
 
 layout:
 	mkdir -p build
+	rm -f build/rect_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rect_core.tcl < /dev/null
 
 layout_png: layout

@@ -119,12 +119,20 @@ proc ring_y {type w} {
 }
 
 # Outline including the n-well or the HV marker
+# The n-well of a PMOS and the HV marker of an NMOS reach this far past the ring
+proc margin {type} {
+    if {[is_pfet $type]} {
+        return 0.475
+    }
+    return 0.33
+}
+
 proc half_width {type l nf} {
-    return [expr {[ring_x $l $nf] + 0.5}]
+    return [expr {[ring_x $l $nf] + [margin $type]}]
 }
 
 proc half_height {type w} {
-    return [expr {[ring_y $type $w] + 0.5}]
+    return [expr {[ring_y $type $w] + [margin $type]}]
 }
 
 # Metal1 bars over the poly contacts, joining every finger's gate
@@ -358,7 +366,7 @@ set taps [list \
 
 set row_gap 2.0
 set row_width 130.0
-set track_pitch 0.8
+set track_pitch 0.7
 set spine_pitch 0.8
 
 set kinds [dict create \
@@ -380,8 +388,9 @@ proc footprint {entry} {
     if {[is_matched $entry]} {
         lassign $entry name type w l fingers
         set n [llength $fingers]
+        set type [dict get $kinds $type]
         set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $l / 2.0 + 0.145 + 0.67}]
-        return [list [expr {$rx + 0.5}] [half_height [dict get $kinds $type] $w]]
+        return [list [expr {$rx + [margin $type]}] [half_height $type $w]]
     }
     lassign $entry name type w l nf
     set type [dict get $kinds $type]
@@ -491,15 +500,30 @@ proc pick {pairs name} {
 }
 
 # Place a row with its bottom at y; returns {terminals top_y right_x}
-proc row {entries x0 y} {
+# Devices of one kind abut, so that NMOS markers and the n-wells of PMOS on
+# one body merge. Other neighbours keep the HV n-well spacing.
+proc neighbourhood {entry} {
+    if {[string index [lindex $entry 1] 0] eq "p"} {
+        return "p [lindex $entry end]"
+    }
+    return n
+}
+
+# Tops are aligned, so that every terminal is equally near the channel
+proc row {entries x0 y height} {
     global row_gap kinds
     set x $x0
     set top $y
     set all {}
+    set previous {}
     foreach entry $entries {
         lassign [footprint $entry] hw hh
+        if {$previous ne "" && [neighbourhood $entry] eq $previous} {
+            set x [expr {$x - $row_gap}]
+        }
+        set previous [neighbourhood $entry]
         set cx [expr {$x + $hw}]
-        set cy [expr {$y + $hh}]
+        set cy [expr {$y + $height - $hh}]
         draw_entry $entry
         place [lindex $entry 0] $cx $cy
         if {![is_matched $entry] && [lindex $entry 4] > 1} {
@@ -516,15 +540,40 @@ proc row {entries x0 y} {
 }
 
 # Lift every terminal on metal2 to its net's track in the channel starting at
-# y. Returns the track height of each net.
+# y. Returns the track height of each net. The two halves of a row share track
+# heights, and nets in both halves lie above. Signal tracks lie nearest the
+# row, to keep their risers short, and supplies and terminals above them.
+set quiet {VDDC GND VOUT RFP RFN WELLP WELLN BANK_FAST}
+
 proc channel {terminals y} {
-    global track_pitch
+    global track_pitch quiet right_x0
     set tracks [dict create]
     set landings [dict create]
+    set sides [dict create]
     foreach t $terminals {
-        set net [lindex $t 0]
-        if {![dict exists $tracks $net]} {
-            dict set tracks $net [expr {$y + 0.6 + [dict size $tracks] * $track_pitch}]
+        lassign $t net x
+        set side [expr {$x < $right_x0 ? "left" : "right"}]
+        if {![dict exists $sides $net]} {
+            dict set sides $net $side
+        } elseif {[dict get $sides $net] ne $side} {
+            dict set sides $net both
+        }
+    }
+    set next [dict create left 0 right 0]
+    foreach group {signal quiet} {
+        dict for {net side} $sides {
+            if {$side eq "both" || ($net in $quiet) != ($group eq "quiet")} {
+                continue
+            }
+            dict set tracks $net [expr {$y + 0.6 + [dict get $next $side] * $track_pitch}]
+            dict incr next $side
+        }
+    }
+    set level [expr {max([dict get $next left], [dict get $next right])}]
+    dict for {net side} $sides {
+        if {$side eq "both"} {
+            dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
+            incr level
         }
     }
     foreach t $terminals {
@@ -570,70 +619,72 @@ set bulk_switch {
 
 # GATE COMPARATOR
 # The reference diode XMPR sits between its two sense devices, with a dummy at
-# each end. Each sense node stays inside the sense row, because its wiring
-# adds straight to the few femtofarads that the sense current charges.
+# each end. Each sense node stays inside the sense row, because its wiring adds
+# straight to the few femtofarads that the sense current charges. A single
+# finger's drain and source are interchangeable, and XMLA1 lists DON last to put
+# it on the side that faces the sense devices.
 
 set comparator {
-    {XMLA1 sense   n5 0.42 20  1 DON VDDC LA1 GND}
-    {XMI1N sense   n5 2    0.5 1 AB DON GND GND}
-    {XMI1P sense   p5 1    0.5 1 AB DON VDDC VDDC}
-    {XMPARB sense  p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
-    {XMI3P sense   p5 1    0.5 1 BB DOFF VDDC VDDC}
-    {XMI3N sense   n5 2    0.5 1 BB DOFF GND GND}
-    {XMLB1 sense   n5 0.42 8   1 DOFF VDDC LB1 GND}
-    {XMLA2 ladder  n5 0.42 20  1 LA1 VDDC LA2 GND}
-    {XMLA3 ladder  n5 0.42 20  1 LA2 VDDC LA3 GND}
-    {XMLA4 ladder  n5 0.42 20  1 LA3 VDDC LA4 GND}
-    {XMLA5 ladder  n5 0.42 20  1 LA4 VDDC GND GND}
-    {XMLB2 ladder  n5 0.42 8   1 LB1 VDDC LB2 GND}
-    {XMLB3 ladder  n5 0.42 8   1 LB2 VDDC LB3 GND}
-    {XMLB4 ladder  n5 0.42 8   1 LB3 VDDC LB4 GND}
-    {XMLB5 ladder  n5 0.42 8   1 LB4 VDDC GND GND}
-    {XMCA  bias    p5 5    5   1 VDDC NA VDDC WELL}
-    {XMRR1 bias    n5 0.42 18  1 NA VDDC NR1 GND}
-    {XMRR2 bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
-    {XMRR3 bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
-    {XMRR4 bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
-    {XMRR5 bias    n5 0.42 18  1 NR4 VDDC NR5 GND}
-    {XMRR6 bias2   n5 0.42 18  1 NR5 VDDC NR6 GND}
-    {XMRR7 bias2   n5 0.42 18  1 NR6 VDDC NR7 GND}
-    {XMRR8 bias2   n5 0.42 18  1 NR7 VDDC GND GND}
-    {XMI2N latch   n5 1    0.5 1 A AB GND GND}
-    {XMI2P latch   p5 2    0.5 1 A AB VDDC VDDC}
-    {XMI4N latch   n5 1    0.5 1 B BB GND GND}
-    {XMI4P latch   p5 2    0.5 1 B BB VDDC VDDC}
-    {XMI5N latch   n5 1    0.5 1 AC A GND GND}
-    {XMI5P latch   p5 2    0.5 1 AC A VDDC VDDC}
-    {XMR1N latch   n5 1    0.5 1 RDY B R0 GND}
-    {XMR0N latch   n5 1    0.5 1 R0 G GND GND}
-    {XMR2N latch   n5 1    0.5 1 RDY RDYB GND GND}
-    {XMR1P latch   p5 2    0.5 1 R1 B VDDC VDDC}
-    {XMR0P latch   p5 2    0.5 1 R1 G VDDC VDDC}
-    {XMR2P latch   p5 2    0.5 1 RDY RDYB R1 VDDC}
-    {XMR3N latch   n5 1    0.5 1 RDYB AC GND GND}
-    {XMR4N latch   n5 1    0.5 1 RDYB RDY GND GND}
-    {XMR3P latch   p5 2    0.5 1 R2 AC VDDC VDDC}
-    {XMR4P latch   p5 2    0.5 1 RDYB RDY R2 VDDC}
-    {XMG1N gate    n5 2    0.5 1 GB A G1 GND}
-    {XMG2N gate    n5 2    0.5 1 G1 RDY GND GND}
-    {XMG3N gate    n5 1    0.5 1 GB G GND GND}
-    {XMG1P gate    p5 2    0.5 1 G2 G VDDC VDDC}
-    {XMG2P gate    p5 2    0.5 1 GB A G2 VDDC}
-    {XMG3P gate    p5 2    0.5 1 GB RDY G2 VDDC}
-    {XMG4N gate    n5 2    0.5 1 G BB G3 GND}
-    {XMG5N gate    n5 2    0.5 1 G3 RDYB GND GND}
-    {XMG6N gate    n5 1    0.5 1 G AB GND GND}
-    {XMG7N gate    n5 1    0.5 1 G GB GND GND}
-    {XMG4P gate    p5 4    0.5 1 G4 AB VDDC VDDC}
-    {XMG5P gate    p5 4    0.5 1 G5 GB G4 VDDC}
-    {XMG6P gate    p5 4    0.5 1 G BB G5 VDDC}
-    {XMG7P gate    p5 4    0.5 1 G RDYB G5 VDDC}
-    {XMD1N gate    n5 2    0.5 1 D1 G GND GND}
-    {XMD1P gate    p5 4    0.5 1 D1 G VDDC VDDC}
-    {XMD2N gate    n5 8    0.5 1 D2 D1 GND GND}
-    {XMD2P gate    p5 16   0.5 1 D2 D1 VDDC WELL}
-    {XMD3N gate    n5 30   0.5 2 GATE D2 GND GND}
-    {XMD3P gate    p5 60   0.5 4 GATE D2 VDDC WELL}
+    {XMLA1  sense   n5 0.42 20  1 LA1 VDDC DON GND}
+    {XMI1N  sense   n5 2    0.5 1 AB DON GND GND}
+    {XMI1P  sense   p5 1    0.5 1 AB DON VDDC VDDC}
+    {XMPARB sense   p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMI3P  sense   p5 1    0.5 1 BB DOFF VDDC VDDC}
+    {XMI3N  sense   n5 2    0.5 1 BB DOFF GND GND}
+    {XMLB1  sense   n5 0.42 8   1 DOFF VDDC LB1 GND}
+    {XMLA2  ladder  n5 0.42 20  1 LA1 VDDC LA2 GND}
+    {XMLA3  ladder  n5 0.42 20  1 LA2 VDDC LA3 GND}
+    {XMLA4  ladder  n5 0.42 20  1 LA3 VDDC LA4 GND}
+    {XMLA5  ladder  n5 0.42 20  1 LA4 VDDC GND GND}
+    {XMLB2  ladder  n5 0.42 8   1 LB1 VDDC LB2 GND}
+    {XMLB3  ladder  n5 0.42 8   1 LB2 VDDC LB3 GND}
+    {XMLB4  ladder  n5 0.42 8   1 LB3 VDDC LB4 GND}
+    {XMLB5  ladder  n5 0.42 8   1 LB4 VDDC GND GND}
+    {XMCA   bias    p5 5    5   1 VDDC NA VDDC WELL}
+    {XMRR1  bias    n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMRR2  bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
+    {XMRR3  bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
+    {XMRR4  bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
+    {XMRR5  bias    n5 0.42 18  1 NR4 VDDC NR5 GND}
+    {XMRR6  bias2   n5 0.42 18  1 NR5 VDDC NR6 GND}
+    {XMRR7  bias2   n5 0.42 18  1 NR6 VDDC NR7 GND}
+    {XMRR8  bias2   n5 0.42 18  1 NR7 VDDC GND GND}
+    {XMI5N  logic_n n5 1    0.5 1 AC A GND GND}
+    {XMR3N  logic_n n5 1    0.5 1 RDYB AC GND GND}
+    {XMR2N  logic_n n5 1    0.5 1 RDY RDYB GND GND}
+    {XMR4N  logic_n n5 1    0.5 1 RDYB RDY GND GND}
+    {XMI2N  logic_n n5 1    0.5 1 A AB GND GND}
+    {XMG1N  logic_n n5 2    0.5 1 GB A G1 GND}
+    {XMG2N  logic_n n5 2    0.5 1 G1 RDY GND GND}
+    {XMG6N  logic_n n5 1    0.5 1 G AB GND GND}
+    {XMG3N  logic_n n5 1    0.5 1 GB G GND GND}
+    {XMG7N  logic_n n5 1    0.5 1 G GB GND GND}
+    {XMG5N  logic_n n5 2    0.5 1 G3 RDYB GND GND}
+    {XMG4N  logic_n n5 2    0.5 1 G BB G3 GND}
+    {XMR1N  logic_n n5 1    0.5 1 RDY B R0 GND}
+    {XMI4N  logic_n n5 1    0.5 1 B BB GND GND}
+    {XMR0N  logic_n n5 1    0.5 1 R0 G GND GND}
+    {XMD1N  logic_n n5 2    0.5 1 D1 G GND GND}
+    {XMI5P  logic_p p5 2    0.5 1 AC A VDDC VDDC}
+    {XMR3P  logic_p p5 2    0.5 1 R2 AC VDDC VDDC}
+    {XMR4P  logic_p p5 2    0.5 1 RDYB RDY R2 VDDC}
+    {XMI2P  logic_p p5 2    0.5 1 A AB VDDC VDDC}
+    {XMG2P  logic_p p5 2    0.5 1 GB A G2 VDDC}
+    {XMG3P  logic_p p5 2    0.5 1 GB RDY G2 VDDC}
+    {XMG1P  logic_p p5 2    0.5 1 G2 G VDDC VDDC}
+    {XMG4P  logic_p p5 4    0.5 1 G4 AB VDDC VDDC}
+    {XMG5P  logic_p p5 4    0.5 1 G5 GB G4 VDDC}
+    {XMG7P  logic_p p5 4    0.5 1 G RDYB G5 VDDC}
+    {XMG6P  logic_p p5 4    0.5 1 G BB G5 VDDC}
+    {XMR2P  logic_p p5 2    0.5 1 RDY RDYB R1 VDDC}
+    {XMI4P  logic_p p5 2    0.5 1 B BB VDDC VDDC}
+    {XMR1P  logic_p p5 2    0.5 1 R1 B VDDC VDDC}
+    {XMR0P  logic_p p5 2    0.5 1 R1 G VDDC VDDC}
+    {XMD1P  logic_p p5 4    0.5 1 D1 G VDDC VDDC}
+    {XMD2N  driver  n5 8    0.5 1 D2 D1 GND GND}
+    {XMD3N  driver  n5 30   0.5 2 GATE D2 GND GND}
+    {XMD2P  driver  p5 16   0.5 1 D2 D1 VDDC WELL}
+    {XMD3P  driver  p5 60   0.5 4 GATE D2 VDDC WELL}
 }
 
 # SPEED BANK
@@ -653,7 +704,7 @@ set speed_bank {
 }
 
 set speed_leg {
-    {XMLA   sense n5 0.42 8.3 1 DON FAST GND GND}
+    {XMLA   sense n5 0.42 8.3 1 GND FAST DON GND}
     {XMPARB sense p5 2.5  0.5 {{WELL WELL WELL} {DON NA RF} {DOFF NA RF} {NA NA VDDC} {NA NA VDDC} {DOFF NA RF} {DON NA RF} {WELL WELL WELL}} WELL}
     {XMLB   sense n5 0.42 3.3 1 DOFF FAST GND GND}
     {XMCA   bias2 p5 10   5   1 VDDC NA VDDC WELL}
@@ -663,7 +714,7 @@ set speed_leg {
 
 # INSTANCES
 # The RFP side's blocks fill the left half of each row, the RFN side's the
-# right half.
+# right half, each row centred in its half.
 
 set side_p {RF RFP WELL WELLP GATE GATEP DON DONP DOFF DOFFP VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
 set side_n {RF RFN WELL WELLN GATE GATEN DON DONN DOFF DOFFN VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
@@ -679,23 +730,34 @@ set right [concat \
     [instance $comparator CMPN $side_n] \
     [instance $speed_leg LEGN $side_n]]
 
-# Legs' sense devices go to the ends of the sense row, next to their loads
+# The legs' loads flank the sense row, their matched devices sit beside the unit's
 proc sense_row {pairs} {
     set entries [pick $pairs sense]
     set legs [lsearch -all -inline -glob $entries LEG*]
     set units [lsearch -all -inline -not -glob $entries LEG*]
-    return [list [lindex $legs 0] {*}[lrange $units 0 2] [lindex $legs 1] {*}[lrange $units 3 end] [lindex $legs 2]]
+    return [list [lindex $units 0] [lindex $legs 0] {*}[lrange $units 1 2] [lindex $legs 1] \
+        {*}[lrange $units 3 5] [lindex $legs 2] [lindex $units 6]]
 }
 
-set row_names {bulk sense ladder bias bias2 latch gate}
+set row_names {bulk sense logic_n logic_p driver ladder bias bias2}
+proc row_width {entries} {
+    global row_gap
+    set width 0.0
+    set previous {}
+    foreach entry $entries {
+        if {$previous ne "" && [neighbourhood $entry] ne $previous} {
+            set width [expr {$width + $row_gap}]
+        }
+        set previous [neighbourhood $entry]
+        set width [expr {$width + 2.0 * [lindex [footprint $entry] 0]}]
+    }
+    return $width
+}
+
 set half_width 0.0
 foreach side [list $left $right] {
     foreach name $row_names {
-        set width 0.0
-        foreach entry [pick $side $name] {
-            set width [expr {$width + 2.0 * [lindex [footprint $entry] 0] + $row_gap}]
-        }
-        set half_width [expr {max($half_width, $width)}]
+        set half_width [expr {max($half_width, [row_width [pick $side $name]])}]
     }
 }
 set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
@@ -724,8 +786,14 @@ foreach name $row_names {
         set left_entries [pick $left $name]
         set right_entries [pick $right $name]
     }
-    lassign [row $left_entries 0.0 $y] terms top
-    lassign [row $right_entries $right_x0 $y] more top_right
+    set height 0.0
+    foreach entry [concat $left_entries $right_entries] {
+        set height [expr {max($height, 2.0 * [lindex [footprint $entry] 1])}]
+    }
+    set x_left [expr {($half_width - [row_width $left_entries]) / 2.0}]
+    set x_right [expr {$right_x0 + ($half_width - [row_width $right_entries]) / 2.0}]
+    lassign [row $left_entries $x_left $y $height] terms top
+    lassign [row $right_entries $x_right $y $height] more top_right
     lappend terms {*}$more
     set top [expr {max($top, $top_right)}]
     set tracks [channel $terms [expr {$top + 0.5}]]
@@ -740,7 +808,7 @@ foreach name $row_names {
         }
     }
     lappend channels [list $tracks $spans]
-    set y [expr {$top + 0.5 + 1.2 + [dict size $tracks] * $track_pitch + 1.0}]
+    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
 }
 
 # A spine for every net that meets more than one channel, as near the middle
@@ -789,6 +857,7 @@ dict for {net ys} $spine_tracks {
     rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
+set drawn [dict create]
 foreach channel $channels {
     lassign $channel tracks spans
     dict for {net ty} $tracks {
@@ -799,6 +868,15 @@ foreach channel $channels {
             set x2 [expr {max($x2, $sx)}]
             centred via3 $sx $ty 0.32 0.32
         }
+        set key [format %.3f $ty]
+        if {[dict exists $drawn $key]} {
+            foreach {u1 u2} [dict get $drawn $key] {
+                if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} {
+                    error "tracks of $net and another net meet at y = $ty"
+                }
+            }
+        }
+        dict lappend drawn $key $x1 $x2
         rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
     }
 }
