@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/rect_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/rect_core_layout.png"
-WIDTH = 1600
+WIDTH = 900
 
 # GDS layer, colour, dither pattern index
 LAYERS = [

@@ -140,6 +140,7 @@ def test_vout_max_over_whole_record():
 def all_benches():
     return {
         "fast": (make_cases.fast_case(), None),
+        "core_fast": (make_cases.fast_case(), None),
         "slow": (make_cases.fast_case(freq=make_cases.F_SLOW, per_period=200), None),
         "slow_fast_mode": (make_cases.fast_case(freq=make_cases.F_SLOW, per_period=200), None),
         "overdrive": (make_cases.overdrive_case(), None),

@@ -52,7 +52,8 @@ def test_fault_patches_apply(tmp_path):
 
     for patch in sorted((ROOT / "tests" / "faults").glob("*.patch")):
         copy = tmp_path / patch.stem
-        shutil.copytree(ROOT / "cells", copy / "cells")
+        for folder in ("cells", "layout"):
+            shutil.copytree(ROOT / folder, copy / folder)
         done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr

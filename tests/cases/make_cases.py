@@ -289,6 +289,7 @@ def write_all(out: Path) -> list[Path]:
     """Write one run folder per bench under ``out``."""
     return [
         write_case(out / "fast", "fast", fast_case()),
+        write_case(out / "core_fast", "core_fast", fast_case()),
         write_case(out / "slow", "slow", fast_case(freq=F_SLOW, per_period=200)),
         write_case(out / "slow_fast_mode", "slow_fast_mode", fast_case(freq=F_SLOW, per_period=200)),
         write_case(out / "overdrive", "overdrive", overdrive_case()),
