@@ -96,4 +96,5 @@ XMD3N GATE D2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7
 * The last two PMOS sit in the switch well, because the switch gate couples above
 * VDDC and drags D2 up through the output stage
 XMD3P GATE D2 VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=4 ad=17.4 as=17.4 pd=62.3 ps=62.3
+
 .ends gate_comparator

@@ -17,4 +17,5 @@ XMN2 RFN RFP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 
 * the opposite terminal is still below the 5 V threshold at start-up.
 XMN3 RFP RFN GND GND sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
 XMN4 RFN RFP GND GND sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2
+
 .ends pass_stage
