@@ -412,8 +412,7 @@ proc draw_entry {entry} {
     }
     dict set p l $l
     dict set p nf $nf
-    dict set p viagl 100
-    dict set p viagr 100
+    dict set p guard 0
     cellname create dev_$name
     load dev_$name
     box values 0 0 0 0
@@ -437,13 +436,16 @@ proc terminals {entry x y} {
             lassign $finger drain gate source
             set xf [expr {$x + ($i - ($n - 1) / 2.0) * [matched_pitch $l]}]
             set side [expr {$i % 2 == 0 ? -1 : 1}]
-            lappend result [list $drain [expr {$xf + $side * $offset}] $top column]
-            lappend result [list $source [expr {$xf - $side * $offset}] $top column]
+            set outer [expr {$i == 0 ? "left" : ($i == $n - 1 ? "right" : "column")}]
+            set drain_kind [expr {$side < 0 && $i == 0 || $side > 0 && $i == $n - 1 ? $outer : "column"}]
+            set source_kind [expr {$side > 0 && $i == 0 || $side < 0 && $i == $n - 1 ? $outer : "column"}]
+            lappend result [list $drain [expr {$xf + $side * $offset}] $top $drain_kind]
+            lappend result [list $source [expr {$xf - $side * $offset}] $top $source_kind]
             lappend result [list $gate $xf [expr {$y + [gate_y $type $w]}] bar]
             incr i
         }
         set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $offset + 0.67}]
-        lappend result [list $body [expr {$x + $rx}] [expr {$y + [ring_y $type $w] - 0.4}] column]
+        lappend result [list $body [expr {$x + $rx}] [expr {$y + [ring_y $type $w] - 0.4}] body]
         return $result
     }
     lassign $entry name type w l nf drain gate source body
@@ -452,10 +454,11 @@ proc terminals {entry x y} {
     set top [expr {$y + $w / 2.0 - 0.19}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
-        lappend result [list $net [expr {$x + [column_x $l $nf $k]}] $top column]
+        set kind [expr {$k == 0 ? "left" : ($k == $nf ? "right" : "column")}]
+        lappend result [list $net [expr {$x + [column_x $l $nf $k]}] $top $kind]
     }
     lappend result [list $gate [expr {$x + [finger_x $l $nf 0]}] [expr {$y + [gate_y $type $w]}] bar]
-    lappend result [list $body [expr {$x + [ring_x $l $nf]}] [expr {$y + [ring_y $type $w] - 0.4}] column]
+    lappend result [list $body [expr {$x + [ring_x $l $nf]}] [expr {$y + [ring_y $type $w] - 0.4}] body]
     return $result
 }
 
@@ -500,43 +503,165 @@ proc pick {pairs name} {
 }
 
 # Place a row with its bottom at y; returns {terminals top_y right_x}
-# Devices of one kind abut, so that NMOS markers and the n-wells of PMOS on
-# one body merge. Other neighbours keep the HV n-well spacing.
+# GROUPS
+# Neighbouring devices of one kind and body share one guard ring, drawn by the
+# kit's ring generator, and sit 0.4 um apart inside it. Their tops line up, so
+# every terminal is equally near the channel. Next to each other, columns of one
+# net are joined on metal1, as are end columns on the body's net and the ring,
+# and rise once.
+
+set device_gap 0.4
+
+# An NMOS ring must hug every device in it: the HV marker is drawn from the
+# diffusion, and a gap of about 0.7 um between device and ring breaks its
+# spacing rule. NMOS groups are therefore split by finger width.
 proc neighbourhood {entry} {
-    if {[string index [lindex $entry 1] 0] eq "p"} {
-        return "p [lindex $entry end]"
+    switch -- [lindex $entry 1] {
+        p5 {return "p [lindex $entry end]"}
+        nn {return "native [finger_width $entry]"}
     }
-    return n
+    return "n [finger_width $entry]"
 }
 
-# Tops are aligned, so that every terminal is equally near the channel
-proc row {entries x0 y height} {
-    global row_gap kinds
-    set x $x0
-    set top $y
-    set all {}
-    set previous {}
+proc groups {entries} {
+    set result {}
+    set current {}
     foreach entry $entries {
-        lassign [footprint $entry] hw hh
-        if {$previous ne "" && [neighbourhood $entry] eq $previous} {
-            set x [expr {$x - $row_gap}]
+        if {[llength $current] > 0 && [neighbourhood $entry] ne [neighbourhood [lindex $current 0]]} {
+            lappend result $current
+            set current {}
         }
-        set previous [neighbourhood $entry]
-        set cx [expr {$x + $hw}]
-        set cy [expr {$y + $height - $hh}]
-        draw_entry $entry
-        place [lindex $entry 0] $cx $cy
-        if {![is_matched $entry] && [lindex $entry 4] > 1} {
-            lassign $entry name type w l nf
-            gate_bars [dict get $kinds $type] $cx $cy [expr {double($w) / $nf}] $l $nf
-        }
-        lappend all {*}[terminals $entry $cx $cy]
-        set x [expr {$cx + $hw + $row_gap}]
-        if {$cy + $hh > $top} {
-            set top [expr {$cy + $hh}]
-        }
+        lappend current $entry
     }
-    return [list $all $top [expr {$x - $row_gap}]]
+    if {[llength $current] > 0} {
+        lappend result $current
+    }
+    return $result
+}
+
+# Half width of a device's diffusion, from its centre
+proc core {entry} {
+    if {[is_matched $entry]} {
+        lassign $entry name type w l fingers
+        return [expr {([llength $fingers] - 1) / 2.0 * [matched_pitch $l] + $l / 2.0 + 0.29}]
+    }
+    lassign $entry name type w l nf
+    return [expr {$nf / 2.0 * [pitch $l] + 0.145}]
+}
+
+proc finger_width {entry} {
+    if {[is_matched $entry]} {
+        return [lindex $entry 2]
+    }
+    return [expr {double([lindex $entry 2]) / [lindex $entry 4]}]
+}
+
+proc group_width {group} {
+    global device_gap kinds
+    set width [expr {2.0 * (0.525 + [margin [dict get $kinds [lindex $group 0 1]]]) - $device_gap}]
+    foreach entry $group {
+        set width [expr {$width + 2.0 * [core $entry] + $device_gap}]
+    }
+    return $width
+}
+
+proc row_width {entries} {
+    global row_gap
+    set width [expr {-$row_gap}]
+    foreach group [groups $entries] {
+        set width [expr {$width + [group_width $group] + $row_gap}]
+    }
+    return $width
+}
+
+# Guard ring of a group, centred at x y, gw and gh measured to its centre line
+proc group_ring {name kind x y gw gh} {
+    switch -- $kind {
+        p5 {set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}}
+        nn {set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
+        default {set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
+    }
+    set type [expr {$kind eq "p5" ? "sky130_fd_pr__pfet_g5v0d10v5" : ($kind eq "nn" ? "sky130_fd_pr__nfet_05v0_nvt" : "sky130_fd_pr__nfet_g5v0d10v5")}]
+    set p [dict merge $sky130::ruleset [sky130::${type}_defaults] $extra {viagl 100 viagr 100}]
+    cellname create ring_$name
+    load ring_$name
+    box values 0 0 0 0
+    sky130::guard_ring $gw $gh $p
+    load rect_core
+    select clear
+    place_cell ring_$name $x $y
+}
+
+proc place_cell {cell x y} {
+    box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
+    getcell $cell child 0 0
+}
+
+# Place a row with its top at y + height; returns {terminals top_y right_x}
+proc row {entries x0 y height} {
+    global row_gap device_gap kinds
+    set x $x0
+    set all {}
+    foreach group [groups $entries] {
+        set kind [lindex $group 0 1]
+        set type [dict get $kinds $kind]
+        set m [margin $type]
+        set body [lindex $group 0 end]
+        set ring_top [expr {$y + $height - $m}]
+        set column_top [expr {$ring_top - [ring_y $type 0]}]
+        set bridge_y [expr {$column_top - 0.2}]
+        set ring_left [expr {$x + $m}]
+        set ring_bottom $ring_top
+        set cx [expr {$ring_left + 0.525 - $device_gap}]
+        set terms {}
+        foreach entry $group {
+            set half [core $entry]
+            set cx [expr {$cx + $device_gap + $half}]
+            set wf [finger_width $entry]
+            set cy [expr {$ring_top - [ring_y $type $wf]}]
+            set ring_bottom [expr {min($ring_bottom, $cy - [ring_y $type $wf])}]
+            draw_entry $entry
+            place [lindex $entry 0] $cx $cy
+            if {![is_matched $entry] && [lindex $entry 4] > 1} {
+                gate_bars $type $cx $cy $wf [lindex $entry 3] [lindex $entry 4]
+            }
+            lappend terms [lsearch -all -inline -not -index 3 [terminals $entry $cx $cy] body]
+            set cx [expr {$cx + $half}]
+        }
+        set ring_right [expr {$cx + 0.525}]
+
+        # Joins on metal1
+        set previous {}
+        set count [llength $terms]
+        for {set i 0} {$i < $count} {incr i} {
+            foreach t [lindex $terms $i] {
+                lassign $t net tx ty where
+                if {$where eq "left" && $i == 0 && $net eq $body} {
+                    rect m1 [expr {$ring_left - 0.115}] [expr {$bridge_y - 0.115}] [expr {$tx + 0.115}] [expr {$bridge_y + 0.115}]
+                } elseif {$where eq "right" && $i == $count - 1 && $net eq $body} {
+                    rect m1 [expr {$tx - 0.115}] [expr {$bridge_y - 0.115}] [expr {$ring_right + 0.115}] [expr {$bridge_y + 0.115}]
+                } elseif {$where eq "left" && $previous ne "" && [lindex $previous 0] eq $net} {
+                    rect m1 [expr {[lindex $previous 1] - 0.115}] [expr {$bridge_y - 0.115}] [expr {$tx + 0.115}] [expr {$bridge_y + 0.115}]
+                } else {
+                    lappend all [list $net $tx $ty [expr {$where eq "bar" ? "bar" : "column"}]]
+                }
+                if {$where eq "right"} {
+                    set previous [list $net $tx]
+                }
+            }
+        }
+
+        set gw [expr {$ring_right - $ring_left}]
+        set gh [expr {$ring_top - $ring_bottom}]
+        group_ring [lindex $group 0 0] $kind [expr {($ring_left + $ring_right) / 2.0}] \
+            [expr {($ring_top + $ring_bottom) / 2.0}] $gw $gh
+        if {$kind eq "p5"} {
+            rect nwell [expr {$ring_left - $m}] [expr {$ring_bottom - $m}] [expr {$ring_right + $m}] [expr {$ring_top + $m}]
+        }
+        lappend all [list $body $ring_right [expr {$ring_top - 0.4}] column]
+        set x [expr {$ring_right + $m + $row_gap}]
+    }
+    return [list $all [expr {$y + $height}] [expr {$x - $row_gap}]]
 }
 
 # Lift every terminal on metal2 to its net's track in the channel starting at
@@ -740,20 +865,6 @@ proc sense_row {pairs} {
 }
 
 set row_names {bulk sense logic_n logic_p driver ladder bias bias2}
-proc row_width {entries} {
-    global row_gap
-    set width 0.0
-    set previous {}
-    foreach entry $entries {
-        if {$previous ne "" && [neighbourhood $entry] ne $previous} {
-            set width [expr {$width + $row_gap}]
-        }
-        set previous [neighbourhood $entry]
-        set width [expr {$width + 2.0 * [lindex [footprint $entry] 0]}]
-    }
-    return $width
-}
-
 set half_width 0.0
 foreach side [list $left $right] {
     foreach name $row_names {
