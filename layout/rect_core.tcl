@@ -83,7 +83,9 @@ proc place {name x y} {
     getcell dev_$name child 0 0
 }
 
-# Geometry of a generator device about its centre
+# GEOMETRY
+# Positions on a generator device, from its centre
+
 proc is_pfet {type} {
     return [string match *pfet* $type]
 }
@@ -118,17 +120,12 @@ proc ring_y {type w} {
     return [expr {$w / 2.0 + 0.965}]
 }
 
-# Outline including the n-well or the HV marker
 # The n-well of a PMOS and the HV marker of an NMOS reach this far past the ring
 proc margin {type} {
     if {[is_pfet $type]} {
         return 0.475
     }
     return 0.33
-}
-
-proc half_width {type l nf} {
-    return [expr {[ring_x $l $nf] + [margin $type]}]
 }
 
 proc half_height {type w} {
@@ -359,13 +356,17 @@ set taps [list \
 ]
 
 # ROWS
-# A device entry is: name type w l nf drain gate source body, with w the total
-# width and the drain on the even columns. A matched entry is: name type w l
+# The blocks other than the pass stage are drawn in rows. Every terminal rises
+# on metal2 to the channel above its row, where each net has one metal3 track.
+# A net that meets more than one channel also has a metal4 spine, with a via3
+# on each of its tracks.
+#
+# A table row is: name row type w l nf drain gate source body, with w the total
+# width and the drain on the even columns. A matched row is: name row type w l
 # fingers body, one single-finger device per {drain gate source} in fingers,
-# each on its own diffusion inside one guard ring.
+# each on its own diffusion.
 
 set row_gap 2.0
-set row_width 130.0
 set track_pitch 0.7
 set spine_pitch 0.8
 
@@ -382,19 +383,10 @@ proc matched_pitch {l} {
     return [expr {$l + 0.89}]
 }
 
-# Half width and half height of an entry's outline
-proc footprint {entry} {
+# Height of an entry inside its ring, n-well or HV marker included
+proc entry_height {entry} {
     global kinds
-    if {[is_matched $entry]} {
-        lassign $entry name type w l fingers
-        set n [llength $fingers]
-        set type [dict get $kinds $type]
-        set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $l / 2.0 + 0.145 + 0.67}]
-        return [list [expr {$rx + [margin $type]}] [half_height $type $w]]
-    }
-    lassign $entry name type w l nf
-    set type [dict get $kinds $type]
-    return [list [half_width $type $l $nf] [half_height $type [expr {double($w) / $nf}]]]
+    return [expr {2.0 * [half_height [dict get $kinds [lindex $entry 1]] [finger_width $entry]]}]
 }
 
 proc draw_entry {entry} {
@@ -421,12 +413,13 @@ proc draw_entry {entry} {
     select clear
 }
 
-# Terminals of a placed entry as {net x y_via kind}
+# Terminals of a placed entry as {net x y_via kind}, kind being left or right
+# for the end columns
 proc terminals {entry x y} {
     global kinds
     set result {}
     if {[is_matched $entry]} {
-        lassign $entry name type w l fingers body
+        lassign $entry name type w l fingers
         set type [dict get $kinds $type]
         set n [llength $fingers]
         set offset [expr {$l / 2.0 + 0.145}]
@@ -444,11 +437,9 @@ proc terminals {entry x y} {
             lappend result [list $gate $xf [expr {$y + [gate_y $type $w]}] bar]
             incr i
         }
-        set rx [expr {($n - 1) / 2.0 * [matched_pitch $l] + $offset + 0.67}]
-        lappend result [list $body [expr {$x + $rx}] [expr {$y + [ring_y $type $w] - 0.4}] body]
         return $result
     }
-    lassign $entry name type w l nf drain gate source body
+    lassign $entry name type w l nf drain gate source
     set type [dict get $kinds $type]
     set w [expr {double($w) / $nf}]
     set top [expr {$y + $w / 2.0 - 0.19}]
@@ -458,7 +449,6 @@ proc terminals {entry x y} {
         lappend result [list $net [expr {$x + [column_x $l $nf $k]}] $top $kind]
     }
     lappend result [list $gate [expr {$x + [finger_x $l $nf 0]}] [expr {$y + [gate_y $type $w]}] bar]
-    lappend result [list $body [expr {$x + [ring_x $l $nf]}] [expr {$y + [ring_y $type $w] - 0.4}] body]
     return $result
 }
 
@@ -502,7 +492,6 @@ proc pick {pairs name} {
     return $result
 }
 
-# Place a row with its bottom at y; returns {terminals top_y right_x}
 # GROUPS
 # Neighbouring devices of one kind and body share one guard ring, drawn by the
 # kit's ring generator, and sit 0.4 um apart inside it. Their tops line up, so
@@ -576,12 +565,13 @@ proc row_width {entries} {
 
 # Guard ring of a group, centred at x y, gw and gh measured to its centre line
 proc group_ring {name kind x y gw gh} {
-    switch -- $kind {
-        p5 {set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}}
-        nn {set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
-        default {set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
+    global kinds
+    set type [dict get $kinds $kind]
+    if {$kind eq "p5"} {
+        set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
+    } else {
+        set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
     }
-    set type [expr {$kind eq "p5" ? "sky130_fd_pr__pfet_g5v0d10v5" : ($kind eq "nn" ? "sky130_fd_pr__nfet_05v0_nvt" : "sky130_fd_pr__nfet_g5v0d10v5")}]
     set p [dict merge $sky130::ruleset [sky130::${type}_defaults] $extra {viagl 100 viagr 100}]
     cellname create ring_$name
     load ring_$name
@@ -625,7 +615,7 @@ proc row {entries x0 y height} {
             if {![is_matched $entry] && [lindex $entry 4] > 1} {
                 gate_bars $type $cx $cy $wf [lindex $entry 3] [lindex $entry 4]
             }
-            lappend terms [lsearch -all -inline -not -index 3 [terminals $entry $cx $cy] body]
+            lappend terms [terminals $entry $cx $cy]
             set cx [expr {$cx + $half}]
         }
         set ring_right [expr {$cx + 0.525}]
@@ -899,7 +889,7 @@ foreach name $row_names {
     }
     set height 0.0
     foreach entry [concat $left_entries $right_entries] {
-        set height [expr {max($height, 2.0 * [lindex [footprint $entry] 1])}]
+        set height [expr {max($height, [entry_height $entry])}]
     }
     set x_left [expr {($half_width - [row_width $left_entries]) / 2.0}]
     set x_right [expr {$right_x0 + ($half_width - [row_width $right_entries]) / 2.0}]
