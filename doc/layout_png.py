@@ -1,15 +1,12 @@
-"""Draw build/rect_core.gds into doc/rect_core_layout.png with KLayout."""
-
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/rect_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/rect_core_layout.png"
 WIDTH = 900
 
-# GDS layer, colour, dither pattern index
+# GDS layer, colour, dither pattern, name
 LAYERS = [
     ((64, 20), 0x8fbc8f, 2, "nwell"),
     ((65, 20), 0x2e8b57, 0, "diff"),
