@@ -6,7 +6,7 @@ CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps run test signoff ci junctions $(BENCHES)
+.PHONY: all deps run test signoff ci junctions layout layout_png $(BENCHES)
 
 all: test
 
@@ -31,3 +31,11 @@ $(BENCHES): deps
 junctions:
 	python3 -m measure.junctions $(CELLS) --top abarect --inst xdut --nets rfp rfn vout 0 slow \
 		-o benches/junctions.txt --save benches/junction_save.inc > /dev/null
+
+layout:
+	mkdir -p build
+	rm -f build/rect_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rect_core.tcl < /dev/null
+
+layout_png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png
