@@ -1,6 +1,6 @@
 .param vddc = 3.3
 .param ts = {1 + 12.56*slow}
-.param tsweep = {1u*ts}
+.param tsweep = {0.4u*ts}
 .csparam vsupply = {vddc}
 .csparam ts = {ts}
 .csparam tsweep = {tsweep}
@@ -12,8 +12,8 @@ VDDC VDDC 0 {vddc}
 VICMP VDDC VDDCC 0
 VSLOW SLOWDRV 0 {slow*1.8}
 RSLOW SLOWDRV SLOW 10k
-XCMP RF VDDCC VDDC GATE DON DOFF 0 gate_comparator
-XBANK SLOW VDDCC 0 RF VDDC DON DOFF RFN VDDC DONN DOFFN speed_bank
+XCMP RF VDDCC VDDCC GATE DON DOFF 0 gate_comparator
+XBANK SLOW VDDCC 0 RF VDDCC DON DOFF RFN VDDCC DONN DOFFN speed_bank
 VRFN RFN 0 0
 XMP VDDC GATE RF VDDC sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=412 ps=412
 
@@ -22,7 +22,7 @@ XMP VDDC GATE RF VDDC sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=1
 * from ground as it does in the rectifier, crosses VDDC at 0.15 V/ns, and the
 * switch drop later falls at 0.09 V/ns (13.56 times slower in slow mode).
 VRF RFS 0 pwl(0 {vddc-0.1} 50n {vddc-0.1} {50n+tsweep} {vddc+0.3} {50n+2*tsweep} {vddc-0.1}
-+ {100n+2*tsweep} 0 {2*tsweep+100n*ts-2n*ts} {vddc-0.3} {2*tsweep+100n*ts} {vddc-0.3}
++ {60n+2*tsweep} 0 {2*tsweep+100n*ts-2n*ts} {vddc-0.3} {2*tsweep+100n*ts} {vddc-0.3}
 + {2*tsweep+104n*ts} {vddc+0.3} {2*tsweep+130n*ts} {vddc+0.3} {2*tsweep+131.3n*ts} {vddc+0.18}
 + {2*tsweep+133.3n*ts} {vddc} {2*tsweep+136n*ts} {vddc-0.3} {2*tsweep+145n*ts} 0 {2*tsweep+150n*ts} 0)
 RRF RFS RF 5
@@ -30,7 +30,7 @@ RRF RFS RF 5
 .control
 let tdyn = 2*tsweep + 100n*ts
 let tend = tdyn + 50n*ts
-let tstep = 20p*ts
+let tstep = 50p*ts
 tran $&tstep $&tend
 let vsw = vsupply/2
 
@@ -53,7 +53,7 @@ let ton_ns = (t_on - t_cross_up)*1e9
 let lateness_ns = (t_off - t_cross_down)*1e9
 
 * IDLE CURRENT
-let tidle0 = 100n + 2*tsweep
+let tidle0 = 60n + 2*tsweep
 let tidle1 = tdyn - 5n*ts
 meas tran icmp avg i(vicmp) from=$&tidle0 to=$&tidle1
 let idle_ua = 1e6*icmp

@@ -39,53 +39,22 @@ CLOAD LOAD 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
+* At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
+* where the solver may pick the wrong state, so the step is held to 2 ns.
+let tmax = tstep
+if tmax gt 2n
+  let tmax = 2n
+end
 let tcal = 50*period
 let tstop = 140*period
-let amp = target*0.131
-let pass = 0
-let amplast = 0
-let vpklast = 0
-let slope = 1
 
 * CALIBRATION
-* Short passes scale the EMF until the terminal peak is within 0.4% of target.
-* Each pass starts from the VOUT that the last one reached, and the step uses the
-* slope of peak against EMF (log scale) seen so far, because the rectifier makes
-* that slope far from one.
-while pass < 4
-  let pass = pass + 1
-  tran $&tstep $&tcal
-  let window = time ge (tcal - 20*period)
-  let vpk = vecmax((v(rfp) - v(rfn))*window)
-  let ratio = target/vpk
-  let vnext = v(load)[length(time) - 1]
-  echo "calibration pass $&pass amplitude $&amp peak $&vpk"
-  if abs(ratio - 1) lt 0.004
-    break
-  end
-  let slope = 1
-  if pass gt 1
-    let slope = ln(vpk/vpklast)/ln(amp/amplast)
-  end
-  if slope lt 0.3
-    let slope = 0.3
-  end
-  if slope gt 3
-    let slope = 3
-  end
-  let amplast = amp
-  let vpklast = vpk
-  let amp = amp*ratio^(1/slope)
-  let vnext = vnext*ratio
-  alterparam amp = $&amp
-  alterparam vout0 = $&vnext
-  reset
-end
+.include calibrate.inc
 
 * MEASURED RUN
 alterparam vout0 = $&vnext
 reset
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let irfp = i(vip)

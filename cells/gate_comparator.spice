@@ -1,10 +1,10 @@
 .subckt gate_comparator RF VDDC WELL GATE DON DOFF GND
 
 * REFERENCE LEG
-* Slow-mode unit. The fast legs in speed_bank add twelve units in fast mode. Its
-* series stacks scale unlike the legs' single devices, so slow-mode offsets differ.
+* Slow-mode unit, always on. The fast legs in speed_bank carry about thirteen
+* times its sense current in fast mode.
 XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* About 2 MOhm of triode NMOS sets 1 uA; the model bins stop at 20 um of length
+* About 2 MOhm of triode NMOS sets 1 uA, in pieces because the model bins stop at 20 um
 XMRR1 NA VDDC NR1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRR2 NR1 VDDC NR2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRR3 NR2 VDDC NR3 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -14,11 +14,14 @@ XMRR6 NR5 VDDC NR6 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 
 XMRR7 NR6 VDDC NR7 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRR8 NR7 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* Bypass on the reference against charge kicked in by the sense gates
-XMCA VDDC NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.6 ps=6.6
+* Bypass on the reference against charge kicked in by the sense gates. Its body is
+* on VDDC, because a body on the switch well drags NA below ground at start-up.
+XMCA VDDC NA VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.6 ps=6.6
 
 * TURN-ON SENSE
-* Triode load sized so the sense current crosses the squaring threshold just above VOUT
+* Sense devices carry 3.6 times the reference density, so the slow unit's current
+* is about a thirteenth of the fast legs'. The load sets Von near -25 mV, so the
+* closing switch cannot pull the terminal back through Von and chatter.
 XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMLA1 DON VDDC LA1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLA2 LA1 VDDC LA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,8 +32,8 @@ XMLA6 LA5 VDDC LA6 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=
 XMLA7 LA6 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TURN-OFF SENSE
-* Lower load resistance moves the trip to a switch drop near 95 mV (Voff), which
-* covers most of the 2.5 ns from sense to gate at the 0.09 V/ns fall of the drop
+* Slow-mode Voff near 55 mV, below the 90 mV drop that a late slow-mode closure
+* leaves, so turn-off is armed in every half cycle
 XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMLB1 DOFF VDDC LB1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMLB2 LB1 VDDC LB2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -46,14 +49,16 @@ XMI2N A AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6
 XMI2P A AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMI5N AC A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI5P AC A VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* BB drives the turn-off stack of the driver directly, so its pull-up is wide
+* BB drives the driver's turn-off stack directly, so its pull-up is wide. The
+* pull-up sits in the switch well, because the driver couples BB above VDDC at start-up.
 XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMI3P BB DOFF VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMI3P BB DOFF VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMI4N B BB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI4P B BB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * CLOSURE SENSE
-* CL rises once the switch gate is really down, past VDDC/2
+* CL rises once the switch gate is really down, past VDDC/2. Arming from the
+* latch instead races the latch's own set after a late turn-on.
 XMCLN CL GATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCLP CL GATE VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
@@ -74,13 +79,17 @@ XMA4P A3 AC VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XMA5P ARM ARMB A3 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * GATE LATCH
-* GX = not(A and ARMB, or G)
+* The reset from BB has strong pull-downs, so the latch flips before the driver
+* stack starts to open the switch. A slow BB edge would otherwise hold the switch
+* half open, where the rising drop feeds back into DOFF.
+* GX = not(A and ARMB, or G). Its pull-ups sit in the switch well, because the
+* driver couples GX above VDDC at start-up.
 XMG1N GX A G1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMG2N G1 ARMB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMG3N GX G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMG1P G2 G VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG2P GX A G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG3P GX ARMB G2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG1P G2 G VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG2P GX A G2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG3P GX ARMB G2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * G = not(AB, or GX, or ARM and BB)
 XMG4N G AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMG5N G GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -97,19 +106,12 @@ XMG7P G ARM G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* The switch gate couples DRV above VDDC through the output stage, so its
+* The switch gate couples DRV above VDDC through the output stage, so the
 * pull-ups sit in the switch well
 XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
-
-* WIRE LOAD ESTIMATE
-CWDON DON GND 3f
-CWDOFF DOFF GND 3f
-CWNA NA GND 5f
-CWG G GND 3f
-CWDRV DRV GND 10f
 
 .ends gate_comparator

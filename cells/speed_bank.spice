@@ -18,9 +18,11 @@ XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
 
 .ends speed_bank
 
-* Twelve comparator units in parallel with the comparator's own unit, enabled by FAST.
-* Sense and reference devices switch together to hold each sense pair's density.
 .subckt speed_leg RF VDDC WELL DON DOFF FAST GND
+
+* REFERENCE
+* A quarter-density reference keeps the control current low. The sense devices
+* below carry eight and sixteen times its width.
 XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 XMRR1 NA FAST NR1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRR2 NR1 FAST NR2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -28,11 +30,16 @@ XMRR3 NR2 FAST NR3 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 
 XMRR4 NR3 FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * Slow mode ties NA to VDDC, so the idle sense devices stay off while RF is near VOUT
 XMSW NA FAST VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCA VDDC NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The 30 um of sense gate swings with RF, so NA needs 0.6 pF to hold within a few mV
+XMCA VDDC NA VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* SENSE
 XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLA1 DON FAST LA GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLA2 LA FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The turn-off sense runs at twice the turn-on current, because its delay sets the
+* reverse charge. Its load puts Voff near 85 mV.
 XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=21.2 ps=31.8
 XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=5.5 ad=0.49 as=0.49 pd=3.9 ps=3.9
-CWNA NA GND 10f
+
 .ends speed_leg
