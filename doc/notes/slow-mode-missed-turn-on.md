@@ -1,28 +1,36 @@
 # Slow mode misses turn-ons
 
-In slow mode at tt (1 MHz, 2 kOhm with 1 nF) one comparator now and then fails to
-close its switch for one to three periods. VOUT then wanders by about 1% between
-blocks of ten periods, so the slow bench never settles to the 0.1% that the
-measurement asks for, and `pce_slow` is not measured. Where it does conduct, PCE
-over a window was 91%.
+In the first circuit one comparator now and then failed to close its switch in
+slow mode (1 MHz, SLOW high), or closed it twice, so VOUT wandered by about 1%
+between blocks of ten periods and `pce_slow` was never measured. Three causes
+were found, one after the other.
 
-What was seen: at 1 MHz the 1 nF output droops about 0.6 V between half
-cycles, so VDDC is near 2.4 V when the next terminal rises. On a missed period
-the turn-off detector's output rises ahead of the turn-on detector's, the ready
-latch clears with the gate latch still low, and the gate latch is never set.
+- **Ready latch set on a slow edge.** When the terminal fell back below VOUT,
+  the turn-on sense output fell slowly in slow mode, and the ready latch was set
+  while A was still high, so the gate latch pulsed the switch for about 1 ns.
+  Fixed in the first circuit by setting the ready latch from AC, a third
+  inverter after A.
+- **Arming raced the gate latch.** Turn-off was armed by "drop above Voff while
+  the gate latch is set". After a late slow-mode closure the drop already
+  exceeds Voff when the latch sets, so arming and set raced, and a drop that
+  settled below the slow-mode Voff (about 0.09 V against 113 mV) opened the
+  switch again after 2 ns. Fixed by arming on the switch's own closure (CL, the
+  switch gate past VDDC/2) together with B, and by a slow unit whose Voff sits
+  near 55 mV, below that drop, while Von stays near -25 mV.
+- **Latches resolved inside one time step.** With the step at period/200 (5 ns
+  at 1 MHz) ngspice took single steps of about 2 ns across a sense edge, and
+  solved A, B, the arm latch and the gate latch together in one time point. The
+  arm latch then came up set without a closure in some periods. A 40 us run of
+  the slow bench at tt gave 0 to 4 gate edges per period with the default step
+  and exactly 2 in every period with the largest step held to 2 ns, 1 ns or
+  0.5 ns. Every deck now holds the step to 2 ns (the 13.56 MHz decks already
+  step at 0.37 ns), which costs about 30% more CPU at 1 MHz.
 
-A closer probe found one cause. When the terminal falls back below VOUT, the
-turn-on sense output falls slowly in slow mode, so AB rises slowly. The ready
-latch was set from AB while A was still high, the gate latch saw A and RDY
-together and pulsed the switch on for about 1 ns with the terminal below VOUT.
-The ready latch is now set from AC, a third inverter after A, so it is set only
-once A has fallen. The comparator bench at tt is unchanged by this in both modes.
+With these fixes the slow bench at tt gives two gate edges per period and 91.6%
+PCE, and the 1 MHz fast-mode bench 89.7% (schematic, `signoff sim` at tt).
 
-The slow bench still shows missed and doubled gate edges after the fix (about
-one period in four between 60 and 120 us at tt), and VOUT still wanders by about
-3% between blocks of ten periods. The remaining cause is open. In slow mode the
-comparator bench gives Von near 104 mV and Voff near 35 mV on its 3.5 mV/ns
-sweeps, so the turn-off sense trips before the turn-on sense on a rising
-terminal. The slow unit's series triode stacks do not scale like the fast legs'
-single devices (body effect on the upper devices of each stack), so the slow unit
-runs near weak inversion and does not keep the fast mode's density.
+The slow unit first carried 1 uA in each sense device while the fast legs
+carried about 46 uA, so slow-mode turn-off came 36 ns after the terminal fell
+through VDDC on the comparator bench. Its sense devices and loads are now 3.6
+times wider than its reference, which brings the current ratio near 13 and the
+slow-mode turn-off lateness to about 14 ns on the comparator bench at tt.
