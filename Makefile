@@ -6,7 +6,7 @@ CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps run test signoff ci junctions layout layout_png $(BENCHES)
+.PHONY: all deps run test signoff ci junctions layout layout_png crossings $(BENCHES)
 
 all: test
 
@@ -39,3 +39,13 @@ layout:
 
 layout_png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png
+
+CROSSINGS := ss_cold_low ss_cold_high ff_hot_low ff_hot_high ss_passives_low ff_passives_high
+CROSSING_BENCHES := comparator comparator_slow pass_stage clamp_loop fast slow
+
+crossings: deps
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done

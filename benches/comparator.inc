@@ -1,4 +1,4 @@
-.param vddc = 3.3
+.param vddc = {0.9*vdd}
 .param ts = {1 + 12.56*slow}
 .param tsweep = {0.4u*ts}
 .csparam vsupply = {vddc}

@@ -63,6 +63,9 @@ XMCLN CL GATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 XMCLP CL GATE VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ARM LATCH
+* The small NMOS on each PMOS stack node hold it at ground while the stack is
+* off, because a floating node is coupled past VDDC in every cycle. Each one
+* conducts only when the gate's output is low anyway.
 * Turn-off is armed by a drop above Voff with the switch closed, and disarmed
 * once the terminal is below VOUT. An armed switch cannot close again.
 * ARMB = not(CL and B, or ARM)
@@ -72,11 +75,13 @@ XMA3N ARMB ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 XMA1P A2 ARM VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMA2P ARMB CL A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMA3P ARMB B A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA6N A2 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * ARM = not(AC or ARMB)
 XMA4N ARM AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA5N ARM ARMB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA4P A3 AC VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMA5P ARM ARMB A3 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA7N A3 AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * GATE LATCH
 * The reset from BB has strong pull-downs, so the latch flips before the driver
@@ -90,6 +95,7 @@ XMG3N GX G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6
 XMG1P G2 G VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMG2P GX A G2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMG3P GX ARMB G2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG8N G2 G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * G = not(AB, or GX, or ARM and BB)
 XMG4N G AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMG5N G GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -99,6 +105,8 @@ XMG4P G4 AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=
 XMG5P G5 GX G4 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMG6P G BB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMG7P G ARM G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG9N G4 AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMG10N G5 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * DRIVER
 * DRV = not(GX, or ARM and BB). An armed turn-off reaches the switch gate in
@@ -111,6 +119,7 @@ XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD5N D2 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 

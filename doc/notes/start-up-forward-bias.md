@@ -18,3 +18,31 @@ of the gate latch float between edges and are pushed past the rails by gate
 coupling; they need reordering or keepers. The early excursions below ground
 come from the terminals coupling into nodes that nothing holds while VDDC is
 below a threshold.
+
+## Attempts on the second circuit
+
+The comparator logic was redesigned for turn-off speed and arming (see the
+turn-off lateness note), which removed the old AOI stack nodes G3 and G5 from
+the list. Each attempt below is `signoff sim signoff/abarect.toml startup_fast
+--corner ss_cold` on the schematic, with its three worst junctions from the
+post log.
+
+| Attempt | Change | forward_bias_v | Worst three |
+|---|---|---|---|
+| 0 | new logic, logic PMOS in the VDDC well | 0.643 V | GX over VDDC (0.64 V at 0.18 us), the other GX, BB over VDDC |
+| 1 | every comparator PMOS in the switch well | 0.640 V | substrate over the fast leg's NA (0.64 V at 0.35 us), both legs, CL |
+| 2 | only the PMOS that drive GX and BB in the switch well, bypass XMCA with its body on VDDC | 0.579 V | DOFFN over its well (0.58 V at 0.92 us), DONP over its well, substrate over GATEP (0.56 V at 0.20 us) |
+| 3 | attempt 2 with a native diode from each sense output to VDDC | 0.634 V | substrate over GATEN (0.63 V at 0.31 us), GATEP, D1 |
+
+Attempt 2 is the one built. In attempt 1 the MOS bypass had its body on the
+switch well, which swings with the terminal at start-up, and its depletion
+capacitance dragged NA 0.64 V below ground. Attempt 3 held the sense outputs,
+but the switch gates then went further below ground, so it was not kept.
+
+What is left is the first microsecond, while VDDC is below a threshold and
+nothing drives the switch gate or the sense outputs. The terminal swings about
+3.6 V through the 400 um switch's gate capacitance and through the sense
+devices' drain junctions. A fix needs a driver that holds the gate from VOUT
+without VDDC, such as a native pull-up from the well, and we have not found one
+that leaves steady state untouched. `forward_bias_fast` and `forward_bias_slow`
+stay in `signoff/pending` with the best figures.
