@@ -22,13 +22,13 @@ XMP VDDC GATE RF VDDC sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=1
 * from ground as it does in the rectifier, crosses VDDC at 0.15 V/ns, and the
 * switch drop later falls at 0.09 V/ns (13.56 times slower in slow mode).
 VRF RFS 0 pwl(0 {vddc-0.1} 50n {vddc-0.1} {50n+tsweep} {vddc+0.3} {50n+2*tsweep} {vddc-0.1}
-+ {60n+2*tsweep} 0 {2*tsweep+100n*ts-2n*ts} {vddc-0.3} {2*tsweep+100n*ts} {vddc-0.3}
-+ {2*tsweep+104n*ts} {vddc+0.3} {2*tsweep+130n*ts} {vddc+0.3} {2*tsweep+131.3n*ts} {vddc+0.18}
-+ {2*tsweep+133.3n*ts} {vddc} {2*tsweep+136n*ts} {vddc-0.3} {2*tsweep+145n*ts} 0 {2*tsweep+150n*ts} 0)
++ {60n+2*tsweep} 0 {2*tsweep+300n*ts-2n*ts} {vddc-0.3} {2*tsweep+300n*ts} {vddc-0.3}
++ {2*tsweep+304n*ts} {vddc+0.3} {2*tsweep+330n*ts} {vddc+0.3} {2*tsweep+331.3n*ts} {vddc+0.18}
++ {2*tsweep+333.3n*ts} {vddc} {2*tsweep+336n*ts} {vddc-0.3} {2*tsweep+345n*ts} 0 {2*tsweep+350n*ts} 0)
 RRF RFS RF 5
 
 .control
-let tdyn = 2*tsweep + 100n*ts
+let tdyn = 2*tsweep + 300n*ts
 let tend = tdyn + 50n*ts
 let tstep = 50p*ts
 tran $&tstep $&tend
@@ -53,7 +53,8 @@ let ton_ns = (t_on - t_cross_up)*1e9
 let lateness_ns = (t_off - t_cross_down)*1e9
 
 * IDLE CURRENT
-let tidle0 = 60n + 2*tsweep
+* Taken 140 ns after the terminal falls (1.9 us in slow mode), once NA has settled
+let tidle0 = 2*tsweep + 200n*ts
 let tidle1 = tdyn - 5n*ts
 meas tran icmp avg i(vicmp) from=$&tidle0 to=$&tidle1
 let idle_ua = 1e6*icmp
