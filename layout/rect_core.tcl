@@ -393,15 +393,21 @@ proc draw_entry {entry} {
     global kinds
     lassign $entry name type w l
     set type [dict get $kinds $type]
-    set p [sky130::${type}_defaults]
     if {[is_matched $entry]} {
-        set nf [llength [lindex $entry 4]]
-        dict set p doverlap 0
-        dict set p w $w
-    } else {
-        set nf [lindex $entry 4]
-        dict set p w [expr {double($w) / $nf}]
+        set i 0
+        foreach finger [lindex $entry 4] {
+            draw_device ${name}_$i $type [finger_w $entry $finger] $l 1
+            incr i
+        }
+        return
     }
+    set nf [lindex $entry 4]
+    draw_device $name $type [expr {double($w) / $nf}] $l $nf
+}
+
+proc draw_device {name type w l nf} {
+    set p [sky130::${type}_defaults]
+    dict set p w $w
     dict set p l $l
     dict set p nf $nf
     dict set p guard 0
@@ -411,6 +417,32 @@ proc draw_entry {entry} {
     sky130::${type}_draw $p
     load rect_core
     select clear
+}
+
+# A matched finger may carry its own width after its nets. Fingers are drawn
+# one by one with their tops on the entry's widest finger, so every terminal
+# keeps the row's heights.
+proc finger_w {entry finger} {
+    if {[llength $finger] > 3} {
+        return [lindex $finger 3]
+    }
+    return [lindex $entry 2]
+}
+
+proc place_entry {entry x y} {
+    if {![is_matched $entry]} {
+        place [lindex $entry 0] $x $y
+        return
+    }
+    lassign $entry name type w l fingers
+    set n [llength $fingers]
+    set i 0
+    foreach finger $fingers {
+        set wf [finger_w $entry $finger]
+        set xf [expr {$x + ($i - ($n - 1) / 2.0) * [matched_pitch $l]}]
+        place ${name}_$i $xf [expr {$y + ($w - $wf) / 2.0}]
+        incr i
+    }
 }
 
 # Terminals of a placed entry as {net x y_via kind}, kind being left or right
@@ -470,7 +502,7 @@ proc instance {entries prefix map} {
         if {[llength $entry] == 7} {
             set fingers {}
             foreach finger [lindex $entry 5] {
-                lappend fingers [lmap net $finger {apply $rename $net}]
+                lappend fingers [concat [lmap net [lrange $finger 0 2] {apply $rename $net}] [lrange $finger 3 end]]
             }
             lappend renamed $fingers [apply $rename [lindex $entry 6]]
         } else {
@@ -611,7 +643,7 @@ proc row {entries x0 y height} {
             set cy [expr {$ring_top - [ring_y $type $wf]}]
             set ring_bottom [expr {min($ring_bottom, $cy - [ring_y $type $wf])}]
             draw_entry $entry
-            place [lindex $entry 0] $cx $cy
+            place_entry $entry $cx $cy
             if {![is_matched $entry] && [lindex $entry 4] > 1} {
                 gate_bars $type $cx $cy $wf [lindex $entry 3] [lindex $entry 4]
             }
@@ -734,28 +766,70 @@ set bulk_switch {
 
 # GATE COMPARATOR
 # The reference diode XMPR sits between its two sense devices, with a dummy at
-# each end. Each sense node stays inside the sense row, because its wiring adds
-# straight to the few femtofarads that the sense current charges. A single
-# finger's drain and source are interchangeable, and XMLA1 lists DON last to put
-# it on the side that faces the sense devices.
+# each end. The sense row holds every device on DON and DOFF, the loads at its
+# ends, so both sense nodes stay on one short track. A single finger's drain and
+# source are interchangeable, and they are listed so that chained devices meet
+# on metal1.
 
 set comparator {
-    {XMLA1  sense   n5 0.42 20  1 LA1 VDDC DON GND}
+    {XMLA1  sense   n5 1    20  1 LA1 VDDC DON GND}
     {XMI1N  sense   n5 2    0.5 1 AB DON GND GND}
     {XMI1P  sense   p5 1    0.5 1 AB DON VDDC VDDC}
-    {XMPARB sense   p5 0.42 0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC} {DOFF NA RF} {WELL WELL WELL}} WELL}
-    {XMI3P  sense   p5 1    0.5 1 BB DOFF VDDC VDDC}
-    {XMI3N  sense   n5 2    0.5 1 BB DOFF GND GND}
-    {XMLB1  sense   n5 0.42 8   1 DOFF VDDC LB1 GND}
-    {XMLA2  ladder  n5 0.42 20  1 LA1 VDDC LA2 GND}
-    {XMLA3  ladder  n5 0.42 20  1 LA2 VDDC LA3 GND}
-    {XMLA4  ladder  n5 0.42 20  1 LA3 VDDC LA4 GND}
-    {XMLA5  ladder  n5 0.42 20  1 LA4 VDDC GND GND}
-    {XMLB2  ladder  n5 0.42 8   1 LB1 VDDC LB2 GND}
-    {XMLB3  ladder  n5 0.42 8   1 LB2 VDDC LB3 GND}
-    {XMLB4  ladder  n5 0.42 8   1 LB3 VDDC LB4 GND}
-    {XMLB5  ladder  n5 0.42 8   1 LB4 VDDC GND GND}
-    {XMCA   bias    p5 5    5   1 VDDC NA VDDC WELL}
+    {XMPARB sense   p5 1.5  0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC 0.42} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMI3P  sense   p5 3    0.5 1 BB DOFF VDDC WELL}
+    {XMI3N  sense   n5 6    0.5 2 GND DOFF BB GND}
+    {XMLB1  sense   n5 1.1  11  1 DOFF VDDC LB1 GND}
+    {XMD3N  driver  n5 6    0.5 1 GND GX DRV GND}
+    {XMD1N  driver  n5 12   0.5 2 DRV BB D1 GND}
+    {XMD2N  driver  n5 12   0.5 2 GND ARM D1 GND}
+    {XMD4N  driver  n5 20   0.5 2 GATE DRV GND GND}
+    {XMD4P  driver  p5 40   0.5 4 GATE DRV VDDC WELL}
+    {XMD3P  driver  p5 12   0.5 2 D2 BB DRV WELL}
+    {XMD2P  driver  p5 12   0.5 2 D2 ARM DRV WELL}
+    {XMD1P  driver  p5 12   0.5 2 D2 GX VDDC WELL}
+    {XMG1P  driver  p5 2    0.5 1 VDDC G G2 WELL}
+    {XMG2P  driver  p5 2    0.5 1 G2 A GX WELL}
+    {XMG3P  driver  p5 2    0.5 1 GX ARMB G2 WELL}
+    {XMCLN  logic_n n5 0.42 0.5 1 CL GATE GND GND}
+    {XMI5N  logic_n n5 1    0.5 1 AC A GND GND}
+    {XMA4N  logic_n n5 1    0.5 1 GND AC ARM GND}
+    {XMA5N  logic_n n5 1    0.5 1 ARM ARMB GND GND}
+    {XMA3N  logic_n n5 1    0.5 1 GND ARM ARMB GND}
+    {XMA1N  logic_n n5 1    0.5 1 ARMB CL A1 GND}
+    {XMA2N  logic_n n5 1    0.5 1 A1 B GND GND}
+    {XMI4N  logic_n n5 1    0.5 1 GND BB B GND}
+    {XMG4N  logic_n n5 1    0.5 1 G AB GND GND}
+    {XMG5N  logic_n n5 1    0.5 1 G GX GND GND}
+    {XMG3N  logic_n n5 1    0.5 1 GND G GX GND}
+    {XMI2N  logic_n n5 2    0.5 1 A AB GND GND}
+    {XMG2N  logic_n n5 2    0.5 1 GND ARMB G1 GND}
+    {XMG1N  logic_n n5 2    0.5 1 G1 A GX GND}
+    {XMG7N  logic_n n5 3    0.5 1 GND ARM G3 GND}
+    {XMG6N  logic_n n5 3    0.5 1 G3 BB G GND}
+    {XMCLP  logic_p p5 1    0.5 1 CL GATE VDDC VDDC}
+    {XMI2P  logic_p p5 4    0.5 1 VDDC AB A VDDC}
+    {XMI5P  logic_p p5 2    0.5 1 AC A VDDC VDDC}
+    {XMI4P  logic_p p5 2    0.5 1 VDDC BB B VDDC}
+    {XMA1P  logic_p p5 2    0.5 1 VDDC ARM A2 VDDC}
+    {XMA2P  logic_p p5 2    0.5 1 A2 CL ARMB VDDC}
+    {XMA3P  logic_p p5 2    0.5 1 ARMB B A2 VDDC}
+    {XMA4P  logic_p p5 2    0.5 1 VDDC AC A3 VDDC}
+    {XMA5P  logic_p p5 2    0.5 1 A3 ARMB ARM VDDC}
+    {XMG4P  logic_p p5 3    0.5 1 VDDC AB G4 VDDC}
+    {XMG5P  logic_p p5 3    0.5 1 G4 GX G5 VDDC}
+    {XMG6P  logic_p p5 3    0.5 1 G5 BB G VDDC}
+    {XMG7P  logic_p p5 3    0.5 1 G ARM G5 VDDC}
+    {XMLA2  ladder  n5 1    20  1 LA1 VDDC LA2 GND}
+    {XMLA3  ladder  n5 1    20  1 LA2 VDDC LA3 GND}
+    {XMLA4  ladder  n5 1    20  1 LA3 VDDC LA4 GND}
+    {XMLA5  ladder  n5 1    20  1 LA4 VDDC LA5 GND}
+    {XMLA6  ladder  n5 1    20  1 LA5 VDDC LA6 GND}
+    {XMLA7  ladder2 n5 1    20  1 LA6 VDDC GND GND}
+    {XMLB2  ladder2 n5 1.1  11  1 LB1 VDDC LB2 GND}
+    {XMLB3  ladder2 n5 1.1  11  1 LB2 VDDC LB3 GND}
+    {XMLB4  ladder2 n5 1.1  11  1 LB3 VDDC LB4 GND}
+    {XMLB5  ladder2 n5 1.1  11  1 LB4 VDDC GND GND}
+    {XMCA   bias    p5 5    5   1 VDDC NA VDDC VDDC}
     {XMRR1  bias    n5 0.42 18  1 NA VDDC NR1 GND}
     {XMRR2  bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
     {XMRR3  bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
@@ -764,48 +838,11 @@ set comparator {
     {XMRR6  bias2   n5 0.42 18  1 NR5 VDDC NR6 GND}
     {XMRR7  bias2   n5 0.42 18  1 NR6 VDDC NR7 GND}
     {XMRR8  bias2   n5 0.42 18  1 NR7 VDDC GND GND}
-    {XMI5N  logic_n n5 1    0.5 1 AC A GND GND}
-    {XMR3N  logic_n n5 1    0.5 1 RDYB AC GND GND}
-    {XMR2N  logic_n n5 1    0.5 1 RDY RDYB GND GND}
-    {XMR4N  logic_n n5 1    0.5 1 RDYB RDY GND GND}
-    {XMI2N  logic_n n5 1    0.5 1 A AB GND GND}
-    {XMG1N  logic_n n5 2    0.5 1 GB A G1 GND}
-    {XMG2N  logic_n n5 2    0.5 1 G1 RDY GND GND}
-    {XMG6N  logic_n n5 1    0.5 1 G AB GND GND}
-    {XMG3N  logic_n n5 1    0.5 1 GB G GND GND}
-    {XMG7N  logic_n n5 1    0.5 1 G GB GND GND}
-    {XMG5N  logic_n n5 2    0.5 1 G3 RDYB GND GND}
-    {XMG4N  logic_n n5 2    0.5 1 G BB G3 GND}
-    {XMR1N  logic_n n5 1    0.5 1 RDY B R0 GND}
-    {XMI4N  logic_n n5 1    0.5 1 B BB GND GND}
-    {XMR0N  logic_n n5 1    0.5 1 R0 G GND GND}
-    {XMD1N  logic_n n5 2    0.5 1 D1 G GND GND}
-    {XMI5P  logic_p p5 2    0.5 1 AC A VDDC VDDC}
-    {XMR3P  logic_p p5 2    0.5 1 R2 AC VDDC VDDC}
-    {XMR4P  logic_p p5 2    0.5 1 RDYB RDY R2 VDDC}
-    {XMI2P  logic_p p5 2    0.5 1 A AB VDDC VDDC}
-    {XMG2P  logic_p p5 2    0.5 1 GB A G2 VDDC}
-    {XMG3P  logic_p p5 2    0.5 1 GB RDY G2 VDDC}
-    {XMG1P  logic_p p5 2    0.5 1 G2 G VDDC VDDC}
-    {XMG4P  logic_p p5 4    0.5 1 G4 AB VDDC VDDC}
-    {XMG5P  logic_p p5 4    0.5 1 G5 GB G4 VDDC}
-    {XMG7P  logic_p p5 4    0.5 1 G RDYB G5 VDDC}
-    {XMG6P  logic_p p5 4    0.5 1 G BB G5 VDDC}
-    {XMR2P  logic_p p5 2    0.5 1 RDY RDYB R1 VDDC}
-    {XMI4P  logic_p p5 2    0.5 1 B BB VDDC VDDC}
-    {XMR1P  logic_p p5 2    0.5 1 R1 B VDDC VDDC}
-    {XMR0P  logic_p p5 2    0.5 1 R1 G VDDC VDDC}
-    {XMD1P  logic_p p5 4    0.5 1 D1 G VDDC VDDC}
-    {XMD2N  driver  n5 8    0.5 1 D2 D1 GND GND}
-    {XMD3N  driver  n5 30   0.5 2 GATE D2 GND GND}
-    {XMD2P  driver  p5 16   0.5 1 D2 D1 VDDC WELL}
-    {XMD3P  driver  p5 60   0.5 4 GATE D2 VDDC WELL}
 }
 
 # SPEED BANK
 # The SLOW input sits with the bulk switches. Each fast leg joins the rows of
-# its comparator, with its sense pair and reference split in two fingers each
-# and laid out as A B R R B A between dummies.
+# its comparator.
 
 set speed_bank {
     {XMPD  bulk n5 0.42 20  1 SLOW VDDC PD1 GND}
@@ -818,13 +855,19 @@ set speed_bank {
     {XMS3P bulk p5 0.84 0.5 1 FAST SLOWB VDDC VDDC}
 }
 
+# The leg's sense pair and reference use 5 um fingers, a quarter finger for
+# XMPR, laid out as B A B R B A B between dummies.
 set speed_leg {
-    {XMLA   sense n5 0.42 8.3 1 GND FAST DON GND}
-    {XMPARB sense p5 2.5  0.5 {{WELL WELL WELL} {DON NA RF} {DOFF NA RF} {NA NA VDDC} {NA NA VDDC} {DOFF NA RF} {DON NA RF} {WELL WELL WELL}} WELL}
-    {XMLB   sense n5 0.42 3.3 1 DOFF FAST GND GND}
-    {XMCA   bias2 p5 10   5   1 VDDC NA VDDC WELL}
-    {XMRR   bias2 n5 0.42 12  1 NA FAST GND GND}
-    {XMSW   bias2 p5 0.42 0.5 1 NA FAST VDDC WELL}
+    {XMLA1  sense   n5 0.84 12  1 LA FAST DON GND}
+    {XMPARB sense   p5 5    0.5 {{WELL WELL WELL} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {NA NA VDDC 1.25} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMLB   sense   n5 1.68 5.5 1 DOFF FAST GND GND}
+    {XMCA   legbias p5 40   5   4 VDDC NA VDDC VDDC}
+    {XMSW   legbias p5 0.42 0.5 1 VDDC FAST NA WELL}
+    {XMRR1  legbias n5 0.42 12  1 NA FAST NR1 GND}
+    {XMRR2  legbias n5 0.42 12  1 NR1 FAST NR2 GND}
+    {XMLA2  ladder2 n5 0.84 12  1 LA FAST GND GND}
+    {XMRR3  bias2   n5 0.42 12  1 NR2 FAST NR3 GND}
+    {XMRR4  bias2   n5 0.42 12  1 NR3 FAST GND GND}
 }
 
 # INSTANCES
@@ -845,16 +888,15 @@ set right [concat \
     [instance $comparator CMPN $side_n] \
     [instance $speed_leg LEGN $side_n]]
 
-# The legs' loads flank the sense row, their matched devices sit beside the unit's
+# Loads at the ends of the sense row, the leg's matched devices beside the unit's
 proc sense_row {pairs} {
     set entries [pick $pairs sense]
-    set legs [lsearch -all -inline -glob $entries LEG*]
-    set units [lsearch -all -inline -not -glob $entries LEG*]
-    return [list [lindex $units 0] [lindex $legs 0] {*}[lrange $units 1 2] [lindex $legs 1] \
-        {*}[lrange $units 3 5] [lindex $legs 2] [lindex $units 6]]
+    set order {LEG*_XMLA1 CMP*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
+        CMP*_XMI3P CMP*_XMI3N CMP*_XMLB1 LEG*_XMLB}
+    return [lmap pattern $order {lsearch -inline -glob $entries "$pattern *"}]
 }
 
-set row_names {bulk sense logic_n logic_p driver ladder bias bias2}
+set row_names {bulk sense driver logic_n logic_p legbias ladder ladder2 bias bias2}
 set half_width 0.0
 foreach side [list $left $right] {
     foreach name $row_names {
