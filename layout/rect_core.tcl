@@ -367,7 +367,7 @@ set taps [list \
 # each on its own diffusion.
 
 set row_gap 2.0
-set track_pitch 0.7
+set track_pitch 1.1
 set spine_pitch 0.8
 
 set kinds [dict create \
@@ -790,35 +790,35 @@ set comparator {
     {XMG1P  driver  p5 2    0.5 1 VDDC G G2 WELL}
     {XMG2P  driver  p5 2    0.5 1 G2 A GX WELL}
     {XMG3P  driver  p5 2    0.5 1 GX ARMB G2 WELL}
-    {XMCLN  logic_n n5 0.42 0.5 1 CL GATE GND GND}
-    {XMI5N  logic_n n5 1    0.5 1 AC A GND GND}
-    {XMA4N  logic_n n5 1    0.5 1 GND AC ARM GND}
-    {XMA5N  logic_n n5 1    0.5 1 ARM ARMB GND GND}
-    {XMA3N  logic_n n5 1    0.5 1 GND ARM ARMB GND}
-    {XMA1N  logic_n n5 1    0.5 1 ARMB CL A1 GND}
-    {XMA2N  logic_n n5 1    0.5 1 A1 B GND GND}
-    {XMI4N  logic_n n5 1    0.5 1 GND BB B GND}
-    {XMG4N  logic_n n5 1    0.5 1 G AB GND GND}
-    {XMG5N  logic_n n5 1    0.5 1 G GX GND GND}
-    {XMG3N  logic_n n5 1    0.5 1 GND G GX GND}
-    {XMI2N  logic_n n5 2    0.5 1 A AB GND GND}
-    {XMG2N  logic_n n5 2    0.5 1 GND ARMB G1 GND}
-    {XMG1N  logic_n n5 2    0.5 1 G1 A GX GND}
-    {XMG7N  logic_n n5 3    0.5 1 GND ARM G3 GND}
-    {XMG6N  logic_n n5 3    0.5 1 G3 BB G GND}
-    {XMCLP  logic_p p5 1    0.5 1 CL GATE VDDC VDDC}
-    {XMI2P  logic_p p5 4    0.5 1 VDDC AB A VDDC}
-    {XMI5P  logic_p p5 2    0.5 1 AC A VDDC VDDC}
-    {XMI4P  logic_p p5 2    0.5 1 VDDC BB B VDDC}
-    {XMA1P  logic_p p5 2    0.5 1 VDDC ARM A2 VDDC}
-    {XMA2P  logic_p p5 2    0.5 1 A2 CL ARMB VDDC}
-    {XMA3P  logic_p p5 2    0.5 1 ARMB B A2 VDDC}
-    {XMA4P  logic_p p5 2    0.5 1 VDDC AC A3 VDDC}
-    {XMA5P  logic_p p5 2    0.5 1 A3 ARMB ARM VDDC}
-    {XMG4P  logic_p p5 3    0.5 1 VDDC AB G4 VDDC}
-    {XMG5P  logic_p p5 3    0.5 1 G4 GX G5 VDDC}
-    {XMG6P  logic_p p5 3    0.5 1 G5 BB G VDDC}
-    {XMG7P  logic_p p5 3    0.5 1 G ARM G5 VDDC}
+    {XMCLN  logic   n5 0.42 0.5 1 CL GATE GND GND}
+    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
+    {XMA4N  logic   n5 1    0.5 1 GND AC ARM GND}
+    {XMA5N  logic   n5 1    0.5 1 ARM ARMB GND GND}
+    {XMA3N  logic   n5 1    0.5 1 GND ARM ARMB GND}
+    {XMA1N  logic   n5 1    0.5 1 ARMB CL A1 GND}
+    {XMA2N  logic   n5 1    0.5 1 A1 B GND GND}
+    {XMI4N  logic   n5 1    0.5 1 GND BB B GND}
+    {XMG4N  logic   n5 1    0.5 1 G AB GND GND}
+    {XMG5N  logic   n5 1    0.5 1 G GX GND GND}
+    {XMG3N  logic   n5 1    0.5 1 GND G GX GND}
+    {XMI2N  logic   n5 2    0.5 1 A AB GND GND}
+    {XMG2N  logic   n5 2    0.5 1 GND ARMB G1 GND}
+    {XMG1N  logic   n5 2    0.5 1 G1 A GX GND}
+    {XMG7N  logic   n5 3    0.5 1 GND ARM G3 GND}
+    {XMG6N  logic   n5 3    0.5 1 G3 BB G GND}
+    {XMCLP  logic   p5 1    0.5 1 CL GATE VDDC VDDC}
+    {XMI2P  logic   p5 4    0.5 1 VDDC AB A VDDC}
+    {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
+    {XMI4P  logic   p5 2    0.5 1 VDDC BB B VDDC}
+    {XMA1P  logic   p5 2    0.5 1 VDDC ARM A2 VDDC}
+    {XMA2P  logic   p5 2    0.5 1 A2 CL ARMB VDDC}
+    {XMA3P  logic   p5 2    0.5 1 ARMB B A2 VDDC}
+    {XMA4P  logic   p5 2    0.5 1 VDDC AC A3 VDDC}
+    {XMA5P  logic   p5 2    0.5 1 A3 ARMB ARM VDDC}
+    {XMG4P  logic   p5 3    0.5 1 VDDC AB G4 VDDC}
+    {XMG5P  logic   p5 3    0.5 1 G4 GX G5 VDDC}
+    {XMG6P  logic   p5 3    0.5 1 G5 BB G VDDC}
+    {XMG7P  logic   p5 3    0.5 1 G ARM G5 VDDC}
     {XMLA2  ladder  n5 1    20  1 LA1 VDDC LA2 GND}
     {XMLA3  ladder  n5 1    20  1 LA2 VDDC LA3 GND}
     {XMLA4  ladder  n5 1    20  1 LA3 VDDC LA4 GND}
@@ -858,7 +858,7 @@ set speed_bank {
 # The leg's sense pair and reference use 5 um fingers, a quarter finger for
 # XMPR, laid out as B A B R B A B between dummies.
 set speed_leg {
-    {XMLA1  sense   n5 0.84 12  1 LA FAST DON GND}
+    {XMLA1  sense   n5 0.84 12  1 DON FAST LA GND}
     {XMPARB sense   p5 5    0.5 {{WELL WELL WELL} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {NA NA VDDC 1.25} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {WELL WELL WELL}} WELL}
     {XMLB   sense   n5 1.68 5.5 1 DOFF FAST GND GND}
     {XMCA   legbias p5 40   5   4 VDDC NA VDDC VDDC}
@@ -891,12 +891,12 @@ set right [concat \
 # Loads at the ends of the sense row, the leg's matched devices beside the unit's
 proc sense_row {pairs} {
     set entries [pick $pairs sense]
-    set order {LEG*_XMLA1 CMP*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
+    set order {CMP*_XMLA1 LEG*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
         CMP*_XMI3P CMP*_XMI3N CMP*_XMLB1 LEG*_XMLB}
     return [lmap pattern $order {lsearch -inline -glob $entries "$pattern *"}]
 }
 
-set row_names {bulk sense driver logic_n logic_p legbias ladder ladder2 bias bias2}
+set row_names {bulk sense driver logic legbias ladder ladder2 bias bias2}
 set half_width 0.0
 foreach side [list $left $right] {
     foreach name $row_names {
