@@ -368,7 +368,7 @@ set taps [list \
 
 set row_gap 2.0
 set track_pitch 1.1
-set spine_pitch 0.8
+set spine_pitch 1.6
 
 set kinds [dict create \
     p5 sky130_fd_pr__pfet_g5v0d10v5 \
