@@ -364,7 +364,7 @@ set taps [list \
 # A table row is: name row type w l nf drain gate source body, with w the total
 # width and the drain on the even columns. A matched row is: name row type w l
 # fingers body, one single-finger device per {drain gate source} in fingers,
-# each on its own diffusion.
+# each on its own diffusion. A finger narrower than w adds its width.
 
 set row_gap 2.0
 set track_pitch 1.1
