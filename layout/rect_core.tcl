@@ -790,7 +790,13 @@ set comparator {
     {XMG1P  driver  p5 2    0.5 1 VDDC G G2 WELL}
     {XMG2P  driver  p5 2    0.5 1 G2 A GX WELL}
     {XMG3P  driver  p5 2    0.5 1 GX ARMB G2 WELL}
+    {XMG8N  driver  n5 0.42 0.5 1 G2 G GND GND}
+    {XMD5N  driver  n5 0.42 0.5 1 GND GX D2 GND}
     {XMCLN  logic   n5 0.42 0.5 1 CL GATE GND GND}
+    {XMA6N  logic   n5 0.42 0.5 1 GND ARM A2 GND}
+    {XMA7N  logic   n5 0.42 0.5 1 A3 AC GND GND}
+    {XMG9N  logic   n5 0.42 0.5 1 GND AB G4 GND}
+    {XMG10N logic   n5 0.42 0.5 1 G5 GX GND GND}
     {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
     {XMA4N  logic   n5 1    0.5 1 GND AC ARM GND}
     {XMA5N  logic   n5 1    0.5 1 ARM ARMB GND GND}
