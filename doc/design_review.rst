@@ -107,3 +107,117 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
        does not carry the forced current.
      - ``clamp_stability``: lowest margin 71.1 deg at tt, 67.9 deg at ss_cold,
        met. Done.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed from its netlists and from the waveforms of
+a clean-clone CI run (V1 to V6), and a further reading of the revised plan found
+V7 to V11. Figures are from the sign-off run named in the README unless a row
+names another run. "Extracted" means the drawn core with its wiring
+capacitance, "schematic" the netlists without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - V1
+     - Trapezoidal integration rings on the ammeter currents, so most of the
+       reported reverse charge was ringing.
+     - high
+     - ``method=gear`` under [spice] in every configuration. The measurement
+       fails a record whose current changes sign at ten or more successive
+       samples.
+     - ``tests/test_ringing.py`` on the ringing case in tests/cases, which
+       fails as it must; a trapezoidal fast run was refused by the measurement.
+       ``reverse_charge_fast`` at every corner and in the 12 samples. Done.
+   * - V2
+     - Slow mode: arming on the gate latch's set races the set after a late
+       turn-on, so the switch reopens after 2 ns and stays open.
+     - high
+     - Turn-off is armed by CL (the switch gate past VDDC/2) together with B.
+       The slow unit's Voff sits near 55 mV, below the drop that a late closure
+       leaves. Every deck holds the time step to 2 ns, because a coarser step
+       let the latches resolve inside one time point (slow-mode note).
+     - slow bench ``gate_edges`` and ``gate_edges_min`` and the rows
+       ``slow_mode_opens`` and ``slow_mode_no_chatter`` at every corner; the
+       1 MHz fast-mode rows. Done at 3.6 V. At 5.0 V, ss and -20 C, slow mode
+       gives up to three edges a period (``slow_mode_no_chatter_5v0``, open).
+   * - V3
+     - Series-stack nodes float and pass the rails; switch gates, sense outputs
+       and the first driver stage pass their junctions at start-up.
+     - high
+     - Each PMOS stack node has an NMOS that holds it at ground while the stack
+       is off. The PMOS driving GX and BB and the driver sit in the switch well;
+       the NA bypass has its body on VDDC. The start-up benches name their worst
+       three junctions in the post log.
+     - ``forward_bias_fast`` and ``forward_bias_slow``. The steady-state stack
+       nodes are gone from the worst list; the first microsecond of start-up is
+       not mended (four recorded attempts in the start-up note). Open.
+   * - V4
+     - The slow-mode comparator figures could not be repeated by any target.
+     - medium
+     - ``benches/comparator.sp`` and ``benches/comparator_slow.sp`` share
+       ``benches/comparator.inc`` and differ in the SLOW level alone.
+     - ``make comparator`` and ``make comparator_slow``; both run at every
+       corner in the sign-off. Done.
+   * - V5
+     - The README's test command failed on a fresh machine without numpy,
+       scipy or pytest.
+     - medium
+     - ``make test`` and ``make run`` install the packages first; the README
+       gives those two commands and ``.ci/run`` calls ``make test``.
+     - ``make test`` and ``make run`` in a clean clone with an empty HOME.
+       Done.
+   * - V6
+     - The calibration block was written again in five decks.
+     - low
+     - ``benches/calibrate.inc``, included inside each deck's control block.
+     - reading the decks; the calibration note says how signoff pastes the
+       include. Done.
+   * - V7
+     - Reverse charge at ss_hot estimated at 3.2 to 5.2%.
+     - high
+     - The turn-off sense runs at four times the current from the terminal,
+       not from VDDC, and the driver acts two stages after BB, ahead of the
+       latch (turn-off lateness note).
+     - ``reverse_charge_fast`` at every corner and in the 12 samples;
+       ``lateness_ns`` printed by the fast bench. Done.
+   * - V8
+     - The turn-on sense resets the gate latch, so a conduction drop below the
+       slow-mode Von opened the switch early.
+     - high
+     - Static Von below Voff in both modes by sizing (Von near -25 mV and Voff
+       near 70 mV fast, 55 mV slow, on DC sweeps at tt).
+     - rows ``voff_above_von_fast`` and ``voff_above_von_slow`` at every
+       corner, from the comparator decks. Done.
+   * - V9
+     - A timer from the bank's current outlasts the window in which the drop
+       stays above Voff at 3.3 V and ss_cold.
+     - medium
+     - No timer: arming follows the switch gate itself.
+     - fast bench at 3.3 V and -20 C (``signoff sim signoff/abarect.toml fast
+       --corner ss_cold --at vdd=3.3``, schematic, commit 8b425ba's cells): two
+       gate edges, lateness 0.00 ns, 0.54% reverse charge. The 1 MHz rows in
+       both modes. Done.
+   * - V10
+     - Control current had 8.5 uA of margin, and the repairs as listed would
+       spend 14 uA.
+     - high
+     - Speed from the driver path and from sense current drawn from the
+       terminal; the fast legs' reference at a quarter of the sense density.
+     - ``control_current_fast``: 106 uA at tt on the schematic. The drawn
+       core's logic wiring adds about 40 uA, so the row is missed on the
+       extracted core. Open.
+   * - V11
+     - Gear on a coarse step damps and detunes the tank.
+     - low
+     - Every calibration pass at period/200, with the step held to 2 ns at
+       1 MHz.
+     - the post script's 1% check of the input peak; a test holds every
+       calibration pass to period/100 or finer. Done.
