@@ -17,12 +17,18 @@ load rect_core
 set bus_width 6.0
 
 # PRIMITIVES
+# While sketching, rows are laid out for their terminals only and nothing is drawn
+
+set sketching 0
 
 proc fmt {value} {
     return [format %.3fum $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::sketching} {
+        return
+    }
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     paint $layer
 }
@@ -391,6 +397,9 @@ proc entry_height {entry} {
 
 proc draw_entry {entry} {
     global kinds
+    if {$::sketching} {
+        return
+    }
     lassign $entry name type w l
     set type [dict get $kinds $type]
     if {[is_matched $entry]} {
@@ -430,6 +439,9 @@ proc finger_w {entry finger} {
 }
 
 proc place_entry {entry x y} {
+    if {$::sketching} {
+        return
+    }
     if {![is_matched $entry]} {
         place [lindex $entry 0] $x $y
         return
@@ -598,6 +610,9 @@ proc row_width {entries} {
 # Guard ring of a group, centred at x y, gw and gh measured to its centre line
 proc group_ring {name kind x y gw gh} {
     global kinds
+    if {$::sketching} {
+        return
+    }
     set type [dict get $kinds $kind]
     if {$kind eq "p5"} {
         set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
@@ -687,41 +702,15 @@ proc row {entries x0 y height} {
 }
 
 # Lift every terminal on metal2 to its net's track in the channel starting at
-# y. Returns the track height of each net. The two halves of a row share track
-# heights, and nets in both halves lie above. Signal tracks lie nearest the
-# row, to keep their risers short, and supplies and terminals above them.
+# y, at the levels that pack_tracks chose. Returns the track height of each net.
 set quiet {VDDC GND VOUT RFP RFN WELLP WELLN BANK_FAST}
 
-proc channel {terminals y} {
-    global track_pitch quiet right_x0
+proc channel {terminals y levels} {
+    global track_pitch
     set tracks [dict create]
     set landings [dict create]
-    set sides [dict create]
-    foreach t $terminals {
-        lassign $t net x
-        set side [expr {$x < $right_x0 ? "left" : "right"}]
-        if {![dict exists $sides $net]} {
-            dict set sides $net $side
-        } elseif {[dict get $sides $net] ne $side} {
-            dict set sides $net both
-        }
-    }
-    set next [dict create left 0 right 0]
-    foreach group {signal quiet} {
-        dict for {net side} $sides {
-            if {$side eq "both" || ($net in $quiet) != ($group eq "quiet")} {
-                continue
-            }
-            dict set tracks $net [expr {$y + 0.6 + [dict get $next $side] * $track_pitch}]
-            dict incr next $side
-        }
-    }
-    set level [expr {max([dict get $next left], [dict get $next right])}]
-    dict for {net side} $sides {
-        if {$side eq "both"} {
-            dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
-            incr level
-        }
+    dict for {net level} $levels {
+        dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
     }
     foreach t $terminals {
         lassign $t net x yv kind
@@ -912,22 +901,12 @@ foreach side [list $left $right] {
 set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
 
 # CHANNELS AND SPINES
+# The rows are first sketched for their terminals, so that spines can be placed
+# and tracks packed before anything is drawn. Nets whose spans do not come near
+# each other share a track height, and nets with more terminals lie lower.
 
-set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
-set channel0_y [expr {$top_of_pass + 0.5}]
-set tracks0 [dict create]
-foreach net $pass_nets {
-    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
-}
-set spans0 [dict create]
-foreach tap $taps {
-    lassign $tap net x
-    dict set spans0 $net [list $x $x]
-}
-set channels [list [list $tracks0 $spans0]]
-
-set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
-foreach name $row_names {
+proc row_plan {name} {
+    global left right half_width right_x0
     if {$name eq "sense"} {
         set left_entries [sense_row $left]
         set right_entries [sense_row $right]
@@ -941,11 +920,10 @@ foreach name $row_names {
     }
     set x_left [expr {($half_width - [row_width $left_entries]) / 2.0}]
     set x_right [expr {$right_x0 + ($half_width - [row_width $right_entries]) / 2.0}]
-    lassign [row $left_entries $x_left $y $height] terms top
-    lassign [row $right_entries $x_right $y $height] more top_right
-    lappend terms {*}$more
-    set top [expr {max($top, $top_right)}]
-    set tracks [channel $terms [expr {$top + 0.5}]]
+    return [list $left_entries $right_entries $height $x_left $x_right]
+}
+
+proc spans_of {terms} {
     set spans [dict create]
     foreach t $terms {
         lassign $t net x
@@ -956,43 +934,111 @@ foreach name $row_names {
             dict set spans $net [list $x $x]
         }
     }
-    lappend channels [list $tracks $spans]
-    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
+    return $spans
 }
+
+proc pack_tracks {terms spine_x} {
+    global quiet
+    set spans [spans_of $terms]
+    set pins [dict create]
+    foreach t $terms {
+        dict incr pins [lindex $t 0]
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        if {[dict exists $spine_x $net]} {
+            set x1 [expr {min($x1, [dict get $spine_x $net])}]
+            set x2 [expr {max($x2, [dict get $spine_x $net])}]
+        }
+        dict set spans $net [list $x1 $x2]
+        lappend order [list $net [expr {$net in $quiet}] [dict get $pins $net] [expr {$x2 - $x1}]]
+    }
+    set order [lsort -real -index 3 $order]
+    set order [lsort -integer -decreasing -index 2 $order]
+    set order [lsort -integer -index 1 $order]
+    set levels [dict create]
+    set taken [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] x1 x2
+        for {set level 0} {1} {incr level} {
+            set free 1
+            if {[dict exists $taken $level]} {
+                foreach {u1 u2} [dict get $taken $level] {
+                    if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        dict set levels $net $level
+        dict lappend taken $level $x1 $x2
+    }
+    return $levels
+}
+
+set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
+set channel0_y [expr {$top_of_pass + 0.5}]
+set tracks0 [dict create]
+foreach net $pass_nets {
+    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
+}
+set spans0 [dict create]
+foreach tap $taps {
+    lassign $tap net x
+    dict set spans0 $net [list $x $x]
+}
+
+# Sketch
+set sketching 1
+set sketches [list $spans0]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left 0.0 $height] terms
+    lassign [row $right_entries $x_right 0.0 $height] more
+    lappend sketches [spans_of [concat $terms $more]]
+}
+set sketching 0
 
 # A spine for every net that meets more than one channel, as near the middle
 # of its tracks as the spines already placed allow. Drops from channel 0 into
-# the pass stage take their places first.
+# the pass stage take their places first. Spines are kept apart by the
+# channels they reach, as their heights are not known yet.
 set occupied {}
 foreach tap $taps {
-    lassign $tap net x y
-    lappend occupied [list $x $y [dict get $tracks0 $net]]
+    lassign $tap net x
+    lappend occupied [list $x -1 0]
 }
-set spine_tracks [dict create]
+set spine_channels [dict create]
 set spine_middles [dict create]
-foreach channel $channels {
-    lassign $channel tracks spans
-    dict for {net ty} $tracks {
-        dict lappend spine_tracks $net $ty
-        dict lappend spine_middles $net [expr {([lindex [dict get $spans $net] 0] + [lindex [dict get $spans $net] 1]) / 2.0}]
+set index 0
+foreach spans $sketches {
+    dict for {net span} $spans {
+        dict lappend spine_channels $net $index
+        dict lappend spine_middles $net [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
     }
+    incr index
 }
 set spine_x [dict create]
-dict for {net ys} $spine_tracks {
-    if {[llength $ys] < 2} {
+dict for {net indices} $spine_channels {
+    if {[llength $indices] < 2} {
         continue
     }
-    set ys [lsort -real $ys]
-    set y1 [expr {[lindex $ys 0] - 0.3}]
-    set y2 [expr {[lindex $ys end] + 0.3}]
+    set i1 [lindex $indices 0]
+    set i2 [lindex $indices end]
     set middles [lsort -real [dict get $spine_middles $net]]
     set want [expr {round([lindex $middles [expr {[llength $middles] / 2}]] / $spine_pitch) * $spine_pitch}]
     for {set k 0} {1} {incr k} {
         set x [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $spine_pitch}]
         set free 1
         foreach used $occupied {
-            lassign $used ux uy1 uy2
-            if {abs($ux - $x) < $spine_pitch - 0.01 && $uy1 < $y2 + 0.5 && $y1 < $uy2 + 0.5} {
+            lassign $used ux u1 u2
+            if {abs($ux - $x) < $spine_pitch - 0.01 && $u1 <= $i2 && $i1 <= $u2} {
                 set free 0
                 break
             }
@@ -1002,8 +1048,32 @@ dict for {net ys} $spine_tracks {
         }
     }
     dict set spine_x $net $x
-    lappend occupied [list $x $y1 $y2]
-    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    lappend occupied [list $x $i1 $i2]
+}
+
+# Rows and their channels
+set channels [list [list $tracks0 $spans0]]
+set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left $y $height] terms top
+    lassign [row $right_entries $x_right $y $height] more top_right
+    lappend terms {*}$more
+    set top [expr {max($top, $top_right)}]
+    set tracks [channel $terms [expr {$top + 0.5}] [pack_tracks $terms $spine_x]]
+    lappend channels [list $tracks [spans_of $terms]]
+    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
+}
+
+set spine_tracks [dict create]
+foreach channel $channels {
+    dict for {net ty} [lindex $channel 0] {
+        dict lappend spine_tracks $net $ty
+    }
+}
+dict for {net x} $spine_x {
+    set ys [lsort -real [dict get $spine_tracks $net]]
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
 }
 
 set drawn [dict create]
