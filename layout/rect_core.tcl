@@ -824,8 +824,8 @@ set comparator {
     {XMLB3  ladder2 n5 1.1  11  1 LB2 VDDC LB3 GND}
     {XMLB4  ladder2 n5 1.1  11  1 LB3 VDDC LB4 GND}
     {XMLB5  ladder2 n5 1.1  11  1 LB4 VDDC GND GND}
-    {XMCA   bias    p5 5    5   1 VDDC NA VDDC VDDC}
-    {XMRR1  bias    n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMCA   legbias p5 5    5   1 VDDC NA VDDC VDDC}
+    {XMRR1  legbias n5 0.42 18  1 NA VDDC NR1 GND}
     {XMRR2  bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
     {XMRR3  bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
     {XMRR4  bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
