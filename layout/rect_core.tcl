@@ -768,25 +768,28 @@ set comparator {
     {XMI3P  sense   p5 3    0.5 1 BB DOFF VDDC WELL}
     {XMI3N  sense   n5 6    0.5 2 GND DOFF BB GND}
     {XMLB1  sense   n5 1.1  11  1 DOFF VDDC LB1 GND}
-    {XMCLP  logic   p5 1    0.5 1 CL GATE VDDC VDDC}
-    {XMI4P  logic   p5 2    0.5 1 VDDC BB B VDDC}
-    {XMA1P  logic   p5 2    0.5 1 VDDC ARM A2 VDDC}
-    {XMA2P  logic   p5 2    0.5 1 A2 CL ARMB VDDC}
-    {XMA3P  logic   p5 2    0.5 1 ARMB B A2 VDDC}
-    {XMA4P  logic   p5 2    0.5 1 VDDC AC A3 VDDC}
-    {XMA5P  logic   p5 2    0.5 1 A3 ARMB ARM VDDC}
-    {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
-    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
     {XMA4N  logic   n5 1    0.5 1 GND AC ARM GND}
     {XMA5N  logic   n5 1    0.5 1 ARM ARMB GND GND}
     {XMA3N  logic   n5 1    0.5 1 GND ARM ARMB GND}
     {XMA1N  logic   n5 1    0.5 1 ARMB CL A1 GND}
     {XMA2N  logic   n5 1    0.5 1 A1 B GND GND}
     {XMI4N  logic   n5 1    0.5 1 GND BB B GND}
-    {XMCLN  logic   n5 0.42 0.5 1 CL GATE GND GND}
-    {XMA6N  logic   n5 0.42 0.5 1 GND ARM A2 GND}
+    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
     {XMA7N  logic   n5 0.42 0.5 1 A3 AC GND GND}
+    {XMA6N  logic   n5 0.42 0.5 1 GND ARM A2 GND}
+    {XMCLN  logic   n5 0.42 0.5 1 CL GATE GND GND}
+    {XMA4P  logic   p5 2    0.5 1 VDDC AC A3 VDDC}
+    {XMA5P  logic   p5 2    0.5 1 A3 ARMB ARM VDDC}
+    {XMA1P  logic   p5 2    0.5 1 VDDC ARM A2 VDDC}
+    {XMA2P  logic   p5 2    0.5 1 A2 CL ARMB VDDC}
+    {XMA3P  logic   p5 2    0.5 1 ARMB B A2 VDDC}
+    {XMCLP  logic   p5 1    0.5 1 CL GATE VDDC VDDC}
+    {XMI4P  logic   p5 2    0.5 1 VDDC BB B VDDC}
+    {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
     {XMD4N  logic   n5 20   0.5 2 GATE DRV GND GND}
+    {XMD3N  logic   n5 6    0.5 1 GND GX DRV GND}
+    {XMD1N  logic   n5 12   0.5 2 DRV BB D1 GND}
+    {XMD2N  logic   n5 12   0.5 2 GND ARM D1 GND}
     {XMD4P  logic   p5 40   0.5 4 GATE DRV VDDC WELL}
     {XMD3P  logic   p5 12   0.5 2 D2 BB DRV WELL}
     {XMD2P  logic   p5 12   0.5 2 D2 ARM DRV WELL}
@@ -794,22 +797,19 @@ set comparator {
     {XMG1P  logic   p5 2    0.5 1 VDDC G G2 WELL}
     {XMG2P  logic   p5 2    0.5 1 G2 A GX WELL}
     {XMG3P  logic   p5 2    0.5 1 GX ARMB G2 WELL}
-    {XMD3N  logic   n5 6    0.5 1 GND GX DRV GND}
-    {XMD1N  logic   n5 12   0.5 2 DRV BB D1 GND}
-    {XMD2N  logic   n5 12   0.5 2 GND ARM D1 GND}
-    {XMG8N  logic   n5 0.42 0.5 1 G2 G GND GND}
-    {XMD5N  logic   n5 0.42 0.5 1 GND GX D2 GND}
-    {XMG9N  logic   n5 0.42 0.5 1 GND AB G4 GND}
-    {XMG10N logic   n5 0.42 0.5 1 G5 GX GND GND}
-    {XMG4N  logic   n5 1    0.5 1 G AB GND GND}
-    {XMG5N  logic   n5 1    0.5 1 G GX GND GND}
-    {XMG3N  logic   n5 1    0.5 1 GND G GX GND}
     {XMI2N  logic   n5 2    0.5 1 A AB GND GND}
     {XMG2N  logic   n5 2    0.5 1 GND ARMB G1 GND}
     {XMG1N  logic   n5 2    0.5 1 G1 A GX GND}
+    {XMG8N  logic   n5 0.42 0.5 1 G2 G GND GND}
+    {XMD5N  logic   n5 0.42 0.5 1 GND GX D2 GND}
+    {XMG10N logic   n5 0.42 0.5 1 G5 GX GND GND}
+    {XMG9N  logic   n5 0.42 0.5 1 GND AB G4 GND}
     {XMG7N  logic   n5 3    0.5 1 GND ARM G3 GND}
     {XMG6N  logic   n5 3    0.5 1 G3 BB G GND}
-    {XMI2P  logic   p5 4    0.5 1 VDDC AB A VDDC}
+    {XMG4N  logic   n5 1    0.5 1 G AB GND GND}
+    {XMG5N  logic   n5 1    0.5 1 G GX GND GND}
+    {XMG3N  logic   n5 1    0.5 1 GND G GX GND}
+    {XMI2P  logic   p5 4    0.5 1 A AB VDDC VDDC}
     {XMG4P  logic   p5 3    0.5 1 VDDC AB G4 VDDC}
     {XMG5P  logic   p5 3    0.5 1 G4 GX G5 VDDC}
     {XMG6P  logic   p5 3    0.5 1 G5 BB G VDDC}
