@@ -11,8 +11,8 @@
 #    so a column carries at most 1.1 mA (2.8 mA/um) in MN and 0.55 mA in MP.
 
 drc off
-cellname create rect_core
-load rect_core
+cellname create rect_core_cells
+load rect_core_cells
 
 set bus_width 6.0
 
@@ -80,7 +80,7 @@ proc device {name type w l nf} {
     load dev_$name
     box values 0 0 0 0
     sky130::${type}_draw $p
-    load rect_core
+    load rect_core_cells
     select clear
 }
 
@@ -424,7 +424,7 @@ proc draw_device {name type w l nf} {
     load dev_$name
     box values 0 0 0 0
     sky130::${type}_draw $p
-    load rect_core
+    load rect_core_cells
     select clear
 }
 
@@ -545,15 +545,16 @@ proc pick {pairs name} {
 
 set device_gap 0.4
 
-# An NMOS ring must hug every device in it: the HV marker is drawn from the
-# diffusion, and a gap of about 0.7 um between device and ring breaks its
-# spacing rule. NMOS groups are therefore split by finger width.
+# Magic writes the HV marker of a cell from that cell's own diffusion, so NMOS
+# devices of different widths in one ring would leave notches between their
+# markers. The top cell is therefore written flattened, where the marker is
+# drawn once over each ring, and an NMOS ring may hold any widths.
 proc neighbourhood {entry} {
     switch -- [lindex $entry 1] {
         p5 {return "p [lindex $entry end]"}
         nn {return "native [finger_width $entry]"}
     }
-    return "n [finger_width $entry]"
+    return "n"
 }
 
 proc groups {entries} {
@@ -624,7 +625,7 @@ proc group_ring {name kind x y gw gh} {
     load ring_$name
     box values 0 0 0 0
     sky130::guard_ring $gw $gh $p
-    load rect_core
+    load rect_core_cells
     select clear
     place_cell ring_$name $x $y
 }
@@ -1135,5 +1136,8 @@ foreach channel $channels {
 
 select top cell
 puts "rect_core: [box size] (internal units)"
+# Flattened, for one HV marker over each ring
+flatten rect_core
+load rect_core
 gds write build/rect_core.gds
 quit -noprompt
