@@ -856,7 +856,7 @@ set speed_bank {
 set speed_leg {
     {XMLA1  sense   n5 0.84 12  1 DON FAST LA GND}
     {XMPARB sense   p5 5    0.5 {{WELL WELL WELL} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {NA NA VDDC 1.25} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {WELL WELL WELL}} WELL}
-    {XMLB   sense   n5 1.68 5.5 1 DOFF FAST GND GND}
+    {XMLB   sense   n5 1.68 5.5 1 GND FAST DOFF GND}
     {XMCA   legbias p5 40   5   4 VDDC NA VDDC VDDC}
     {XMSW   legbias p5 0.42 0.5 1 VDDC FAST NA WELL}
     {XMRR1  legbias n5 0.42 12  1 NA FAST NR1 GND}
@@ -888,7 +888,7 @@ set right [concat \
 proc sense_row {pairs} {
     set entries [pick $pairs sense]
     set order {CMP*_XMLA1 LEG*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
-        CMP*_XMI3P CMP*_XMI3N CMP*_XMLB1 LEG*_XMLB}
+        CMP*_XMI3P CMP*_XMI3N LEG*_XMLB CMP*_XMLB1}
     return [lmap pattern $order {lsearch -inline -glob $entries "$pattern *"}]
 }
 
