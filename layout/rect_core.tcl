@@ -774,6 +774,7 @@ set comparator {
     {XMG5P  logic   p5 3    0.5 1 G5 GX G4 VDDC}
     {XMG4P  logic   p5 3    0.5 1 G4 AB VDDC VDDC}
     {XMI2P  logic   p5 4    0.5 1 VDDC AB A VDDC}
+    {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
     {XMG3N  logic   n5 1    0.5 1 GX G GND GND}
     {XMG5N  logic   n5 1    0.5 1 GND GX G GND}
     {XMG4N  logic   n5 1    0.5 1 GND AB G GND}
@@ -786,6 +787,7 @@ set comparator {
     {XMG1N  logic   n5 2    0.5 1 GX A G1 GND}
     {XMG2N  logic   n5 2    0.5 1 G1 ARMB GND GND}
     {XMI2N  logic   n5 2    0.5 1 GND AB A GND}
+    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
     {XMG3P  logic   p5 2    0.5 1 G2 ARMB GX WELL}
     {XMG2P  logic   p5 2    0.5 1 GX A G2 WELL}
     {XMG1P  logic   p5 2    0.5 1 G2 G VDDC WELL}
@@ -797,7 +799,6 @@ set comparator {
     {XMD1N  logic   n5 12   0.5 2 DRV BB D1 GND}
     {XMD3N  logic   n5 6    0.5 1 DRV GX GND GND}
     {XMD4N  logic   n5 20   0.5 2 GATE DRV GND GND}
-    {XMI5P  logic   p5 2    0.5 1 VDDC A AC VDDC}
     {XMI4P  logic   p5 2    0.5 1 B BB VDDC VDDC}
     {XMCLP  logic   p5 1    0.5 1 VDDC GATE CL VDDC}
     {XMA3P  logic   p5 2    0.5 1 A2 B ARMB VDDC}
@@ -808,7 +809,6 @@ set comparator {
     {XMCLN  logic   n5 0.42 0.5 1 GND GATE CL GND}
     {XMA6N  logic   n5 0.42 0.5 1 A2 ARM GND GND}
     {XMA7N  logic   n5 0.42 0.5 1 GND AC A3 GND}
-    {XMI5N  logic   n5 1    0.5 1 GND A AC GND}
     {XMI4N  logic   n5 1    0.5 1 B BB GND GND}
     {XMA2N  logic   n5 1    0.5 1 GND B A1 GND}
     {XMA1N  logic   n5 1    0.5 1 A1 CL ARMB GND}
