@@ -706,6 +706,15 @@ proc row {entries x0 y height} {
 # y, at the levels that pack_tracks chose. Returns the track height of each net.
 set quiet {VDDC GND VOUT RFP RFN WELLP WELLN BANK_FAST}
 
+# The comparator's turn-on path, whose tracks are packed first
+set urgent {DON AB A GX DRV GATE}
+
+proc is_urgent {net} {
+    global urgent
+    regsub {^(CMP[PN]_)|[PN]$} $net {} base
+    return [expr {$base in $urgent}]
+}
+
 proc channel {terminals y levels} {
     global track_pitch
     set tracks [dict create]
@@ -953,10 +962,11 @@ proc pack_tracks {terms spine_x} {
             set x2 [expr {max($x2, [dict get $spine_x $net])}]
         }
         dict set spans $net [list $x1 $x2]
-        lappend order [list $net [expr {$net in $quiet}] [dict get $pins $net] [expr {$x2 - $x1}]]
+        lappend order [list $net [expr {$net in $quiet}] [dict get $pins $net] [expr {$x2 - $x1}] [is_urgent $net]]
     }
     set order [lsort -real -index 3 $order]
     set order [lsort -integer -decreasing -index 2 $order]
+    set order [lsort -integer -decreasing -index 4 $order]
     set order [lsort -integer -index 1 $order]
     set levels [dict create]
     set taken [dict create]
