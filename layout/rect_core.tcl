@@ -769,6 +769,11 @@ set bulk_switch {
 # ends, so both sense nodes stay on one short track. A single finger's drain and
 # source are interchangeable, and they are listed so that chained devices meet
 # on metal1.
+#
+# The logic row holds the gate latch, the driver and the arm latch, from the
+# left, so that the nets two of them share stay short. The gate latch lies over
+# the sense inverter that drives AB, and the AC inverter sits beside the A
+# inverter to keep A, which is on the turn-on path, off the arm latch.
 
 set comparator {
     {XMLA1  sense   n5 1    20  1 LA1 VDDC DON GND}
@@ -913,7 +918,8 @@ set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
 # CHANNELS AND SPINES
 # The rows are first sketched for their terminals, so that spines can be placed
 # and tracks packed before anything is drawn. Nets whose spans do not come near
-# each other share a track height, and nets with more terminals lie lower.
+# each other share a track height. The turn-on path's nets lie lowest, then the
+# nets with more terminals.
 
 proc row_plan {name} {
     global left right half_width right_x0
