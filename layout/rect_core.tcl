@@ -953,6 +953,23 @@ proc spans_of {terms} {
     return $spans
 }
 
+# A net with one terminal in a channel and no spine is already complete on
+# metal1, and needs neither riser nor track
+proc connected {terms spine_x} {
+    set count [dict create]
+    foreach t $terms {
+        dict incr count [lindex $t 0]
+    }
+    set result {}
+    foreach t $terms {
+        set net [lindex $t 0]
+        if {[dict get $count $net] > 1 || [dict exists $spine_x $net]} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
 proc pack_tracks {terms spine_x} {
     global quiet
     set spans [spans_of $terms]
@@ -1022,8 +1039,19 @@ foreach name $row_names {
 }
 set sketching 0
 
-# A spine for every net that meets more than one channel, as near the middle
-# of its tracks as the spines already placed allow. Drops from channel 0 into
+# Length of track that a spine at x adds to the spans
+proc spine_cost {x spans} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span x1 x2
+        set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+    }
+    return $cost
+}
+
+# A spine for every net that meets more than one channel, where it adds the
+# least track (of those places, the nearest to the middle of its tracks) or as
+# near there as the spines already placed allow. Drops from channel 0 into
 # the pass stage take their places first. Spines are kept apart by the
 # channels they reach, as their heights are not known yet.
 set occupied {}
@@ -1033,11 +1061,13 @@ foreach tap $taps {
 }
 set spine_channels [dict create]
 set spine_middles [dict create]
+set spine_spans [dict create]
 set index 0
 foreach spans $sketches {
     dict for {net span} $spans {
         dict lappend spine_channels $net $index
         dict lappend spine_middles $net [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+        dict lappend spine_spans $net $span
     }
     incr index
 }
@@ -1049,7 +1079,16 @@ dict for {net indices} $spine_channels {
     set i1 [lindex $indices 0]
     set i2 [lindex $indices end]
     set middles [lsort -real [dict get $spine_middles $net]]
-    set want [expr {round([lindex $middles [expr {[llength $middles] / 2}]] / $spine_pitch) * $spine_pitch}]
+    set middle [lindex $middles [expr {[llength $middles] / 2}]]
+    set spans [dict get $spine_spans $net]
+    set best $middle
+    foreach x [concat {*}$spans] {
+        set difference [expr {[spine_cost $x $spans] - [spine_cost $best $spans]}]
+        if {$difference < -0.01 || (abs($difference) <= 0.01 && abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    set want [expr {round($best / $spine_pitch) * $spine_pitch}]
     for {set k 0} {1} {incr k} {
         set x [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $spine_pitch}]
         set free 1
@@ -1077,6 +1116,7 @@ foreach name $row_names {
     lassign [row $right_entries $x_right $y $height] more top_right
     lappend terms {*}$more
     set top [expr {max($top, $top_right)}]
+    set terms [connected $terms $spine_x]
     set tracks [channel $terms [expr {$top + 0.5}] [pack_tracks $terms $spine_x]]
     lappend channels [list $tracks [spans_of $terms]]
     set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
