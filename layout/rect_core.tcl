@@ -11,18 +11,24 @@
 #    so a column carries at most 1.1 mA (2.8 mA/um) in MN and 0.55 mA in MP.
 
 drc off
-cellname create rect_core
-load rect_core
+cellname create rect_core_cells
+load rect_core_cells
 
 set bus_width 6.0
 
 # PRIMITIVES
+# While sketching, rows are laid out for their terminals only and nothing is drawn
+
+set sketching 0
 
 proc fmt {value} {
     return [format %.3fum $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::sketching} {
+        return
+    }
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     paint $layer
 }
@@ -74,7 +80,7 @@ proc device {name type w l nf} {
     load dev_$name
     box values 0 0 0 0
     sky130::${type}_draw $p
-    load rect_core
+    load rect_core_cells
     select clear
 }
 
@@ -391,6 +397,9 @@ proc entry_height {entry} {
 
 proc draw_entry {entry} {
     global kinds
+    if {$::sketching} {
+        return
+    }
     lassign $entry name type w l
     set type [dict get $kinds $type]
     if {[is_matched $entry]} {
@@ -415,7 +424,7 @@ proc draw_device {name type w l nf} {
     load dev_$name
     box values 0 0 0 0
     sky130::${type}_draw $p
-    load rect_core
+    load rect_core_cells
     select clear
 }
 
@@ -430,6 +439,9 @@ proc finger_w {entry finger} {
 }
 
 proc place_entry {entry x y} {
+    if {$::sketching} {
+        return
+    }
     if {![is_matched $entry]} {
         place [lindex $entry 0] $x $y
         return
@@ -533,15 +545,16 @@ proc pick {pairs name} {
 
 set device_gap 0.4
 
-# An NMOS ring must hug every device in it: the HV marker is drawn from the
-# diffusion, and a gap of about 0.7 um between device and ring breaks its
-# spacing rule. NMOS groups are therefore split by finger width.
+# Magic writes the HV marker of a cell from that cell's own diffusion, so NMOS
+# devices of different widths in one ring would leave notches between their
+# markers. The top cell is therefore written flattened, where the marker is
+# drawn once over each ring, and an NMOS ring may hold any widths.
 proc neighbourhood {entry} {
     switch -- [lindex $entry 1] {
         p5 {return "p [lindex $entry end]"}
         nn {return "native [finger_width $entry]"}
     }
-    return "n [finger_width $entry]"
+    return "n"
 }
 
 proc groups {entries} {
@@ -598,6 +611,9 @@ proc row_width {entries} {
 # Guard ring of a group, centred at x y, gw and gh measured to its centre line
 proc group_ring {name kind x y gw gh} {
     global kinds
+    if {$::sketching} {
+        return
+    }
     set type [dict get $kinds $kind]
     if {$kind eq "p5"} {
         set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
@@ -609,7 +625,7 @@ proc group_ring {name kind x y gw gh} {
     load ring_$name
     box values 0 0 0 0
     sky130::guard_ring $gw $gh $p
-    load rect_core
+    load rect_core_cells
     select clear
     place_cell ring_$name $x $y
 }
@@ -687,41 +703,24 @@ proc row {entries x0 y height} {
 }
 
 # Lift every terminal on metal2 to its net's track in the channel starting at
-# y. Returns the track height of each net. The two halves of a row share track
-# heights, and nets in both halves lie above. Signal tracks lie nearest the
-# row, to keep their risers short, and supplies and terminals above them.
+# y, at the levels that pack_tracks chose. Returns the track height of each net.
 set quiet {VDDC GND VOUT RFP RFN WELLP WELLN BANK_FAST}
 
-proc channel {terminals y} {
-    global track_pitch quiet right_x0
+# The comparator's turn-on path, whose tracks are packed first
+set urgent {DON AB A GX DRV GATE}
+
+proc is_urgent {net} {
+    global urgent
+    regsub {^(CMP[PN]_)|[PN]$} $net {} base
+    return [expr {$base in $urgent}]
+}
+
+proc channel {terminals y levels} {
+    global track_pitch
     set tracks [dict create]
     set landings [dict create]
-    set sides [dict create]
-    foreach t $terminals {
-        lassign $t net x
-        set side [expr {$x < $right_x0 ? "left" : "right"}]
-        if {![dict exists $sides $net]} {
-            dict set sides $net $side
-        } elseif {[dict get $sides $net] ne $side} {
-            dict set sides $net both
-        }
-    }
-    set next [dict create left 0 right 0]
-    foreach group {signal quiet} {
-        dict for {net side} $sides {
-            if {$side eq "both" || ($net in $quiet) != ($group eq "quiet")} {
-                continue
-            }
-            dict set tracks $net [expr {$y + 0.6 + [dict get $next $side] * $track_pitch}]
-            dict incr next $side
-        }
-    }
-    set level [expr {max([dict get $next left], [dict get $next right])}]
-    dict for {net side} $sides {
-        if {$side eq "both"} {
-            dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
-            incr level
-        }
+    dict for {net level} $levels {
+        dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
     }
     foreach t $terminals {
         lassign $t net x yv kind
@@ -770,6 +769,11 @@ set bulk_switch {
 # ends, so both sense nodes stay on one short track. A single finger's drain and
 # source are interchangeable, and they are listed so that chained devices meet
 # on metal1.
+#
+# The logic row holds the gate latch, the driver and the arm latch, from the
+# left, so that the nets two of them share stay short. The gate latch lies over
+# the sense inverter that drives AB, and the AC inverter sits beside the A
+# inverter to keep A, which is on the turn-on path, off the arm latch.
 
 set comparator {
     {XMLA1  sense   n5 1    20  1 LA1 VDDC DON GND}
@@ -779,52 +783,52 @@ set comparator {
     {XMI3P  sense   p5 3    0.5 1 BB DOFF VDDC WELL}
     {XMI3N  sense   n5 6    0.5 2 GND DOFF BB GND}
     {XMLB1  sense   n5 1.1  11  1 DOFF VDDC LB1 GND}
-    {XMD3N  driver  n5 6    0.5 1 GND GX DRV GND}
-    {XMD1N  driver  n5 12   0.5 2 DRV BB D1 GND}
-    {XMD2N  driver  n5 12   0.5 2 GND ARM D1 GND}
-    {XMD4N  driver  n5 20   0.5 2 GATE DRV GND GND}
-    {XMD4P  driver  p5 40   0.5 4 GATE DRV VDDC WELL}
-    {XMD3P  driver  p5 12   0.5 2 D2 BB DRV WELL}
-    {XMD2P  driver  p5 12   0.5 2 D2 ARM DRV WELL}
-    {XMD1P  driver  p5 12   0.5 2 D2 GX VDDC WELL}
-    {XMG1P  driver  p5 2    0.5 1 VDDC G G2 WELL}
-    {XMG2P  driver  p5 2    0.5 1 G2 A GX WELL}
-    {XMG3P  driver  p5 2    0.5 1 GX ARMB G2 WELL}
-    {XMG8N  driver  n5 0.42 0.5 1 G2 G GND GND}
-    {XMD5N  driver  n5 0.42 0.5 1 GND GX D2 GND}
-    {XMCLN  logic   n5 0.42 0.5 1 CL GATE GND GND}
-    {XMA6N  logic   n5 0.42 0.5 1 GND ARM A2 GND}
-    {XMA7N  logic   n5 0.42 0.5 1 A3 AC GND GND}
-    {XMG9N  logic   n5 0.42 0.5 1 GND AB G4 GND}
-    {XMG10N logic   n5 0.42 0.5 1 G5 GX GND GND}
-    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
-    {XMA4N  logic   n5 1    0.5 1 GND AC ARM GND}
-    {XMA5N  logic   n5 1    0.5 1 ARM ARMB GND GND}
-    {XMA3N  logic   n5 1    0.5 1 GND ARM ARMB GND}
-    {XMA1N  logic   n5 1    0.5 1 ARMB CL A1 GND}
-    {XMA2N  logic   n5 1    0.5 1 A1 B GND GND}
-    {XMI4N  logic   n5 1    0.5 1 GND BB B GND}
-    {XMG4N  logic   n5 1    0.5 1 G AB GND GND}
-    {XMG5N  logic   n5 1    0.5 1 G GX GND GND}
-    {XMG3N  logic   n5 1    0.5 1 GND G GX GND}
-    {XMI2N  logic   n5 2    0.5 1 A AB GND GND}
-    {XMG2N  logic   n5 2    0.5 1 GND ARMB G1 GND}
-    {XMG1N  logic   n5 2    0.5 1 G1 A GX GND}
-    {XMG7N  logic   n5 3    0.5 1 GND ARM G3 GND}
-    {XMG6N  logic   n5 3    0.5 1 G3 BB G GND}
-    {XMCLP  logic   p5 1    0.5 1 CL GATE VDDC VDDC}
+    {XMG7P  logic   p5 3    0.5 1 G5 ARM G VDDC}
+    {XMG6P  logic   p5 3    0.5 1 G BB G5 VDDC}
+    {XMG5P  logic   p5 3    0.5 1 G5 GX G4 VDDC}
+    {XMG4P  logic   p5 3    0.5 1 G4 AB VDDC VDDC}
     {XMI2P  logic   p5 4    0.5 1 VDDC AB A VDDC}
     {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
-    {XMI4P  logic   p5 2    0.5 1 VDDC BB B VDDC}
-    {XMA1P  logic   p5 2    0.5 1 VDDC ARM A2 VDDC}
-    {XMA2P  logic   p5 2    0.5 1 A2 CL ARMB VDDC}
-    {XMA3P  logic   p5 2    0.5 1 ARMB B A2 VDDC}
-    {XMA4P  logic   p5 2    0.5 1 VDDC AC A3 VDDC}
-    {XMA5P  logic   p5 2    0.5 1 A3 ARMB ARM VDDC}
-    {XMG4P  logic   p5 3    0.5 1 VDDC AB G4 VDDC}
-    {XMG5P  logic   p5 3    0.5 1 G4 GX G5 VDDC}
-    {XMG6P  logic   p5 3    0.5 1 G5 BB G VDDC}
-    {XMG7P  logic   p5 3    0.5 1 G ARM G5 VDDC}
+    {XMG3N  logic   n5 1    0.5 1 GX G GND GND}
+    {XMG5N  logic   n5 1    0.5 1 GND GX G GND}
+    {XMG4N  logic   n5 1    0.5 1 GND AB G GND}
+    {XMG6N  logic   n5 3    0.5 1 G BB G3 GND}
+    {XMG7N  logic   n5 3    0.5 1 G3 ARM GND GND}
+    {XMG9N  logic   n5 0.42 0.5 1 G4 AB GND GND}
+    {XMG10N logic   n5 0.42 0.5 1 GND GX G5 GND}
+    {XMD5N  logic   n5 0.42 0.5 1 D2 GX GND GND}
+    {XMG8N  logic   n5 0.42 0.5 1 GND G G2 GND}
+    {XMG1N  logic   n5 2    0.5 1 GX A G1 GND}
+    {XMG2N  logic   n5 2    0.5 1 G1 ARMB GND GND}
+    {XMI2N  logic   n5 2    0.5 1 GND AB A GND}
+    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
+    {XMG3P  logic   p5 2    0.5 1 G2 ARMB GX WELL}
+    {XMG2P  logic   p5 2    0.5 1 GX A G2 WELL}
+    {XMG1P  logic   p5 2    0.5 1 G2 G VDDC WELL}
+    {XMD1P  logic   p5 12   0.5 2 D2 GX VDDC WELL}
+    {XMD2P  logic   p5 12   0.5 2 D2 ARM DRV WELL}
+    {XMD3P  logic   p5 12   0.5 2 D2 BB DRV WELL}
+    {XMD4P  logic   p5 40   0.5 4 GATE DRV VDDC WELL}
+    {XMD2N  logic   n5 12   0.5 2 GND ARM D1 GND}
+    {XMD1N  logic   n5 12   0.5 2 DRV BB D1 GND}
+    {XMD3N  logic   n5 6    0.5 1 DRV GX GND GND}
+    {XMD4N  logic   n5 20   0.5 2 GATE DRV GND GND}
+    {XMI4P  logic   p5 2    0.5 1 B BB VDDC VDDC}
+    {XMCLP  logic   p5 1    0.5 1 VDDC GATE CL VDDC}
+    {XMA3P  logic   p5 2    0.5 1 A2 B ARMB VDDC}
+    {XMA2P  logic   p5 2    0.5 1 ARMB CL A2 VDDC}
+    {XMA1P  logic   p5 2    0.5 1 A2 ARM VDDC VDDC}
+    {XMA5P  logic   p5 2    0.5 1 ARM ARMB A3 VDDC}
+    {XMA4P  logic   p5 2    0.5 1 A3 AC VDDC VDDC}
+    {XMCLN  logic   n5 0.42 0.5 1 GND GATE CL GND}
+    {XMA6N  logic   n5 0.42 0.5 1 A2 ARM GND GND}
+    {XMA7N  logic   n5 0.42 0.5 1 GND AC A3 GND}
+    {XMI4N  logic   n5 1    0.5 1 B BB GND GND}
+    {XMA2N  logic   n5 1    0.5 1 GND B A1 GND}
+    {XMA1N  logic   n5 1    0.5 1 A1 CL ARMB GND}
+    {XMA3N  logic   n5 1    0.5 1 ARMB ARM GND GND}
+    {XMA5N  logic   n5 1    0.5 1 GND ARMB ARM GND}
+    {XMA4N  logic   n5 1    0.5 1 ARM AC GND GND}
     {XMLA2  ladder  n5 1    20  1 LA1 VDDC LA2 GND}
     {XMLA3  ladder  n5 1    20  1 LA2 VDDC LA3 GND}
     {XMLA4  ladder  n5 1    20  1 LA3 VDDC LA4 GND}
@@ -835,8 +839,8 @@ set comparator {
     {XMLB3  ladder2 n5 1.1  11  1 LB2 VDDC LB3 GND}
     {XMLB4  ladder2 n5 1.1  11  1 LB3 VDDC LB4 GND}
     {XMLB5  ladder2 n5 1.1  11  1 LB4 VDDC GND GND}
-    {XMCA   bias    p5 5    5   1 VDDC NA VDDC VDDC}
-    {XMRR1  bias    n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMCA   legbias p5 5    5   1 VDDC NA VDDC VDDC}
+    {XMRR1  legbias n5 0.42 18  1 NA VDDC NR1 GND}
     {XMRR2  bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
     {XMRR3  bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
     {XMRR4  bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
@@ -866,7 +870,7 @@ set speed_bank {
 set speed_leg {
     {XMLA1  sense   n5 0.84 12  1 DON FAST LA GND}
     {XMPARB sense   p5 5    0.5 {{WELL WELL WELL} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {NA NA VDDC 1.25} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {WELL WELL WELL}} WELL}
-    {XMLB   sense   n5 1.68 5.5 1 DOFF FAST GND GND}
+    {XMLB   sense   n5 1.68 5.5 1 GND FAST DOFF GND}
     {XMCA   legbias p5 40   5   4 VDDC NA VDDC VDDC}
     {XMSW   legbias p5 0.42 0.5 1 VDDC FAST NA WELL}
     {XMRR1  legbias n5 0.42 12  1 NA FAST NR1 GND}
@@ -898,11 +902,11 @@ set right [concat \
 proc sense_row {pairs} {
     set entries [pick $pairs sense]
     set order {CMP*_XMLA1 LEG*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
-        CMP*_XMI3P CMP*_XMI3N CMP*_XMLB1 LEG*_XMLB}
+        CMP*_XMI3P CMP*_XMI3N LEG*_XMLB CMP*_XMLB1}
     return [lmap pattern $order {lsearch -inline -glob $entries "$pattern *"}]
 }
 
-set row_names {bulk sense driver logic legbias ladder ladder2 bias bias2}
+set row_names {bulk sense logic legbias ladder ladder2 bias bias2}
 set half_width 0.0
 foreach side [list $left $right] {
     foreach name $row_names {
@@ -912,22 +916,13 @@ foreach side [list $left $right] {
 set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
 
 # CHANNELS AND SPINES
+# The rows are first sketched for their terminals, so that spines can be placed
+# and tracks packed before anything is drawn. Nets whose spans do not come near
+# each other share a track height. The turn-on path's nets lie lowest, then the
+# nets with more terminals.
 
-set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
-set channel0_y [expr {$top_of_pass + 0.5}]
-set tracks0 [dict create]
-foreach net $pass_nets {
-    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
-}
-set spans0 [dict create]
-foreach tap $taps {
-    lassign $tap net x
-    dict set spans0 $net [list $x $x]
-}
-set channels [list [list $tracks0 $spans0]]
-
-set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
-foreach name $row_names {
+proc row_plan {name} {
+    global left right half_width right_x0
     if {$name eq "sense"} {
         set left_entries [sense_row $left]
         set right_entries [sense_row $right]
@@ -941,11 +936,10 @@ foreach name $row_names {
     }
     set x_left [expr {($half_width - [row_width $left_entries]) / 2.0}]
     set x_right [expr {$right_x0 + ($half_width - [row_width $right_entries]) / 2.0}]
-    lassign [row $left_entries $x_left $y $height] terms top
-    lassign [row $right_entries $x_right $y $height] more top_right
-    lappend terms {*}$more
-    set top [expr {max($top, $top_right)}]
-    set tracks [channel $terms [expr {$top + 0.5}]]
+    return [list $left_entries $right_entries $height $x_left $x_right]
+}
+
+proc spans_of {terms} {
     set spans [dict create]
     foreach t $terms {
         lassign $t net x
@@ -956,43 +950,151 @@ foreach name $row_names {
             dict set spans $net [list $x $x]
         }
     }
-    lappend channels [list $tracks $spans]
-    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
+    return $spans
 }
 
-# A spine for every net that meets more than one channel, as near the middle
-# of its tracks as the spines already placed allow. Drops from channel 0 into
-# the pass stage take their places first.
+# A net with one terminal in a channel and no spine is already complete on
+# metal1, and needs neither riser nor track
+proc connected {terms spine_x} {
+    set count [dict create]
+    foreach t $terms {
+        dict incr count [lindex $t 0]
+    }
+    set result {}
+    foreach t $terms {
+        set net [lindex $t 0]
+        if {[dict get $count $net] > 1 || [dict exists $spine_x $net]} {
+            lappend result $t
+        }
+    }
+    return $result
+}
+
+proc pack_tracks {terms spine_x} {
+    global quiet
+    set spans [spans_of $terms]
+    set pins [dict create]
+    foreach t $terms {
+        dict incr pins [lindex $t 0]
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        if {[dict exists $spine_x $net]} {
+            set x1 [expr {min($x1, [dict get $spine_x $net])}]
+            set x2 [expr {max($x2, [dict get $spine_x $net])}]
+        }
+        dict set spans $net [list $x1 $x2]
+        lappend order [list $net [expr {$net in $quiet}] [dict get $pins $net] [expr {$x2 - $x1}] [is_urgent $net]]
+    }
+    set order [lsort -real -index 3 $order]
+    set order [lsort -integer -decreasing -index 2 $order]
+    set order [lsort -integer -decreasing -index 4 $order]
+    set order [lsort -integer -index 1 $order]
+    set levels [dict create]
+    set taken [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] x1 x2
+        for {set level 0} {1} {incr level} {
+            set free 1
+            if {[dict exists $taken $level]} {
+                foreach {u1 u2} [dict get $taken $level] {
+                    if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        dict set levels $net $level
+        dict lappend taken $level $x1 $x2
+    }
+    return $levels
+}
+
+set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
+set channel0_y [expr {$top_of_pass + 0.5}]
+set tracks0 [dict create]
+foreach net $pass_nets {
+    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
+}
+set spans0 [dict create]
+foreach tap $taps {
+    lassign $tap net x
+    dict set spans0 $net [list $x $x]
+}
+
+# Sketch
+set sketching 1
+set sketches [list $spans0]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left 0.0 $height] terms
+    lassign [row $right_entries $x_right 0.0 $height] more
+    lappend sketches [spans_of [concat $terms $more]]
+}
+set sketching 0
+
+# Length of track that a spine at x adds to the spans
+proc spine_cost {x spans} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span x1 x2
+        set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+    }
+    return $cost
+}
+
+# A spine for every net that meets more than one channel, where it adds the
+# least track (of those places, the nearest to the middle of its tracks) or as
+# near there as the spines already placed allow. Drops from channel 0 into
+# the pass stage take their places first. Spines are kept apart by the
+# channels they reach, as their heights are not known yet.
 set occupied {}
 foreach tap $taps {
-    lassign $tap net x y
-    lappend occupied [list $x $y [dict get $tracks0 $net]]
+    lassign $tap net x
+    lappend occupied [list $x -1 0]
 }
-set spine_tracks [dict create]
+set spine_channels [dict create]
 set spine_middles [dict create]
-foreach channel $channels {
-    lassign $channel tracks spans
-    dict for {net ty} $tracks {
-        dict lappend spine_tracks $net $ty
-        dict lappend spine_middles $net [expr {([lindex [dict get $spans $net] 0] + [lindex [dict get $spans $net] 1]) / 2.0}]
+set spine_spans [dict create]
+set index 0
+foreach spans $sketches {
+    dict for {net span} $spans {
+        dict lappend spine_channels $net $index
+        dict lappend spine_middles $net [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+        dict lappend spine_spans $net $span
     }
+    incr index
 }
 set spine_x [dict create]
-dict for {net ys} $spine_tracks {
-    if {[llength $ys] < 2} {
+dict for {net indices} $spine_channels {
+    if {[llength $indices] < 2} {
         continue
     }
-    set ys [lsort -real $ys]
-    set y1 [expr {[lindex $ys 0] - 0.3}]
-    set y2 [expr {[lindex $ys end] + 0.3}]
+    set i1 [lindex $indices 0]
+    set i2 [lindex $indices end]
     set middles [lsort -real [dict get $spine_middles $net]]
-    set want [expr {round([lindex $middles [expr {[llength $middles] / 2}]] / $spine_pitch) * $spine_pitch}]
+    set middle [lindex $middles [expr {[llength $middles] / 2}]]
+    set spans [dict get $spine_spans $net]
+    set best $middle
+    foreach x [concat {*}$spans] {
+        set difference [expr {[spine_cost $x $spans] - [spine_cost $best $spans]}]
+        if {$difference < -0.01 || (abs($difference) <= 0.01 && abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    set want [expr {round($best / $spine_pitch) * $spine_pitch}]
     for {set k 0} {1} {incr k} {
         set x [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $spine_pitch}]
         set free 1
         foreach used $occupied {
-            lassign $used ux uy1 uy2
-            if {abs($ux - $x) < $spine_pitch - 0.01 && $uy1 < $y2 + 0.5 && $y1 < $uy2 + 0.5} {
+            lassign $used ux u1 u2
+            if {abs($ux - $x) < $spine_pitch - 0.01 && $u1 <= $i2 && $i1 <= $u2} {
                 set free 0
                 break
             }
@@ -1002,8 +1104,33 @@ dict for {net ys} $spine_tracks {
         }
     }
     dict set spine_x $net $x
-    lappend occupied [list $x $y1 $y2]
-    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    lappend occupied [list $x $i1 $i2]
+}
+
+# Rows and their channels
+set channels [list [list $tracks0 $spans0]]
+set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left $y $height] terms top
+    lassign [row $right_entries $x_right $y $height] more top_right
+    lappend terms {*}$more
+    set top [expr {max($top, $top_right)}]
+    set terms [connected $terms $spine_x]
+    set tracks [channel $terms [expr {$top + 0.5}] [pack_tracks $terms $spine_x]]
+    lappend channels [list $tracks [spans_of $terms]]
+    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
+}
+
+set spine_tracks [dict create]
+foreach channel $channels {
+    dict for {net ty} [lindex $channel 0] {
+        dict lappend spine_tracks $net $ty
+    }
+}
+dict for {net x} $spine_x {
+    set ys [lsort -real [dict get $spine_tracks $net]]
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
 }
 
 set drawn [dict create]
@@ -1065,5 +1192,8 @@ foreach channel $channels {
 
 select top cell
 puts "rect_core: [box size] (internal units)"
+# Flattened, for one HV marker over each ring
+flatten rect_core
+load rect_core
 gds write build/rect_core.gds
 quit -noprompt
