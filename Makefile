@@ -29,7 +29,7 @@ $(BENCHES): deps
 	$(SIM) $@ --corner tt --samples 0
 
 junctions:
-	python3 -m measure.junctions $(CELLS) --top abarect --inst xdut --nets rfp rfn vout 0 slow \
+	python3 -m measure.junctions $(CELLS) --top abarect --inst xdut --nets rfp rfn vout 0 slow --drawn rect_core \
 		-o benches/junctions.txt --save benches/junction_save.inc > /dev/null
 
 layout:

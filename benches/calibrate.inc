@@ -1,6 +1,7 @@
 * EMF CALIBRATION
 * Included in a bench's .control block once period, tcal and target are set.
-* Short passes scale the EMF until the terminal peak is within 0.4% of target.
+* Short passes scale the EMF until the terminal peak (either polarity, as the
+* post script reads it) is within 0.4% of target.
 * Each pass starts from the VOUT that the last one reached (vnext), and the step
 * uses the slope of peak against EMF (log scale) seen so far, because the
 * rectifier makes that slope far from one. Keep every pass at period/100 or
@@ -16,16 +17,21 @@ while pass < 4
   let pass = pass + 1
   tran $&calstep $&tcal 0 $&tmax
   let window = time ge (tcal - 20*period)
-  let vpk = vecmax((v(rfp) - v(rfn))*window)
+  let vpk = vecmax(abs(v(rfp) - v(rfn))*window)
   let ratio = target/vpk
   let vnext = v(vout)[length(time) - 1]
   echo "calibration pass $&pass amplitude $&amp peak $&vpk"
+  * The first pass starts from a guessed VOUT, so it never ends the search
   if abs(ratio - 1) lt 0.004
-    break
+    if pass gt 1
+      break
+    end
   end
   let slope = 1
   if pass gt 1
-    let slope = ln(vpk/vpklast)/ln(amp/amplast)
+    if abs(amp - amplast) gt 1e-6*amp
+      let slope = ln(vpk/vpklast)/ln(amp/amplast)
+    end
   end
   if slope lt 0.3
     let slope = 0.3

@@ -15,95 +15,95 @@
 .save v(xdut.xcore.gatep)
 .save v(xdut.xcore.welln)
 .save v(xdut.xcore.wellp)
-.save v(xdut.xcore.xbank.fast)
-.save v(xdut.xcore.xbank.fast0)
-.save v(xdut.xcore.xbank.pd1)
-.save v(xdut.xcore.xbank.slowb)
-.save v(xdut.xcore.xbank.xlegn.la)
-.save v(xdut.xcore.xbank.xlegn.na)
-.save v(xdut.xcore.xbank.xlegn.nr1)
-.save v(xdut.xcore.xbank.xlegn.nr2)
-.save v(xdut.xcore.xbank.xlegn.nr3)
-.save v(xdut.xcore.xbank.xlegp.la)
-.save v(xdut.xcore.xbank.xlegp.na)
-.save v(xdut.xcore.xbank.xlegp.nr1)
-.save v(xdut.xcore.xbank.xlegp.nr2)
-.save v(xdut.xcore.xbank.xlegp.nr3)
-.save v(xdut.xcore.xcmpn.a)
-.save v(xdut.xcore.xcmpn.a1)
-.save v(xdut.xcore.xcmpn.a2)
-.save v(xdut.xcore.xcmpn.a3)
-.save v(xdut.xcore.xcmpn.ab)
-.save v(xdut.xcore.xcmpn.ac)
-.save v(xdut.xcore.xcmpn.arm)
-.save v(xdut.xcore.xcmpn.armb)
-.save v(xdut.xcore.xcmpn.b)
-.save v(xdut.xcore.xcmpn.bb)
-.save v(xdut.xcore.xcmpn.cl)
-.save v(xdut.xcore.xcmpn.d1)
-.save v(xdut.xcore.xcmpn.d2)
-.save v(xdut.xcore.xcmpn.drv)
-.save v(xdut.xcore.xcmpn.g)
-.save v(xdut.xcore.xcmpn.g1)
-.save v(xdut.xcore.xcmpn.g2)
-.save v(xdut.xcore.xcmpn.g3)
-.save v(xdut.xcore.xcmpn.g4)
-.save v(xdut.xcore.xcmpn.g5)
-.save v(xdut.xcore.xcmpn.gx)
-.save v(xdut.xcore.xcmpn.la1)
-.save v(xdut.xcore.xcmpn.la2)
-.save v(xdut.xcore.xcmpn.la3)
-.save v(xdut.xcore.xcmpn.la4)
-.save v(xdut.xcore.xcmpn.la5)
-.save v(xdut.xcore.xcmpn.la6)
-.save v(xdut.xcore.xcmpn.lb1)
-.save v(xdut.xcore.xcmpn.lb2)
-.save v(xdut.xcore.xcmpn.lb3)
-.save v(xdut.xcore.xcmpn.lb4)
-.save v(xdut.xcore.xcmpn.na)
-.save v(xdut.xcore.xcmpn.nr1)
-.save v(xdut.xcore.xcmpn.nr2)
-.save v(xdut.xcore.xcmpn.nr3)
-.save v(xdut.xcore.xcmpn.nr4)
-.save v(xdut.xcore.xcmpn.nr5)
-.save v(xdut.xcore.xcmpn.nr6)
-.save v(xdut.xcore.xcmpn.nr7)
-.save v(xdut.xcore.xcmpp.a)
-.save v(xdut.xcore.xcmpp.a1)
-.save v(xdut.xcore.xcmpp.a2)
-.save v(xdut.xcore.xcmpp.a3)
-.save v(xdut.xcore.xcmpp.ab)
-.save v(xdut.xcore.xcmpp.ac)
-.save v(xdut.xcore.xcmpp.arm)
-.save v(xdut.xcore.xcmpp.armb)
-.save v(xdut.xcore.xcmpp.b)
-.save v(xdut.xcore.xcmpp.bb)
-.save v(xdut.xcore.xcmpp.cl)
-.save v(xdut.xcore.xcmpp.d1)
-.save v(xdut.xcore.xcmpp.d2)
-.save v(xdut.xcore.xcmpp.drv)
-.save v(xdut.xcore.xcmpp.g)
-.save v(xdut.xcore.xcmpp.g1)
-.save v(xdut.xcore.xcmpp.g2)
-.save v(xdut.xcore.xcmpp.g3)
-.save v(xdut.xcore.xcmpp.g4)
-.save v(xdut.xcore.xcmpp.g5)
-.save v(xdut.xcore.xcmpp.gx)
-.save v(xdut.xcore.xcmpp.la1)
-.save v(xdut.xcore.xcmpp.la2)
-.save v(xdut.xcore.xcmpp.la3)
-.save v(xdut.xcore.xcmpp.la4)
-.save v(xdut.xcore.xcmpp.la5)
-.save v(xdut.xcore.xcmpp.la6)
-.save v(xdut.xcore.xcmpp.lb1)
-.save v(xdut.xcore.xcmpp.lb2)
-.save v(xdut.xcore.xcmpp.lb3)
-.save v(xdut.xcore.xcmpp.lb4)
-.save v(xdut.xcore.xcmpp.na)
-.save v(xdut.xcore.xcmpp.nr1)
-.save v(xdut.xcore.xcmpp.nr2)
-.save v(xdut.xcore.xcmpp.nr3)
-.save v(xdut.xcore.xcmpp.nr4)
-.save v(xdut.xcore.xcmpp.nr5)
-.save v(xdut.xcore.xcmpp.nr6)
-.save v(xdut.xcore.xcmpp.nr7)
+.save v(xdut.xcore.xbank_fast)
+.save v(xdut.xcore.xbank_fast0)
+.save v(xdut.xcore.xbank_pd1)
+.save v(xdut.xcore.xbank_slowb)
+.save v(xdut.xcore.xbank_xlegn_la)
+.save v(xdut.xcore.xbank_xlegn_na)
+.save v(xdut.xcore.xbank_xlegn_nr1)
+.save v(xdut.xcore.xbank_xlegn_nr2)
+.save v(xdut.xcore.xbank_xlegn_nr3)
+.save v(xdut.xcore.xbank_xlegp_la)
+.save v(xdut.xcore.xbank_xlegp_na)
+.save v(xdut.xcore.xbank_xlegp_nr1)
+.save v(xdut.xcore.xbank_xlegp_nr2)
+.save v(xdut.xcore.xbank_xlegp_nr3)
+.save v(xdut.xcore.xcmpn_a)
+.save v(xdut.xcore.xcmpn_a1)
+.save v(xdut.xcore.xcmpn_a2)
+.save v(xdut.xcore.xcmpn_a3)
+.save v(xdut.xcore.xcmpn_ab)
+.save v(xdut.xcore.xcmpn_ac)
+.save v(xdut.xcore.xcmpn_arm)
+.save v(xdut.xcore.xcmpn_armb)
+.save v(xdut.xcore.xcmpn_b)
+.save v(xdut.xcore.xcmpn_bb)
+.save v(xdut.xcore.xcmpn_cl)
+.save v(xdut.xcore.xcmpn_d1)
+.save v(xdut.xcore.xcmpn_d2)
+.save v(xdut.xcore.xcmpn_drv)
+.save v(xdut.xcore.xcmpn_g)
+.save v(xdut.xcore.xcmpn_g1)
+.save v(xdut.xcore.xcmpn_g2)
+.save v(xdut.xcore.xcmpn_g3)
+.save v(xdut.xcore.xcmpn_g4)
+.save v(xdut.xcore.xcmpn_g5)
+.save v(xdut.xcore.xcmpn_gx)
+.save v(xdut.xcore.xcmpn_la1)
+.save v(xdut.xcore.xcmpn_la2)
+.save v(xdut.xcore.xcmpn_la3)
+.save v(xdut.xcore.xcmpn_la4)
+.save v(xdut.xcore.xcmpn_la5)
+.save v(xdut.xcore.xcmpn_la6)
+.save v(xdut.xcore.xcmpn_lb1)
+.save v(xdut.xcore.xcmpn_lb2)
+.save v(xdut.xcore.xcmpn_lb3)
+.save v(xdut.xcore.xcmpn_lb4)
+.save v(xdut.xcore.xcmpn_na)
+.save v(xdut.xcore.xcmpn_nr1)
+.save v(xdut.xcore.xcmpn_nr2)
+.save v(xdut.xcore.xcmpn_nr3)
+.save v(xdut.xcore.xcmpn_nr4)
+.save v(xdut.xcore.xcmpn_nr5)
+.save v(xdut.xcore.xcmpn_nr6)
+.save v(xdut.xcore.xcmpn_nr7)
+.save v(xdut.xcore.xcmpp_a)
+.save v(xdut.xcore.xcmpp_a1)
+.save v(xdut.xcore.xcmpp_a2)
+.save v(xdut.xcore.xcmpp_a3)
+.save v(xdut.xcore.xcmpp_ab)
+.save v(xdut.xcore.xcmpp_ac)
+.save v(xdut.xcore.xcmpp_arm)
+.save v(xdut.xcore.xcmpp_armb)
+.save v(xdut.xcore.xcmpp_b)
+.save v(xdut.xcore.xcmpp_bb)
+.save v(xdut.xcore.xcmpp_cl)
+.save v(xdut.xcore.xcmpp_d1)
+.save v(xdut.xcore.xcmpp_d2)
+.save v(xdut.xcore.xcmpp_drv)
+.save v(xdut.xcore.xcmpp_g)
+.save v(xdut.xcore.xcmpp_g1)
+.save v(xdut.xcore.xcmpp_g2)
+.save v(xdut.xcore.xcmpp_g3)
+.save v(xdut.xcore.xcmpp_g4)
+.save v(xdut.xcore.xcmpp_g5)
+.save v(xdut.xcore.xcmpp_gx)
+.save v(xdut.xcore.xcmpp_la1)
+.save v(xdut.xcore.xcmpp_la2)
+.save v(xdut.xcore.xcmpp_la3)
+.save v(xdut.xcore.xcmpp_la4)
+.save v(xdut.xcore.xcmpp_la5)
+.save v(xdut.xcore.xcmpp_la6)
+.save v(xdut.xcore.xcmpp_lb1)
+.save v(xdut.xcore.xcmpp_lb2)
+.save v(xdut.xcore.xcmpp_lb3)
+.save v(xdut.xcore.xcmpp_lb4)
+.save v(xdut.xcore.xcmpp_na)
+.save v(xdut.xcore.xcmpp_nr1)
+.save v(xdut.xcore.xcmpp_nr2)
+.save v(xdut.xcore.xcmpp_nr3)
+.save v(xdut.xcore.xcmpp_nr4)
+.save v(xdut.xcore.xcmpp_nr5)
+.save v(xdut.xcore.xcmpp_nr6)
+.save v(xdut.xcore.xcmpp_nr7)

@@ -253,11 +253,13 @@ def _bench_net(name: str) -> str:
 
 
 def flatten(netlist: Netlist, top: str, inst: str = "xdut",
-            nets: list[str] | None = None) -> list[Device]:
+            nets: list[str] | None = None, drawn: tuple[str, ...] = ()) -> list[Device]:
     """Every MOSFET below ``top`` placed as instance ``inst``.
 
     ``nets`` are the bench nets on the top ports, in port order; without
     them each port is taken to be on the bench net of its own name.
+    Below an instance of a subcircuit named in ``drawn`` the nets take the
+    names of its flat extracted netlist, where ``x1/n`` becomes ``x1_n``.
     """
     top = top.lower()
     inst = inst.lower()
@@ -273,12 +275,19 @@ def flatten(netlist: Netlist, top: str, inst: str = "xdut",
         )
     conn = {port: _bench_net(n) for port, n in zip(sub.ports, nets)}
     devices: list[Device] = []
-    _expand(netlist, sub, inst, conn, devices, (top,))
+    drawn_names = {d.lower() for d in drawn}
+    _expand(netlist, sub, inst, conn, devices, (top,), drawn_names,
+            "drawn" if top in drawn_names else "plain")
     return devices
 
 
 def _expand(netlist: Netlist, sub: Subckt, path: str, conn: dict[str, str],
-            devices: list[Device], stack: tuple[str, ...]) -> None:
+            devices: list[Device], stack: tuple[str, ...], drawn: set[str],
+            mode: str = "plain") -> None:
+    # Nets of a drawn cell keep their own names, and its extraction joins the
+    # hierarchy below it with underscores.
+    sep = "_" if mode == "flat" else "."
+
     def net(node: str) -> str:
         if node in conn:
             return conn[node]
@@ -286,10 +295,10 @@ def _expand(netlist: Netlist, sub: Subckt, path: str, conn: dict[str, str],
             return "0"
         if node in netlist.globals:
             return node
-        return f"{path}.{node}"
+        return f"{path}{sep}{node}"
 
     for inst in sub.instances:
-        ipath = f"{path}.{inst.name}"
+        ipath = f"{path}{sep}{inst.name}"
         fet = FET_MODEL.match(inst.model)
         if fet:
             if len(inst.nodes) != 4:
@@ -310,7 +319,10 @@ def _expand(netlist: Netlist, sub: Subckt, path: str, conn: dict[str, str],
                     f"{child.name}, which has {len(child.ports)} ports"
                 )
             child_conn = {p: net(n) for p, n in zip(child.ports, inst.nodes)}
-            _expand(netlist, child, ipath, child_conn, devices, stack + (child.name,))
+            child_mode = ("flat" if mode != "plain"
+                          else "drawn" if child.name in drawn else "plain")
+            _expand(netlist, child, ipath, child_conn, devices, stack + (child.name,), drawn,
+                    child_mode)
         else:
             raise MeasureError(f"{inst.where}: {inst.name} uses undefined subcircuit {inst.model}")
 
@@ -378,11 +390,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-o", "--output", help="write the pairs file here")
     ap.add_argument("--save", help="write an ngspice include that saves every junction net")
     ap.add_argument("--check", help="pairs file to hold against the devices")
+    ap.add_argument("--drawn", nargs="+", default=[],
+                    help="subcircuits simulated from their flat extracted netlist")
     args = ap.parse_args(argv)
     try:
         netlist = parse(args.files)
         nets = deck_nets(args.deck, args.inst, args.top) if args.deck else args.nets
-        devices = flatten(netlist, args.top, args.inst, nets)
+        devices = flatten(netlist, args.top, args.inst, nets, tuple(args.drawn))
         if not devices:
             raise MeasureError(f"no MOSFET found below {args.top}")
         for dev in devices:

@@ -163,3 +163,14 @@ def test_cli(tmp_path, capsys):
     deck = write(tmp_path, "b.sp", "bench\nxdut rfp vout 0 chip\n")
     assert main([str(TOP), "--top", "chip", "--deck", str(deck), "--check", str(out)]) == 1
     assert main([str(TOP), "--top", "nosuch", "--nets", "a"]) == 1
+
+
+def test_drawn_cell_takes_flat_extracted_names():
+    got = [(d.path, d.d, d.g, d.s, d.b) for d in
+           flatten(parse([TOP]), "chip", "xdut", ["rfp", "vout", "0"], ("chip",))]
+    assert got == [
+        ("xdut.xsw_xm1", "rfp", "xdut.ctl", "vout", "xdut.wellp"),
+        ("xdut.xwell_xmt", "vout", "vout", "xdut.wellp", "xdut.wellp"),
+        ("xdut.xpd_xmn", "xdut.ctl", "xdut.ctl", "xdut.xpd_mid", "0"),
+        ("xdut.xpd_mx2", "xdut.xpd_mid", "0", "0", "0"),
+    ]

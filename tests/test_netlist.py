@@ -12,7 +12,8 @@ BENCH_NETS = ["rfp", "rfn", "vout", "0", "slow"]
 
 
 def abarect_devices():
-    return flatten(parse(CELLS), "abarect", "xdut", BENCH_NETS)
+    # The core is simulated from its flat extracted netlist
+    return flatten(parse(CELLS), "abarect", "xdut", BENCH_NETS, ("rect_core",))
 
 
 def test_pairs_file_covers_every_device():
