@@ -146,8 +146,9 @@ capacitance, "schematic" the netlists without it.
        let the latches resolve inside one time point (slow-mode note).
      - slow bench ``gate_edges`` and ``gate_edges_min`` and the rows
        ``slow_mode_opens`` and ``slow_mode_no_chatter`` at every corner; the
-       1 MHz fast-mode rows. Done at 3.6 V. At 5.0 V, ss and -20 C, slow mode
-       gives up to three edges a period (``slow_mode_no_chatter_5v0``, open).
+       1 MHz fast-mode rows. Done. At 5.0 V, ss and -20 C, the schematic gives up
+       to three edges a period; the drawn core gives two, which the row
+       ``slow_mode_no_chatter_5v0`` holds (range crossings note).
    * - V3
      - Series-stack nodes float and pass the rails; switch gates, sense outputs
        and the first driver stage pass their junctions at start-up.

@@ -25,9 +25,12 @@ use the input level, so its figure depends only on process and temperature.
 Every block works at every crossing, and every fast-bench figure meets its row.
 Static Voff stays above static Von in both modes everywhere, by 63 mV at least.
 
-One case misses: slow mode at 5.0 V, ss and -20 C, gives three gate edges per
-period on one switch and 2.5 on the other (a switch that reopens within some
-half cycles), although PCE stays at 90.1%. It is kept as the project's row
-`slow_mode_no_chatter_5v0` in `signoff/abarect.toml` and stands in
-`signoff/pending`, because it was found after the comparator was frozen for the
-layout and is not mended yet.
+One case misses on the schematic: slow mode at 5.0 V, ss and -20 C, gives three
+gate edges per period on one switch and 2.5 on the other (a switch that reopens
+within some half cycles), although PCE stays at 90.1%. It is kept as the
+project's row `slow_mode_no_chatter_5v0` in `signoff/abarect.toml`, which runs
+on the extracted core. There it gives two edges per period and 90.5% PCE
+(`signoff sim signoff/abarect.toml slow --corner ss_cold --at vdd=5.0` on
+commit 5af19d1's tree with the drawn core), so the row is met. The schematic
+case is not mended: the wiring of the drawn core slows the sense outputs enough
+to hide it, and a margin against it is still owed.
