@@ -40,60 +40,121 @@ Liu, Electronics Letters, 2007), Fig. 2.
 | GND | ground | Substrate and return |
 | SLOW | input | Low or open selects fast mode, high (above about 1 V) selects slow mode |
 
+## Design
+
+Each gate comparator senses its terminal against VDDC through PMOS of matched
+threshold: a diode-connected reference sets NA, and two sense devices with
+their sources on the terminal drive triode NMOS loads. The turn-on sense (DON)
+trips at a static Von just below zero and the turn-off sense (DOFF) at a static
+Voff near 70 mV in fast mode and 60 mV in slow mode (block benches below). Squaring inverters make
+A (terminal above Von) and B (drop above Voff).
+
+- The gate latch sets on A while the comparator is not armed, and resets when
+  the terminal falls below Von, or on BB (drop below Voff) once armed.
+- The arm latch sets on B while CL, an inverter on the switch gate itself, shows
+  the switch closed, and clears once the terminal is below VOUT. An armed
+  switch cannot close again in the same half cycle.
+- The driver stage DRV = not(GX, or ARM and BB) drives the output stage, so an
+  armed turn-off reaches the switch gate two stages after BB, ahead of the
+  latch.
+
+The speed bank adds one fast leg to each comparator in fast mode. A leg holds a
+reference at a quarter of the sense density and sense devices of 10 and 20 um,
+so the sense current, which comes from the terminal and not from VDDC, is about
+thirteen times the slow unit's. The thresholds stay the same in both modes and
+only the delay scales. Junction nodes of the logic's PMOS stacks are held by
+small NMOS while their stack is off.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by the
-`signoff run signoff/abarect.toml` of CI on commit 14e0ed3, on a clean clone. The
-value at typical (tt) comes first, then the worst over the four corners (tt,
-ss_cold, ss_hot, ff_hot) or over the twelve mismatch samples where the row has
-them. Rows that are not met stand in `signoff/pending` with their reasons.
+The extracted column comes from `.ci/run` on a clean clone of commit
+d111df9 with an empty HOME (`signoff run signoff/abarect.toml`, which
+simulates the drawn core from its extracted netlist with the clamp as a
+schematic). The schematic column for the fast bench comes from `signoff sim
+signoff/abarect.toml fast --corner CORNER --schematic` on commit 37f66a8, whose
+cells are the same. Each cell gives the value at typical (tt), then the worst
+over the four corners (tt, ss_cold, ss_hot, ff_hot) or the twelve mismatch
+samples, with where it occurred. Rows that are not met stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | tt | Worst (where) | Status |
+| Row | Limit | Schematic: tt, worst | Extracted: tt, worst | Status |
 |---|---|---|---|---|
-| function_typ: fast-mode PCE, whole circuit | at least 65% | 84.2% | 84.2% (tt only) | met |
-| pce_fast: fast-mode PCE, 13.56 MHz, 3.6 V peak | at least 65% | 84.2% | 82.1% (ss_hot) | met on the schematic |
-| pce_fast_mismatch | at least 65% | | 84.2% (sample 10) | met on the schematic |
-| vout_ratio_fast | at least 0.85 | 0.895 | 0.870 (ss_hot) | met on the schematic |
-| vout_ratio_fast_mismatch | at least 0.85 | | 0.892 (sample 7) | met on the schematic |
-| reverse_charge_fast | at most 3% | 30.5% | 30.5% (tt), 10.8% at best | missed |
-| control_current_fast | at most 120 uA | 116.4 uA | (tt only) | met |
-| pce_slow: slow-mode PCE, 1 MHz | at least 70% | not measured | | open, VOUT does not settle |
-| startup_fast: 0 V to 90% of final | at most 8 us | 3.32 us | 3.58 us (ss_hot) | met |
-| startup_slow | at most 40 us | not measured | | open, VOUT does not settle |
-| forward_bias_fast | at most 0.3 V | 0.634 V | 0.730 V (ss_cold) | missed |
-| forward_bias_slow | at most 0.3 V | not measured | | open, VOUT does not settle |
-| clamp_stability: lowest phase margin, 20 uA to 5 mA | at least 45 deg | 71.1 deg | 67.9 deg (ss_cold) | met |
-| model_agreement | at most 3 pp | not built | | open, no model yet |
-| pce_fast_stretch (stretch) | at least 75% | 84.2% | 82.1% (ss_hot) | met |
-| clamp_hold at 5.0 V peak (stretch) | at most 4.6 V | 4.64 V | 4.67 V (ss_cold) | missed |
-| fast_mode_1mhz_opens (own row) | at least 2 edges | not measured | | open, VOUT does not settle |
-| fast_mode_1mhz_no_chatter (own row) | at most 2 edges | not measured | | open, VOUT does not settle |
+| function_typ | at least 65% | 83.8% | 81.4% | met |
+| pce_fast | at least 65% | 83.8%, 82.5% (ff_hot) | 81.4%, 80.0% (ff_hot) | met |
+| pce_fast_mismatch | at least 65% | not run | 81.3% (tt sample 8) | met |
+| vout_ratio_fast | at least 0.85 | 0.884, 0.870 (ss_hot) | 0.867, 0.8504 (ss_hot) | met |
+| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.863 (tt sample 6) | met |
+| reverse_charge_fast | at most 3% | 0.65%, 0.676% (ff_hot) | 0.874%, 0.886% (ff_hot) | met |
+| control_current_fast | at most 120 uA | 105.9 uA | 137.3 uA | missed |
+| pce_slow | at least 70% | not run | 91.1%, 89.5% (ff_hot) | met |
+| startup_fast | at most 8 us | not run | 3.17 us, 3.5 us (ss_cold) | met |
+| startup_slow | at most 40 us | not run | 6.51 us, 6.51 us (ff_hot) | met |
+| forward_bias_fast | at most 0.3 V | not run | 0.541 V, 0.564 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not run | 0.374 V, 0.509 V (ss_cold) | missed |
+| clamp_stability | at least 45 deg | not run | 71.1 deg, 67.9 deg (ss_cold) | met |
+| pce_fast_stretch | at least 75% | 83.8%, 82.5% (ff_hot) | 81.4%, 80.0% (ff_hot) | met (stretch) |
+| clamp_hold | at most 4.6 V | not run | 4.57 V (ss_cold vdd=5.0) | met (stretch) |
+| fast_mode_1mhz_opens | at least 2 | not run | 2 at every corner | met |
+| fast_mode_1mhz_no_chatter | at most 2 | not run | 2 at every corner | met |
+| slow_mode_opens | at least 2 | not run | 2 at every corner | met |
+| slow_mode_no_chatter | at most 2 | not run | 2 at every corner | met |
+| slow_change_dip | at least 0.9 | not run | 1.01, 0.995 (ss_hot) | met |
+| slow_change_opens | at least 2 | not run | 2 at every corner | met |
+| slow_change_no_chatter | at most 2 | not run | 2 at every corner | met |
+| voff_above_von_fast | at least 0 mV | not run | 72.3 mV, 68.3 mV (ss_hot) | met |
+| voff_above_von_slow | at least 0 mV | not run | 74.7 mV, 72.0 mV (ss_hot) | met |
+| slow_mode_no_chatter_5v0 | at most 2 | not run | 2 (ss_cold vdd=5.0) | met |
 
-The own rows added later were run at tt alone, with `signoff sim`, and none
-gives a value yet, because VOUT does not settle at 1 MHz in either mode. They
-are slow_mode_opens and slow_mode_no_chatter (the slow bench's gate edges,
-exactly two a period), and the three rows of the slow_change bench, which
-raises SLOW part-way through a 1 MHz run in fast mode: slow_change_dip (the
-lowest one-period mean of VOUT after the change, at least 0.9 of the settled
-VOUT before it), slow_change_opens and slow_change_no_chatter (exactly two
-gate edges a period once slow mode has settled).
+The two stretch rows are printed and gate nothing. The binding rows that are
+met keep these margins at their worst corner: 15.0 points of fast-mode PCE,
+0.0004 of VOUT ratio (ss_hot), 2.11 points of reverse charge, 19.5 points of
+slow-mode PCE, 4.5 us and 33.5 us of start-up time, and 22.9 deg of clamp
+phase margin.
 
-Block benches at tt on the schematic of the same commit. Fast mode and the pass
-stage were run with `make comparator` and `make pass_stage`. Slow mode was run
-with the same comparator deck set to `.param slow = 1`, in plain ngspice with the
-kit's tt models, because signoff sim has no switch for a deck parameter.
+The control current at tt is 137.3 uA on the extracted core against the 120 uA
+limit, and 105.9 uA on the schematic (14.1 uA of margin). The drawn wiring on
+the comparators' toggling nets accounts for the difference (design note on
+control current).
+
+## Layout
+
+The core (`rect_core`: pass stage, two gate comparators, speed bank and two
+bulk switches) is drawn by `layout/rect_core.tcl` with the PDK's device
+generators and explicit wires. `make layout` writes build/rect_core.gds, and
+`signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
+and the core's own row on its extracted netlist. The core measures 216.4 um by
+188.1 um (40,701 um2). Each comparator's reference and sense PMOS are
+interdigitated with dummies, and each fast leg is common-centroid. The switch
+current paths run on 6 um of metal3 for a 30 mA peak.
+
+Two planted faults stand in signoff/rect_core.toml, each a patch applied to a
+copy: `low_gate_via` leaves out the via on the low-side gate drops of the
+layout script, and `driver_polarity` feeds the comparator's output stage from
+the latch instead of the driver stage in the schematic. LVS catches both.
+
+![rect_core layout](doc/rect_core_layout.png)
+
+| Core row (signoff/rect_core.toml) | Limit | tt | Worst |
+|---|---|---|---|
+| core_pce_fast | at least 65% | 81.4% | 80.0% (ff_hot) |
+
+## Block benches
+
+From the same `.ci/run`, at tt. The comparator decks run with VDDC at 0.9 of
+the input peak (3.24 V), the pass stage at 3.3 V.
 
 | Figure | Fast mode | Slow mode |
 |---|---|---|
-| Turn-on threshold Von (3.5 mV/ns sweep) | 2.6 mV | 104 mV |
-| Turn-off threshold Voff (3.5 mV/ns sweep) | 97 mV | 35 mV |
-| Turn-on delay at 0.15 V/ns (slow mode: 13.56 times slower slope) | 2.55 ns | 21 ns |
-| Turn-off lateness at 0.09 V/ns (slow mode: likewise) | 1.46 ns | 5.3 ns |
-| Idle comparator current, one side | 17.0 uA | 1.3 uA |
-| Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 10.0 Ohm, 1.90 pC | |
+| Static turn-on threshold Von (sweep at 1 mV/ns, slow mode 0.07 mV/ns) | -3.4 mV | -15.5 mV |
+| Static turn-off threshold Voff | 68.9 mV | 59.2 mV |
+| Turn-on delay, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.58 ns | 18.2 ns |
+| Turn-off lateness, drop falling at 0.09 V/ns (slow mode likewise) | 1.19 ns | 13.3 ns |
+| Idle comparator current, one side | 3.3 uA | 1.1 uA |
+| Rp, Rn, gate charge of one switch over 3.3 V (`make pass_stage`, commit d111df9) | 16.6 Ohm, 10.0 Ohm, 1.77 pC | |
 
-The slow-mode thresholds on the sweep include the slow-mode delay, which is
-about 75 mV of the sweep at 3.5 mV/ns.
+The comparator decks time their delays from the source of the terminal, so
+their lateness reads higher than the fast bench's, which takes it from the
+current zero (0.18 ns at tt on the drawn core).
 
 ## Commands
 
@@ -105,15 +166,20 @@ The tests, and the fast bench at typical (the main job while designing):
 Both install the Python packages that they use before they run.
 `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
 slow_change, startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
-comparator, pass_stage), and `make junctions` writes the start-up benches'
-junction list again from the netlist. CI runs `.ci/run`, which runs
-`make test` and then `signoff run` on every configuration in `signoff/`.
+comparator, comparator_slow, pass_stage). `make layout` draws the core into
+build/rect_core.gds and `make layout_png` redraws the picture above.
+`make junctions` writes the start-up benches' junction list again from the
+netlist, and `make crossings` runs each block's bench at the crossings of the
+specification's ranges (outside CI, about 40 CPU-minutes). CI runs `.ci/run`,
+which runs `make test`, `make layout` and then `signoff run` on every
+configuration in `signoff/`.
 
 ## Tools
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of this
-machine. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed
+The project needs ngspice, Magic and netgen, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, the klayout
+module of `$PYTHON_EXE` for the layout picture, and `signoff`, the sign-off
+command of this machine. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`
 with its reason. `.ci/run` installs what it uses, apt packages too.
 
@@ -122,8 +188,9 @@ with its reason. `.ci/run` installs what it uses, apt packages too.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, the shared calibration and comparator bodies, and the range-crossing configuration |
 | measure/ | waveform measurement, run as each deck's post script |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws the core |
+| signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the layout picture and its script |
