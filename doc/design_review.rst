@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 A second review of the plan found cases S1 and S2. Each row gives the failing
 case, its severity, the fix and the run or test that covers it. Status is as of
-the first whole-circuit schematic. Figures are from the schematic, from the CI
-sign-off run of commit 14e0ed3 and from the block benches at tt.
+the second circuit. Figures are from the clean-clone run of commit d111df9
+named in the README, on the drawn core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +22,9 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
      - high
      - Voff set by the turn-off sense load (about 96 mV). A ready latch arms
        turn-off only once the closed switch shows a drop above Voff.
-     - fast bench ``gate_edges`` (2 per period at tt) and ``lateness_ns``
-       (1.40 ns at tt, above the 0.85 ns that 3% allows). The comparator bench
-       prints both thresholds and delays. No chatter at any corner or sample.
-       Open: lateness.
+     - fast bench ``gate_edges`` (2 per period at every corner and sample) and
+       ``lateness_ns`` (0.18 ns at tt on the drawn core). The comparator decks
+       print both thresholds and delays in each mode. Done (see V7 and V8).
    * - R2
      - Switch sizes from a wrong on-resistance give a 55 Ohm loop and a VOUT
        ratio near 0.855 at ss_hot.
@@ -38,8 +37,8 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
      - high
      - Warm-started calibration with short passes, faults on the one-run row
        ``function_typ``, CPU counted per run.
-     - CPU seconds of each bench from the CI run, in the notes: 66 CPU-min
-       and 11 minutes on 8 cores. Done for this stage.
+     - CPU seconds of each bench from the clean-clone run, in the CPU note:
+       310 CPU-min and 54 minutes on 8 cores, over the 30 minute aim. Open.
    * - R4
      - Junction forward bias at start-up: the low terminal below ground, a
        floating well, a switch gate coupled above VDDC.
@@ -48,7 +47,8 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
        NMOS beside MN1 and MN2 and a native diode from each terminal to its
        well.
      - ``forward_bias_fast`` and ``forward_bias_slow``. A test holds the bench's
-       junction list to every MOS device of abarect. Open: 0.73 V at ss_cold.
+       junction list to every MOS device of abarect. Open: 0.56 V and 0.51 V at
+       ss_cold on the drawn core (start-up note, four attempts).
    * - R5
      - Switch gates near ground at start-up drain VOUT into the grounded
        terminal once VOUT passes 1 V.
@@ -65,21 +65,25 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
      - high
      - Comparators and bank connect to VDDC only.
      - test that no comparator or bank device touches the core's VOUT.
-       ``control_current_fast`` 116.4 uA at tt.
+       ``control_current_fast``: 106 uA on the schematic, 137 uA on the drawn
+       core at tt (see V10).
    * - R7
      - Slow mode with loads switched alone moves the offset about 3.5 times.
      - medium
      - The bank switches whole legs (reference, sense and load) at the same
        density.
-     - slow bench ``reverse_charge_pct``. Open: the slow unit's series triode
-       stacks do not keep the fast legs' density, and slow mode misses
-       turn-ons.
+     - slow bench ``reverse_charge_pct`` (0.07% to 3.7% on the drawn core, the
+       most at ss_hot) and
+       ``pce_slow`` (89.5% at worst). The slow unit's sense devices and loads
+       run at 3.6 times its reference density, so its current is about a
+       thirteenth of the fast legs'. Done.
    * - R8
      - Delay follows mobility over temperature while a sized offset does not.
      - medium
      - Voff comes from the sense pair's current density and a triode load from
        the same supply.
-     - ``reverse_charge_fast`` at every corner: 10.8% to 30.5%, missed. Open.
+     - ``reverse_charge_fast`` at every corner: 0.89% at worst on the drawn
+       core. Done.
    * - R9
      - A stalled start-up or a stale calibration measure passes the benches.
      - medium
@@ -95,9 +99,8 @@ sign-off run of commit 14e0ed3 and from the block benches at tt.
      - After turn-off, turn-on waits until the terminal has fallen below VOUT
        (ready latch). The gate latch is reset whenever the terminal is below
        VOUT, armed or not.
-     - ``slow_fast_mode`` bench (1 MHz, SLOW low) and its two rows at tt. Open:
-       VOUT does not settle there yet. Raising SLOW during a run is not yet
-       benched.
+     - ``slow_fast_mode`` bench (1 MHz, SLOW low) and its two rows at every
+       corner; the ``slow_change`` bench raises SLOW during a 1 MHz run. Done.
    * - S2
      - The clamp stability row can pass at a clamp current where the loop is
        barely active.
