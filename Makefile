@@ -13,7 +13,8 @@ all: test
 deps:
 	$(PIP) $(PACKAGES)
 
-run: deps
+# The benches simulate the drawn core, so they need its GDS
+run: deps build/rect_core.gds
 	$(SIM) fast --corner tt --samples 0
 
 test: deps
@@ -25,7 +26,7 @@ signoff: deps
 ci:
 	.ci/run
 
-$(BENCHES): deps
+$(BENCHES): deps build/rect_core.gds
 	$(SIM) $@ --corner tt --samples 0
 
 junctions:
@@ -36,6 +37,9 @@ layout:
 	mkdir -p build
 	rm -f build/rect_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rect_core.tcl < /dev/null
+
+build/rect_core.gds: layout/rect_core.tcl
+	$(MAKE) layout
 
 layout_png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png

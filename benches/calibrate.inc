@@ -1,5 +1,6 @@
 * EMF CALIBRATION
 * Included in a bench's .control block once period, tcal and target are set.
+* It also sets tmax, the step limit that the deck's measured run uses.
 * Short passes scale the EMF until the terminal peak (either polarity, as the
 * post script reads it) is within 0.4% of target.
 * Each pass starts from the VOUT that the last one reached (vnext), and the step
@@ -8,6 +9,16 @@
 * finer, because gear on a coarser step damps and detunes the tank, and the
 * measured run would then miss the 1% level check.
 let calstep = period/200
+
+* STEP LIMIT
+* At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
+* where the solver may pick the wrong state, so every run of the deck, the
+* measured one too, holds its step to 2 ns.
+let tmax = calstep
+if tmax gt 2n
+  let tmax = 2n
+end
+
 let amp = target*0.131
 let pass = 0
 let amplast = 0

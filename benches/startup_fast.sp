@@ -34,12 +34,6 @@ CLOAD VOUT 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
-* At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
-* where the solver may pick the wrong state, so the step is held to 2 ns.
-let tmax = tstep
-if tmax gt 2n
-  let tmax = 2n
-end
 let tsteady = 140*period
 let tcal = 50*period
 let tstop = 160*period

@@ -163,8 +163,9 @@ The tests, and the fast bench at typical (the main job while designing):
     make test
     make run
 
-Both install the Python packages that they use before they run.
-`make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
+Both install the Python packages that they use before they run, and `make run`
+draws the core first when build/rect_core.gds is missing, because the benches
+simulate the drawn core. `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
 slow_change, startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
 comparator, comparator_slow, pass_stage). `make layout` draws the core into
 build/rect_core.gds and `make layout_png` redraws the picture above.
