@@ -1,7 +1,7 @@
 CONFIG := signoff/abarect.toml
 SIM := signoff sim $(CONFIG)
 BENCHES := fast slow slow_fast_mode slow_change startup_fast startup_slow overdrive clamp_loop clamp_dc \
-	comparator comparator_slow pass_stage
+	comparator comparator_slow pass_stage model
 CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
 PACKAGES := numpy scipy matplotlib pytest

@@ -1,45 +1,67 @@
 * EMF CALIBRATION
-* Included in a bench's .control block once period, tcal and target are set.
-* It also sets tmax, the step limit that the deck's measured run uses.
-* Short passes scale the EMF until the terminal peak (either polarity, as the
-* post script reads it) is within 0.4% of target.
-* Each pass starts from the VOUT that the last one reached (vnext), and the step
-* uses the slope of peak against EMF (log scale) seen so far, because the
-* rectifier makes that slope far from one. Keep every pass at period/100 or
-* finer, because gear on a coarser step damps and detunes the tank, and the
-* measured run would then miss the 1% level check.
+* Included in a bench's .control block once these are set:
+*   period   carrier period
+*   target   terminal peak to reach (either polarity, as the post script reads it)
+*   emf0     first guess of the EMF amplitude over target
+*   tcal     length of the first pass, which starts from the deck's vout0
+*   tsteady  length of every later pass, each starting from the VOUT that the
+*            last one reached
+*   lift     1 where the empty tank builds up within a few periods while the
+*            load drains the 1 nF (13.56 MHz): VOUT dips by some 0.2 V and then
+*            recovers with the output time constant of about 27 periods, so the
+*            next pass starts higher by the dip seen in this one. 0 at 1 MHz,
+*            where the tank takes microseconds to build, VOUT falls far and
+*            settles again within 35 periods on its own.
+* Passes scale the EMF until the terminal peak over the last 20 periods is
+* within 0.4% of target. From the third pass on, the step uses the slope of
+* peak against EMF (log scale) between the last two passes of tsteady, because
+* the rectifier makes that slope far from one. The first pass is shorter and
+* less settled, so it gives no slope.
+* The loop ends on a later pass (never on the first, which starts from a
+* guessed VOUT) that is within 0.4%, so the vectors in memory are that pass's
+* settled run of tsteady, and the deck writes its steady record from them.
+* After four passes the last one stands, and the post script's own level and
+* settling checks judge it.
+* Keep every pass at period/100 or finer, because gear on a coarser step damps
+* and detunes the tank, and the run would then miss the 1% level check.
 let calstep = period/200
 
 * STEP LIMIT
 * At 1 MHz a coarse step lets a comparator latch resolve inside one time point,
-* where the solver may pick the wrong state, so every run of the deck, the
-* measured one too, holds its step to 2 ns.
+* where the solver may pick the wrong state, so every run of the deck holds
+* its step to 2 ns.
 let tmax = calstep
 if tmax gt 2n
   let tmax = 2n
 end
 
-let amp = target*0.131
+let amp = target*emf0
+alterparam amp = $&amp
+reset
 let pass = 0
+let tend = tcal
 let amplast = 0
 let vpklast = 0
 let slope = 1
 while pass < 4
   let pass = pass + 1
-  tran $&calstep $&tcal 0 $&tmax
-  let window = time ge (tcal - 20*period)
+  tran $&calstep $&tend 0 $&tmax
+  let window = time ge (tend - 20*period)
   let vpk = vecmax(abs(v(rfp) - v(rfn))*window)
   let ratio = target/vpk
-  let vnext = v(vout)[length(time) - 1]
-  echo "calibration pass $&pass amplitude $&amp peak $&vpk"
-  * The first pass starts from a guessed VOUT, so it never ends the search
+  let vstart = v(vout)[0]
+  let vend = v(vout)[length(time) - 1]
+  let early = time le (10*period)
+  let vdip = vecmin(v(vout)*early + 100*(1 - early))
+  let vnext = vend*ratio + lift*(vstart - vdip)
+  echo "calibration pass $&pass amplitude $&amp peak $&vpk start $&vstart dip $&vdip end $&vend"
   if abs(ratio - 1) lt 0.004
     if pass gt 1
       break
     end
   end
   let slope = 1
-  if pass gt 1
+  if pass gt 2
     if abs(amp - amplast) gt 1e-6*amp
       let slope = ln(vpk/vpklast)/ln(amp/amplast)
     end
@@ -53,7 +75,7 @@ while pass < 4
   let amplast = amp
   let vpklast = vpk
   let amp = amp*ratio^(1/slope)
-  let vnext = vnext*ratio
+  let tend = tsteady
   alterparam amp = $&amp
   alterparam vout0 = $&vnext
   reset

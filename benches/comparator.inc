@@ -5,39 +5,44 @@
 .csparam ts = {ts}
 .csparam tsweep = {tsweep}
 
-* SUPPLY, SLOW PIN AND SWITCH LOAD
-* The comparator draws from VDDC through its own ammeter, because the switch
-* returns its current into the same rail.
-VDDC VDDC 0 {vddc}
-VICMP VDDC VDDCC 0
+* SUPPLY AND SLOW PIN
+* VOUT and VDDC share one source, each through its own ammeter, so that the
+* comparators' current is read apart from the switch current.
+VSUP SUP 0 {vddc}
+VIOUT SUP VOUT 0
+VIDDC SUP VDDC 0
 VSLOW SLOWDRV 0 {slow*1.8}
 RSLOW SLOWDRV SLOW 10k
-XCMP RF VDDCC VDDCC GATE DON DOFF 0 gate_comparator
-XBANK SLOW VDDCC 0 RF VDDCC DON DOFF RFN VDDCC DONN DOFFN speed_bank
+
+* CORE
+* RFN is held at ground, as the NMOS holds it while RFP conducts.
+XCORE RF RFN VOUT VDDC 0 SLOW rect_core
 VRFN RFN 0 0
-XMP VDDC GATE RF VDDC sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=116 as=116 pd=412 ps=412
 
 * TERMINAL STIMULUS
 * A slow sweep up and down gives the static thresholds. The terminal then swings
-* from ground as it does in the rectifier, crosses VDDC at 0.15 V/ns, and the
-* switch drop later falls at 0.09 V/ns (13.56 times slower in slow mode).
+* from ground as it does in the rectifier, crosses VDDC at 0.15 V/ns, stays
+* above it for 8 ns, about one fast-mode conduction, and the switch drop then
+* falls at 0.09 V/ns (13.56 times slower in slow mode). The turn-off delay grows
+* with the time the switch has been closed, so the hold is not made longer.
 VRF RFS 0 pwl(0 {vddc-0.1} 50n {vddc-0.1} {50n+tsweep} {vddc+0.3} {50n+2*tsweep} {vddc-0.1}
 + {60n+2*tsweep} 0 {2*tsweep+300n*ts-2n*ts} {vddc-0.3} {2*tsweep+300n*ts} {vddc-0.3}
-+ {2*tsweep+304n*ts} {vddc+0.3} {2*tsweep+330n*ts} {vddc+0.3} {2*tsweep+331.3n*ts} {vddc+0.18}
-+ {2*tsweep+333.3n*ts} {vddc} {2*tsweep+336n*ts} {vddc-0.3} {2*tsweep+345n*ts} 0 {2*tsweep+350n*ts} 0)
++ {2*tsweep+304n*ts} {vddc+0.3} {2*tsweep+312n*ts} {vddc+0.3} {2*tsweep+313.3n*ts} {vddc+0.18}
++ {2*tsweep+315.3n*ts} {vddc} {2*tsweep+318n*ts} {vddc-0.3} {2*tsweep+327n*ts} 0 {2*tsweep+500n*ts} 0)
 RRF RFS RF 5
 
 .control
 let tdyn = 2*tsweep + 300n*ts
-let tend = tdyn + 50n*ts
+let tend = tdyn + 200n*ts
 let tstep = 50p*ts
 tran $&tstep $&tend
 let vsw = vsupply/2
 
 * STATIC THRESHOLDS
-* Read where the driver input switches, before the switch itself moves the terminal
-meas tran t_on_static when v(xcmp.drv)=$&vsw rise=1
-meas tran t_off_static when v(xcmp.drv)=$&vsw fall=1
+* Read where the switch gate passes half of VDDC, while the terminal moves
+* 1 mV in a nanosecond of fast-mode sweep
+meas tran t_on_static when v(xcore.gatep)=$&vsw fall=1
+meas tran t_off_static when v(xcore.gatep)=$&vsw rise=1
 meas tran vrf_on find v(rf) at=$&t_on_static
 meas tran vrf_off find v(rf) at=$&t_off_static
 let von_mv = 1000*(vrf_on - vsupply)
@@ -46,23 +51,54 @@ let voff_above_von_mv = voff_mv - von_mv
 
 * DELAYS
 meas tran t_cross_up when v(rfs)=$&vsupply rise=2
-meas tran t_on when v(gate)=$&vsw fall=2
+meas tran t_on when v(xcore.gatep)=$&vsw fall=2
 meas tran t_cross_down when v(rfs)=$&vsupply fall=2
-meas tran t_off when v(gate)=$&vsw rise=2
+meas tran t_off when v(xcore.gatep)=$&vsw rise=2
+let dt = 0.2n*ts
+let ta = t_cross_up - dt
+let tb = t_cross_up + dt
+meas tran vup_a find v(rfs) at=$&ta
+meas tran vup_b find v(rfs) at=$&tb
+let ta = t_cross_down - 2*dt
+let tb = t_cross_down
+meas tran vdown_a find v(rfs) at=$&ta
+meas tran vdown_b find v(rfs) at=$&tb
 let ton_ns = (t_on - t_cross_up)*1e9
 let lateness_ns = (t_off - t_cross_down)*1e9
+let ramp_on_v_per_ns = (vup_b - vup_a)/(2*dt)*1e-9
+let ramp_off_v_per_ns = (vdown_a - vdown_b)/(2*dt)*1e-9
 
 * IDLE CURRENT
-* Taken 140 ns after the terminal falls (1.9 us in slow mode), once NA has settled
+* Both comparators and the bank, taken 140 ns after the terminal falls (1.9 us
+* in slow mode), once NA has settled
 let tidle0 = 2*tsweep + 200n*ts
 let tidle1 = tdyn - 5n*ts
-meas tran icmp avg i(vicmp) from=$&tidle0 to=$&tidle1
-let idle_ua = 1e6*icmp
+meas tran iidle avg i(viddc) from=$&tidle0 to=$&tidle1
+let idle_ua = 1e6*iidle
+
+* SUPPLY CURRENT WHILE THE SWITCH IS CLOSED
+let thold0 = tdyn + 6n*ts
+let thold1 = tdyn + 11n*ts
+meas tran ion avg i(viddc) from=$&thold0 to=$&thold1
+let closed_ua = 1e6*(ion - iidle)
+
+* CHARGE OF THE EDGES
+* Drawn from VDDC from just before the terminal rises until NA has settled
+* again after it falls, beyond the idle current and beyond the closed-switch
+* current over the 8 ns hold (108 ns in slow mode)
+let tcycle0 = tdyn - 5n*ts
+let thold = 8n*ts
+meas tran qcycle integ i(viddc) from=$&tcycle0 to=$&tend
+let edges_pc = 1e12*(qcycle - iidle*(tend - tcycle0) - (ion - iidle)*thold)
 
 echo "von_mv = $&von_mv"
 echo "voff_mv = $&voff_mv"
 echo "voff_above_von_mv = $&voff_above_von_mv"
 echo "ton_ns = $&ton_ns"
 echo "lateness_ns = $&lateness_ns"
+echo "ramp_on_v_per_ns = $&ramp_on_v_per_ns"
+echo "ramp_off_v_per_ns = $&ramp_off_v_per_ns"
 echo "idle_ua = $&idle_ua"
+echo "closed_ua = $&closed_ua"
+echo "edges_pc = $&edges_pc"
 .endc

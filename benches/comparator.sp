@@ -1,7 +1,6 @@
-* abarect gate comparator, fast mode: static thresholds, delays and idle current
+* abarect gate comparators in the core, fast mode: thresholds, delays and supply charge
 
-.include ../cells/gate_comparator.spice
-.include ../cells/speed_bank.spice
+.include ../cells/rect_core.spice
 
 .param slow = 0
 .include comparator.inc

@@ -9,7 +9,7 @@
 .param cin = 3p
 .param ctune = {1/((6.283185307*freq)**2*lcoil) - cin}
 .param amp = {vdd*0.131}
-.param vout0 = {vdd*0.89}
+.param vout0 = {vdd*0.92}
 .csparam target = {vdd}
 .csparam freq = {freq}
 
@@ -40,17 +40,16 @@ CLOAD LOAD 0 1n
 
 .control
 let period = 1/freq
-let tstep = period/200
+let emf0 = 0.131
 let tcal = 50*period
-let tstop = 140*period
+let tsteady = 80*period
+let lift = 1
 
 * CALIBRATION
 .include calibrate.inc
 
 * MEASURED RUN
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tstop 0 $&tmax
+* The calibration's last pass, settled and at the target peak.
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let irfp = i(vip)
@@ -72,7 +71,7 @@ option numdgt=9
 wrdata fast.dat vrfp vrfn irfp irfn vout iload icore iddc gatep gaten isp isn
 echo "period = $&period" > fast.par
 echo "target_peak = $&target" >> fast.par
-echo "tstop = $&tstop" >> fast.par
+echo "tstop = $&tsteady" >> fast.par
 .endc
 
 .end

@@ -33,17 +33,18 @@ CLOAD VOUT 0 1n
 
 .control
 let period = 1/freq
-let tstep = period/200
+let emf0 = 0.136
 let tcal = 50*period
-let tstop = 140*period
+let tsteady = 140*period
+* No lift, because a start above the clamp would set the record's VOUT maximum.
+* VOUT then rises into the clamp slowly, so the steady pass is longer.
+let lift = 0
 
 * CALIBRATION
 .include calibrate.inc
 
 * MEASURED RUN
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tstop 0 $&tmax
+* The calibration's last pass, settled and at the target peak.
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let vout = v(vout)
@@ -53,7 +54,7 @@ option numdgt=9
 wrdata overdrive.dat all
 echo "period = $&period" > overdrive.par
 echo "target_peak = $&target" >> overdrive.par
-echo "tstop = $&tstop" >> overdrive.par
+echo "tstop = $&tsteady" >> overdrive.par
 .endc
 
 .end

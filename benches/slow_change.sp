@@ -44,7 +44,10 @@ CLOAD LOAD 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
-let tcal = 60*period
+let emf0 = 0.107
+let tcal = 40*period
+let tsteady = 40*period
+let lift = 0
 let tstop = 150*period
 
 * CALIBRATION

@@ -40,17 +40,16 @@ CLOAD LOAD 0 1n
 
 .control
 let period = 1/freq
-let tstep = period/200
-let tcal = 60*period
-let tstop = 120*period
+let emf0 = 0.107
+let tcal = 40*period
+let tsteady = 60*period
+let lift = 0
 
 * CALIBRATION
 .include calibrate.inc
 
 * MEASURED RUN
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tstop 0 $&tmax
+* The calibration's last pass, settled and at the target peak.
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let irfp = i(vip)
@@ -72,7 +71,7 @@ option numdgt=9
 wrdata slow_fast_mode.dat vrfp vrfn irfp irfn vout iload icore iddc gatep gaten isp isn
 echo "period = $&period" > slow_fast_mode.par
 echo "target_peak = $&target" >> slow_fast_mode.par
-echo "tstop = $&tstop" >> slow_fast_mode.par
+echo "tstop = $&tsteady" >> slow_fast_mode.par
 .endc
 
 .end

@@ -9,7 +9,7 @@
 .param cin = 3p
 .param ctune = {1/((6.283185307*freq)**2*lcoil) - cin}
 .param amp = {vdd*0.131}
-.param vout0 = {vdd*0.89}
+.param vout0 = {vdd*0.92}
 .csparam target = {vdd}
 .csparam freq = {freq}
 
@@ -34,19 +34,18 @@ CLOAD VOUT 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
-let tsteady = 140*period
+let emf0 = 0.131
 let tcal = 50*period
-let tstop = 160*period
+let tsteady = 80*period
+let lift = 1
+let tstop = 120*period
 
 * CALIBRATION
 .include calibrate.inc
 
 * STEADY STATE
-* A warm run from the calibrated state gives the final VOUT that the start-up
-* must reach.
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tsteady 0 $&tmax
+* The calibration's last pass, settled and at the target peak, gives the final
+* VOUT that the start-up must reach.
 let tfrom = tsteady - 20*period
 meas tran final_vout avg v(vout) from=$&tfrom to=$&tsteady
 set final = "$&final_vout"

@@ -34,19 +34,18 @@ CLOAD VOUT 0 1n
 .control
 let period = 1/freq
 let tstep = period/200
-let tsteady = 120*period
-let tcal = 60*period
-let tstop = 80*period
+let emf0 = 0.107
+let tcal = 40*period
+let tsteady = 60*period
+let lift = 0
+let tstop = 60*period
 
 * CALIBRATION
 .include calibrate.inc
 
 * STEADY STATE
-* A warm run from the calibrated state gives the final VOUT that the start-up
-* must reach.
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tsteady 0 $&tmax
+* The calibration's last pass, settled and at the target peak, gives the final
+* VOUT that the start-up must reach.
 let tfrom = tsteady - 20*period
 meas tran final_vout avg v(vout) from=$&tfrom to=$&tsteady
 set final = "$&final_vout"

@@ -43,8 +43,8 @@ XMLB5 LB4 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319
 
 * INPUT SQUARING
 * Strong pull-downs set the first thresholds near 1 V to shorten the sense swing
-XMI1N AB DON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMI1P AB DON VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMI1N AB DON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMI1P AB DON VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMI2N A AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMI2P A AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMI5N AC A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -777,8 +777,8 @@ set bulk_switch {
 
 set comparator {
     {XMLA1  sense   n5 1    20  1 LA1 VDDC DON GND}
-    {XMI1N  sense   n5 2    0.5 1 AB DON GND GND}
-    {XMI1P  sense   p5 1    0.5 1 AB DON VDDC VDDC}
+    {XMI1N  sense   n5 4    0.5 1 AB DON GND GND}
+    {XMI1P  sense   p5 0.6  0.5 1 AB DON VDDC VDDC}
     {XMPARB sense   p5 1.5  0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC 0.42} {DOFF NA RF} {WELL WELL WELL}} WELL}
     {XMI3P  sense   p5 3    0.5 1 BB DOFF VDDC WELL}
     {XMI3N  sense   n5 6    0.5 2 GND DOFF BB GND}

@@ -11,8 +11,23 @@ Three faults were met while the benches learned to set their own EMF.
   oscillated. Each pass now steps by the slope of peak against EMF (log scale)
   measured from the passes so far.
 - A tank that restarts from zero in each pass drags VOUT down for the first
-  microsecond. The measured runs are long enough (140 periods at 13.56 MHz) for
-  VOUT to settle within the 0.1% that the measurement requires.
+  microsecond. At 13.56 MHz VOUT dips by about 0.35 V while the tank builds up,
+  and then recovers with the output time constant of about 27 periods, so the
+  first measured runs needed 140 periods to settle within the 0.1% that the
+  measurement requires. Each pass now starts VOUT higher by the dip seen in the
+  pass before (`lift`), and 80 periods settle. At 1 MHz VOUT falls far while the
+  tank builds and settles within 35 periods on its own, so no lift is used. The
+  overdrive bench uses none either, because a start above the clamp would set
+  its VOUT maximum, and it runs 140 periods.
+
+The passes used to end with a separate measured run from the calibrated state.
+The last pass now is the measured run: the first pass is short and starts from
+a guessed VOUT, every later pass has the measured length, and the loop ends on
+a later pass within 0.4% of the target peak. The slope of peak against EMF is
+taken only between passes of the same length, and each deck gives its own first
+guess of the EMF (0.131 of the target at 13.56 MHz, 0.107 at 1 MHz). The fast
+bench now simulates 130 periods where it took 240, and the slow bench 100 where
+it took 300.
 
 The passes are kept once, in `benches/calibrate.inc`, as bare control lines that
 each deck includes inside its own `.control` block. We tried two ways:

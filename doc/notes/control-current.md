@@ -27,3 +27,7 @@ metal1 and poly wiring, fewer toggling nodes in the arm latch, and a smaller
 output stage now that turn-off has margin (0.6 ns of lateness at ss_hot against
 the 1.34 ns that 3% allows). The row stays in `signoff/pending` with its best
 figure, 138 uA.
+
+The stronger AB inverter that the VOUT ratio at ss_hot needed (note on the VOUT
+ratio margin) adds 1.5 uA, so the drawn core now draws 139.5 uA at tt
+(the extracted run that the README's results name).

@@ -12,3 +12,7 @@
   an `.include`, continuation lines, comments, ports named GND, an `M`
   element, a PDK resistor that is not a MOSFET, and a PMOS whose source is
   its own well.
+- `model_comparator_tt.log` and `model_pass_stage_tt.log` hold the figure
+  lines that the comparator and pass_stage decks printed at tt on the drawn
+  core. `make_model_cases.sh` writes them from two `signoff sim` runs; the
+  model's tests read them as known block results.

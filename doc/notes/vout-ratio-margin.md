@@ -1,0 +1,31 @@
+# VOUT ratio at ss_hot
+
+`vout_ratio_fast` (at least 0.85) was met at ss_hot by 0.0004 in the stage-2
+sign-off run. When the calibration changed so that the measured run is the
+calibration's last pass (calibration note), the terminal peak of the fast bench
+landed at 3.6025 V instead of 3.6207 V, and the same circuit gave 0.84982 at
+ss_hot (`signoff sim signoff/abarect.toml fast --corner ss_hot --samples 0`).
+
+Cause: the old measured run started from a shorter calibration pass and ended
+0.57% above the target peak, and VOUT over the peak rises a little with the
+peak. The circuit itself sat just under the limit at 3.6 V.
+
+VOUT sits below the terminal peak by the terminal's rise during the turn-on
+delay, because the peak is reached where the switch closes (about 0.12 V/ns at
+ss_hot). On the drawn core at ss_hot the turn-on path took 2.65 ns from the
+terminal crossing VDDC to AB, and 1.45 ns more through A, GX and DRV to the
+switch gate (comparator deck with the chain nodes written out).
+
+Fix: the AB inverter's pull-down went from 2 to 4 um and its pull-up from 1 to
+0.6 um, so AB trips lower on the rising DON.
+
+| Figure, drawn core | Before | After |
+|---|---|---|
+| comparator ton_ns, ss_hot | 4.16 | 3.93 |
+| comparator von_mv, ss_hot | -9.2 | -19.1 |
+| fast vout_ratio, ss_hot | 0.84982 | 0.85472 |
+| fast pce_pct, ss_hot | 80.26 | 80.44 |
+| fast control_current_ua, tt | 137.1 | 139.5 |
+
+Von moves further below Voff, which V8 asks for. The slower AB rise lies on the
+reset path, and the fast bench's lateness at ss_hot fell from 0.64 to 0.53 ns.
