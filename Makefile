@@ -6,7 +6,7 @@ CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps run test signoff ci junctions layout layout_png crossings $(BENCHES)
+.PHONY: all deps run test signoff ci junctions layout layout_png datasheet crossings $(BENCHES)
 
 all: test
 
@@ -43,6 +43,11 @@ build/rect_core.gds: layout/rect_core.tcl
 
 layout_png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png
+
+# Plots from the last whole sign-off run of abarect, and the layout picture
+datasheet: deps layout_png
+	test -f build/signoff/abarect/spec/values.csv || $(MAKE) signoff
+	python3 doc/datasheet.py build/signoff/abarect doc
 
 CROSSINGS := ss_cold_low ss_cold_high ff_hot_low ff_hot_high ss_passives_low ff_passives_high
 CROSSING_BENCHES := comparator comparator_slow pass_stage clamp_loop fast slow

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 A second review of the plan found cases S1 and S2. Each row gives the failing
 case, its severity, the fix and the run or test that covers it. Status is as of
-the second circuit. Figures are from the clean-clone run of commit d111df9
-named in the README, on the drawn core, unless a row names another run.
+the second circuit with the model. Figures are from the clean-clone run of
+commit 22f1ddb named in the README, on the drawn core, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ named in the README, on the drawn core, unless a row names another run.
      - Voff set by the turn-off sense load (about 96 mV). A ready latch arms
        turn-off only once the closed switch shows a drop above Voff.
      - fast bench ``gate_edges`` (2 per period at every corner and sample) and
-       ``lateness_ns`` (0.18 ns at tt on the drawn core). The comparator decks
+       ``lateness_ns`` (0.15 ns at tt on the drawn core). The comparator decks
        print both thresholds and delays in each mode. Done (see V7 and V8).
    * - R2
      - Switch sizes from a wrong on-resistance give a 55 Ohm loop and a VOUT
@@ -31,14 +32,16 @@ named in the README, on the drawn core, unless a row names another run.
      - high
      - MP 400 um and MN 200 um.
      - pass_stage bench at tt: Rp 16.6 Ohm, Rn 10.0 Ohm, gate charge 1.90 pC.
-       ``vout_ratio_fast`` 0.895 at tt and 0.870 at ss_hot.
+       ``vout_ratio_fast`` 0.871 at tt and 0.855 at ss_hot on the drawn core,
+       after the faster AB inverter (VOUT ratio note).
    * - R3
      - CI CPU time over 120 minutes on 2 cores.
      - high
      - Warm-started calibration with short passes, faults on the one-run row
        ``function_typ``, CPU counted per run.
      - CPU seconds of each bench from the clean-clone run, in the CPU note:
-       310 CPU-min and 54 minutes on 8 cores, over the 30 minute aim. Open.
+       165 CPU-min and 27 minutes on 8 cores, about 85 minutes on 2. The
+       measured run is the calibration's last pass. Done.
    * - R4
      - Junction forward bias at start-up: the low terminal below ground, a
        floating well, a switch gate coupled above VDDC.
@@ -47,7 +50,7 @@ named in the README, on the drawn core, unless a row names another run.
        NMOS beside MN1 and MN2 and a native diode from each terminal to its
        well.
      - ``forward_bias_fast`` and ``forward_bias_slow``. A test holds the bench's
-       junction list to every MOS device of abarect. Open: 0.56 V and 0.51 V at
+       junction list to every MOS device of abarect. Open: 0.58 V and 0.53 V at
        ss_cold on the drawn core (start-up note, four attempts).
    * - R5
      - Switch gates near ground at start-up drain VOUT into the grounded
@@ -58,14 +61,14 @@ named in the README, on the drawn core, unless a row names another run.
        weak pull toward the opposite terminal, which needs either a resistor
        that costs tens of uA or a time constant longer than the carrier period.
      - start-up benches print ``handover_v`` (0.56 to 1.2 V over the corners);
-       ``startup_fast`` 3.6 us at worst, met.
+       ``startup_fast`` 3.5 us at worst, met.
    * - R6
      - Comparator current taken from the core's VOUT escapes the VDDC ammeter
        and counts as reverse charge.
      - high
      - Comparators and bank connect to VDDC only.
      - test that no comparator or bank device touches the core's VOUT.
-       ``control_current_fast``: 106 uA on the schematic, 137 uA on the drawn
+       ``control_current_fast``: 107 uA on the schematic, 139.5 uA on the drawn
        core at tt (see V10).
    * - R7
      - Slow mode with loads switched alone moves the offset about 3.5 times.
@@ -167,9 +170,10 @@ capacitance, "schematic" the netlists without it.
      - The slow-mode comparator figures could not be repeated by any target.
      - medium
      - ``benches/comparator.sp`` and ``benches/comparator_slow.sp`` share
-       ``benches/comparator.inc`` and differ in the SLOW level alone.
+       ``benches/comparator.inc`` and differ in the SLOW level alone. Both
+       simulate the drawn core (note on the comparator decks).
      - ``make comparator`` and ``make comparator_slow``; both run at every
-       corner in the sign-off. Done.
+       corner in the sign-off, and the model bench runs the fast one. Done.
    * - V5
      - The README's test command failed on a fresh machine without numpy,
        scipy or pytest.
@@ -196,8 +200,8 @@ capacitance, "schematic" the netlists without it.
      - The turn-on sense resets the gate latch, so a conduction drop below the
        slow-mode Von opened the switch early.
      - high
-     - Static Von below Voff in both modes by sizing (Von near -25 mV and Voff
-       near 70 mV fast, 55 mV slow, on DC sweeps at tt).
+     - Static Von below Voff in both modes by sizing (on the drawn core at tt,
+       Von -24.5 mV and Voff 65.6 mV fast, -33.5 mV and 69.3 mV slow).
      - rows ``voff_above_von_fast`` and ``voff_above_von_slow`` at every
        corner, from the comparator decks. Done.
    * - V9
@@ -215,13 +219,13 @@ capacitance, "schematic" the netlists without it.
      - high
      - Speed from the driver path and from sense current drawn from the
        terminal; the fast legs' reference at a quarter of the sense density.
-     - ``control_current_fast``: 106 uA at tt on the schematic. The drawn
-       core's logic wiring adds about 40 uA, so the row is missed on the
-       extracted core. Open.
+     - ``control_current_fast``: 107 uA at tt on the schematic, 139.5 uA on the
+       drawn core, whose logic wiring adds about 30 uA; missed on the extracted
+       core after four attempts (control-current note). Open.
    * - V11
      - Gear on a coarse step damps and detunes the tank.
      - low
      - Every calibration pass at period/200, with the step held to 2 ns at
-       1 MHz.
+       1 MHz. The measured run is the last pass, so it keeps the same step.
      - the post script's 1% check of the input peak; a test holds every
        calibration pass to period/100 or finer. Done.

@@ -67,54 +67,58 @@ small NMOS while their stack is off.
 
 ## Results
 
-The extracted column comes from `.ci/run` on a clean clone of commit
-d111df9 with an empty HOME (`signoff run signoff/abarect.toml`, which
-simulates the drawn core from its extracted netlist with the clamp as a
-schematic). The schematic column for the fast bench comes from `signoff sim
-signoff/abarect.toml fast --corner CORNER --schematic` on commit 37f66a8, whose
-cells are the same. Each cell gives the value at typical (tt), then the worst
-over the four corners (tt, ss_cold, ss_hot, ff_hot) or the twelve mismatch
-samples, with where it occurred. Rows that are not met stand in
+The extracted column comes from `.ci/run` on a clean clone of commit 22f1ddb
+with an empty HOME (`signoff run signoff/abarect.toml`, which simulates the
+drawn core from its extracted netlist with the clamp as a schematic). The
+schematic column for the fast bench comes from `signoff sim
+signoff/abarect.toml fast --corner CORNER --samples 0 --schematic` on the same
+cells. Each cell gives the value at typical (tt), then the worst over the four
+corners (tt, ss_cold, ss_hot, ff_hot), the twelve mismatch samples or the five
+model amplitudes, with where it occurred. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Schematic: tt, worst | Extracted: tt, worst | Status |
 |---|---|---|---|---|
-| function_typ | at least 65% | 83.8% | 81.4% | met |
-| pce_fast | at least 65% | 83.8%, 82.5% (ff_hot) | 81.4%, 80.0% (ff_hot) | met |
-| pce_fast_mismatch | at least 65% | not run | 81.3% (tt sample 8) | met |
-| vout_ratio_fast | at least 0.85 | 0.884, 0.870 (ss_hot) | 0.867, 0.8504 (ss_hot) | met |
-| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.863 (tt sample 6) | met |
-| reverse_charge_fast | at most 3% | 0.65%, 0.676% (ff_hot) | 0.874%, 0.886% (ff_hot) | met |
-| control_current_fast | at most 120 uA | 105.9 uA | 137.3 uA | missed |
-| pce_slow | at least 70% | not run | 91.1%, 89.5% (ff_hot) | met |
-| startup_fast | at most 8 us | not run | 3.17 us, 3.5 us (ss_cold) | met |
-| startup_slow | at most 40 us | not run | 6.51 us, 6.51 us (ff_hot) | met |
-| forward_bias_fast | at most 0.3 V | not run | 0.541 V, 0.564 V (ss_cold) | missed |
-| forward_bias_slow | at most 0.3 V | not run | 0.374 V, 0.509 V (ss_cold) | missed |
+| function_typ | at least 65% | 83.8% | 81.5% | met |
+| pce_fast | at least 65% | 83.8%, 82.6% (ff_hot) | 81.5%, 80.1% (ff_hot) | met |
+| pce_fast_mismatch | at least 65% | not run | 81.4% (tt sample 4) | met |
+| vout_ratio_fast | at least 0.85 | 0.888, 0.874 (ss_hot) | 0.871, 0.855 (ss_hot) | met |
+| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.868 (tt sample 4) | met |
+| reverse_charge_fast | at most 3% | 0.655%, 0.680% (ff_hot) | 0.879%, 0.892% (ff_hot) | met |
+| control_current_fast | at most 120 uA | 107.3 uA | 139.5 uA | missed |
+| pce_slow | at least 70% | not run | 91.2%, 89.6% (ff_hot) | met |
+| startup_fast | at most 8 us | not run | 3.17 us, 3.50 us (ss_cold) | met |
+| startup_slow | at most 40 us | not run | 6.51 us, 7.00 us (ff_hot) | met |
+| forward_bias_fast | at most 0.3 V | not run | 0.542 V, 0.579 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not run | 0.396 V, 0.525 V (ss_cold) | missed |
 | clamp_stability | at least 45 deg | not run | 71.1 deg, 67.9 deg (ss_cold) | met |
-| pce_fast_stretch | at least 75% | 83.8%, 82.5% (ff_hot) | 81.4%, 80.0% (ff_hot) | met (stretch) |
-| clamp_hold | at most 4.6 V | not run | 4.57 V (ss_cold vdd=5.0) | met (stretch) |
+| model_agreement | at most 3 pp | not run | 0.58 pp at 3.6 V, 0.80 pp (3.3 V) | met |
+| pce_fast_stretch | at least 75% | 83.8%, 82.6% (ff_hot) | 81.5%, 80.1% (ff_hot) | met (stretch) |
+| clamp_hold | at most 4.6 V | not run | 4.57 V, 4.59 V (ss_cold vdd=5.0) | met (stretch) |
 | fast_mode_1mhz_opens | at least 2 | not run | 2 at every corner | met |
 | fast_mode_1mhz_no_chatter | at most 2 | not run | 2 at every corner | met |
 | slow_mode_opens | at least 2 | not run | 2 at every corner | met |
 | slow_mode_no_chatter | at most 2 | not run | 2 at every corner | met |
-| slow_change_dip | at least 0.9 | not run | 1.01, 0.995 (ss_hot) | met |
-| slow_change_opens | at least 2 | not run | 2 at every corner | met |
-| slow_change_no_chatter | at most 2 | not run | 2 at every corner | met |
-| voff_above_von_fast | at least 0 mV | not run | 72.3 mV, 68.3 mV (ss_hot) | met |
-| voff_above_von_slow | at least 0 mV | not run | 74.7 mV, 72.0 mV (ss_hot) | met |
+| slow_change_dip | at least 0.9 | not run | 1.006 (tt), 1.012 (ss_cold) | met |
+| slow_change_opens | at least 2 | not run | 2 at tt and ss_cold | met |
+| slow_change_no_chatter | at most 2 | not run | 2 at tt and ss_cold | met |
+| voff_above_von_fast | at least 0 mV | not run | 90.1 mV, 78.7 mV (ss_hot) | met |
+| voff_above_von_slow | at least 0 mV | not run | 102.8 mV, 94.6 mV (ss_cold) | met |
 | slow_mode_no_chatter_5v0 | at most 2 | not run | 2 (ss_cold vdd=5.0) | met |
 
 The two stretch rows are printed and gate nothing. The binding rows that are
-met keep these margins at their worst corner: 15.0 points of fast-mode PCE,
-0.0004 of VOUT ratio (ss_hot), 2.11 points of reverse charge, 19.5 points of
-slow-mode PCE, 4.5 us and 33.5 us of start-up time, and 22.9 deg of clamp
-phase margin.
+met keep these margins at their worst corner: 15.1 points of fast-mode PCE,
+0.0047 of VOUT ratio (ss_hot), 2.11 points of reverse charge, 19.6 points of
+slow-mode PCE, 4.5 us and 33.0 us of start-up time, 22.9 deg of clamp phase
+margin and 2.2 points of model agreement. The SLOW-change rows run at tt and
+ss_cold; ss_hot and ff_hot met them in the clean-clone run of commit d111df9.
 
-The control current at tt is 137.3 uA on the extracted core against the 120 uA
-limit, and 105.9 uA on the schematic (14.1 uA of margin). The drawn wiring on
+The control current at tt is 139.5 uA on the extracted core against the 120 uA
+limit, and 107.3 uA on the schematic (12.7 uA of margin). The drawn wiring on
 the comparators' toggling nets accounts for the difference (design note on
 control current).
+
+The whole `.ci/run` took 27 minutes on 8 cores (CPU note).
 
 ## Layout
 
@@ -127,10 +131,14 @@ and the core's own row on its extracted netlist. The core measures 216.4 um by
 interdigitated with dummies, and each fast leg is common-centroid. The switch
 current paths run on 6 um of metal3 for a 30 mA peak.
 
-Two planted faults stand in signoff/rect_core.toml, each a patch applied to a
-copy: `low_gate_via` leaves out the via on the low-side gate drops of the
-layout script, and `driver_polarity` feeds the comparator's output stage from
-the latch instead of the driver stage in the schematic. LVS catches both.
+Three planted faults stand in the configurations, each a patch applied to a
+copy. In signoff/rect_core.toml, `low_gate_via` leaves out the via on the
+low-side gate drops of the layout script, and `driver_polarity` feeds the
+comparator's output stage from the latch instead of the driver stage in the
+schematic; LVS catches both. In signoff/abarect.toml, `leg_load_copied` gives
+the fast leg's turn-off load the size of a turn-on load in the schematic and the
+drawing alike, which moves the model's Voff and turn-off delay; the row
+`voff_above_von_fast` catches it at every corner.
 
 ![rect_core layout](doc/rect_core_layout.png)
 
@@ -138,23 +146,36 @@ the latch instead of the driver stage in the schematic. LVS catches both.
 |---|---|---|---|
 | core_pce_fast | at least 65% | 81.4% | 80.0% (ff_hot) |
 
-## Block benches
+## Block benches and the model
 
-From the same `.ci/run`, at tt. The comparator decks run with VDDC at 0.9 of
-the input peak (3.24 V), the pass stage at 3.3 V.
+The comparator decks simulate the drawn core with VOUT and VDDC at 0.9 of the
+input peak (3.24 V) and RFN at ground, and read the switch gate. The pass stage
+deck runs at 3.3 V. Figures at tt from the same `.ci/run`:
 
 | Figure | Fast mode | Slow mode |
 |---|---|---|
-| Static turn-on threshold Von (sweep at 1 mV/ns, slow mode 0.07 mV/ns) | -3.4 mV | -15.5 mV |
-| Static turn-off threshold Voff | 68.9 mV | 59.2 mV |
-| Turn-on delay, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.58 ns | 18.2 ns |
-| Turn-off lateness, drop falling at 0.09 V/ns (slow mode likewise) | 1.19 ns | 13.3 ns |
-| Idle comparator current, one side | 3.3 uA | 1.1 uA |
-| Rp, Rn, gate charge of one switch over 3.3 V (`make pass_stage`, commit d111df9) | 16.6 Ohm, 10.0 Ohm, 1.77 pC | |
+| Static turn-on threshold Von (sweep at 1 mV/ns, slow mode 0.07 mV/ns) | -24.5 mV | -33.5 mV |
+| Static turn-off threshold Voff | 65.6 mV | 69.3 mV |
+| Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 3.35 ns | 20.7 ns |
+| Turn-off lateness, drop falling at 0.09 V/ns after an 8 ns hold (slow mode likewise) | 1.60 ns | 24.0 ns |
+| Idle current, both comparators and the bank | 3.5 uA | 1.7 uA |
+| Charge of one switching cycle beyond the idle current | 5.57 pC | 14.1 pC |
+| Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 10.0 Ohm, 1.77 pC | |
 
 The comparator decks time their delays from the source of the terminal, so
 their lateness reads higher than the fast bench's, which takes it from the
-current zero (0.18 ns at tt on the drawn core).
+current zero (0.15 ns at tt).
+
+The Python model (`model/`) solves one half period of the rectifier in steady
+state from these block figures and the benches' coil, tuning and load. The
+command bench `model` runs the block decks and the transistor fast bench at
+each amplitude through the corner's header and netlists, and prints the model's
+PCE beside the transistors'. Its agreement and its known departures are in the
+model note. abarect has no synthesised logic, so it has no digital flow, no
+Icarus bench and no logic fault.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md), with its plots made by
+`make datasheet` from a whole sign-off run.
 
 ## Commands
 
@@ -167,8 +188,10 @@ Both install the Python packages that they use before they run, and `make run`
 draws the core first when build/rect_core.gds is missing, because the benches
 simulate the drawn core. `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
 slow_change, startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
-comparator, comparator_slow, pass_stage). `make layout` draws the core into
+comparator, comparator_slow, pass_stage, model). `make layout` draws the core into
 build/rect_core.gds and `make layout_png` redraws the picture above.
+`make datasheet` redraws the datasheet's plots from build/signoff/abarect,
+running the whole sign-off first when that folder holds none.
 `make junctions` writes the start-up benches' junction list again from the
 netlist, and `make crossings` runs each block's bench at the crossings of the
 specification's ranges (outside CI, about 40 CPU-minutes). CI runs `.ci/run`,
@@ -191,7 +214,8 @@ with its reason. `.ci/run` installs what it uses, apt packages too.
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | benches/ | ngspice decks, one a bench, the shared calibration and comparator bodies, and the range-crossing configuration |
 | measure/ | waveform measurement, run as each deck's post script |
+| model/ | the behavioural model and its command bench |
 | layout/ | the Magic script that draws the core |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | the design review table, the design notes, the layout picture and its script |
+| doc/ | the datasheet and its plot script, the design review table, the design notes, the layout picture and its script |

@@ -46,3 +46,9 @@ devices' drain junctions. A fix needs a driver that holds the gate from VOUT
 without VDDC, such as a native pull-up from the well, and we have not found one
 that leaves steady state untouched. `forward_bias_fast` and `forward_bias_slow`
 stay in `signoff/pending` with the best figures.
+
+On the drawn core the clean-clone run of commit d111df9 gave 0.564 V (fast) and
+0.509 V (slow) at ss_cold. After the faster AB inverter (VOUT ratio note) the
+clean-clone run of commit 22f1ddb gives 0.579 V and 0.525 V. The same three
+junctions lead the fast list in both runs: DONN over WELLN and DONP over WELLP
+near 1.3 us, and the substrate over GATEN at 0.24 us (0.564 V in both).
