@@ -7,7 +7,7 @@
 *   tsteady  length of every later pass, each starting from the VOUT that the
 *            last one reached
 *   lift     1 where the empty tank builds up within a few periods while the
-*            load drains the 1 nF (13.56 MHz): VOUT dips by some 0.2 V and then
+*            load drains the 1 nF (13.56 MHz): VOUT dips by about 0.35 V and then
 *            recovers with the output time constant of about 27 periods, so the
 *            next pass starts higher by the dip seen in this one. 0 at 1 MHz,
 *            where the tank takes microseconds to build, VOUT falls far and

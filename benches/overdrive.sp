@@ -8,7 +8,8 @@
 .param rcoil = 4.26
 .param cin = 3p
 .param ctune = {1/((6.283185307*freq)**2*lcoil) - cin}
-.param amp = {vdd*0.131}
+* EMF amplitude, set by the calibration before every run
+.param amp = 0
 .param vout0 = {vdd*0.89}
 .csparam target = {vdd}
 .csparam freq = {freq}

@@ -20,6 +20,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.data import load_par  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
 from model import blocks as blk  # noqa: E402
 from model.rectifier import ModelError, operating_point  # noqa: E402
 
@@ -134,7 +136,7 @@ def main(run: Path, out: Path) -> int:
     ax.plot(1e6 * data[:, 0], data[:, 1], color="C0", label="VOUT")
     ax.plot(1e6 * data[:, 0], data[:, 2] - data[:, 3], color="0.6", lw=0.3,
             label="RFP - RFN")
-    final = figures(folder / "startup_fast.par")["final_vout"]
+    final = load_par(folder / "startup_fast.par")["final_vout"]
     settle = figures(folder / "post.log")["settle_us"]
     ax.axhline(0.9 * final, color="C3", lw=0.8, ls="--", label="90% of final VOUT")
     ax.axvline(settle, color="C3", lw=0.8)
@@ -155,6 +157,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(Path(sys.argv[1]), Path(sys.argv[2])))
-    except (ModelError, KeyError, ValueError) as exc:
+    except (ModelError, MeasureError, KeyError, ValueError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         sys.exit(1)

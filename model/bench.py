@@ -15,6 +15,9 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
+from measure.benches import measure_bench
+from measure.errors import MeasureError
+
 from . import blocks as blk
 from .rectifier import ModelError, operating_point
 
@@ -63,12 +66,10 @@ def run_deck(name: str, folder: Path, header: Path, netlist: Path) -> tuple[Path
 
 def transistor_pce(where: Path) -> dict[str, float]:
     """The fast bench's own measurement of its run."""
-    env = dict(os.environ, SIGNOFF_DIR=str(where))
-    done = subprocess.run([sys.executable, "-m", "measure", "fast"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ModelError(f"measure fast failed: {done.stderr.strip()}")
-    return blk.read_figures(done.stdout)
+    try:
+        return measure_bench("fast", where)
+    except MeasureError as exc:
+        raise ModelError(f"measure fast failed: {exc}") from None
 
 
 def main() -> int:

@@ -74,7 +74,6 @@ def tank(deck: Path) -> Tank:
         return Tank(
             freq=spice_number(params["freq"]),
             lcoil=spice_number(params["lcoil"]),
-            rcoil=spice_number(params["rcoil"]),
             rload=spice_number(elements["RLOAD"]),
             cload=spice_number(elements["CLOAD"]),
         )

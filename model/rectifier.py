@@ -29,10 +29,9 @@ class Tank:
     """The benches' coil, tuning and load."""
 
     freq: float
-    lcoil: float = 10e-6
-    rcoil: float = 3.14
-    rload: float = 2e3
-    cload: float = 1e-9
+    lcoil: float
+    rload: float
+    cload: float
 
     @property
     def omega(self) -> float:
@@ -99,19 +98,10 @@ def reverse_charge(slope: float, lateness: float) -> float:
     return 0.5 * slope * lateness**2
 
 
-def ripple(i_out: float, tank: Tank) -> float:
-    """Peak-to-peak VOUT ripple of a full-wave rectifier into the 1 nF."""
-    return i_out / (2 * tank.freq * tank.cload)
-
-
-# CONDUCTION ANGLE
-
-
-def conduction_angle(vout: float, vpeak: float) -> float:
-    """Phase (rad) for which an ideal terminal sinusoid of `vpeak` stays above VOUT."""
-    if vout >= vpeak:
-        return 0.0
-    return math.pi - 2 * math.asin(vout / vpeak)
+def ripple(i_out: float, tank: Tank, closed_share: float = 0.0) -> float:
+    """Peak-to-peak VOUT ripple of a full-wave rectifier into the 1 nF, which
+    discharges while both switches are open."""
+    return i_out * (1 - closed_share) / (2 * tank.freq * tank.cload)
 
 
 # HALF CYCLE

@@ -12,6 +12,7 @@ from model.rectifier import (
     ideal,
     operating_point,
     reverse_charge,
+    ripple,
     _periodic,
 )
 
@@ -80,6 +81,12 @@ def test_late_turn_off_adds_the_charge_under_the_ramp(typical, tank):
     ramp_late = reverse_charge(h_late.zero_slope, h_late.t_open - h_late.t_zero)
     assert q_late > q_early
     assert q_late - q_early == pytest.approx(ramp_late - ramp_early, rel=0.15)
+
+
+def test_ripple_is_the_load_charge_between_conductions(typical, tank):
+    op = operating_point(typical, tank, 3.6)
+    i_out = op.vout / tank.rload + op.control_current
+    assert op.ripple == pytest.approx(ripple(i_out, tank, op.conduction_deg / 180), rel=0.1)
 
 
 def test_reverse_charge_is_zero_before_the_current_ends():

@@ -45,8 +45,9 @@ Liu, Electronics Letters, 2007), Fig. 2.
 Each gate comparator senses its terminal against VDDC through PMOS of matched
 threshold: a diode-connected reference sets NA, and two sense devices with
 their sources on the terminal drive triode NMOS loads. The turn-on sense (DON)
-trips at a static Von just below zero and the turn-off sense (DOFF) at a static
-Voff near 70 mV in fast mode and 60 mV in slow mode (block benches below). Squaring inverters make
+trips at a static Von of -24.5 mV in fast mode and -33.5 mV in slow mode, and
+the turn-off sense (DOFF) at a static Voff of 65.6 mV and 69.3 mV (extracted
+core at tt, block benches below). Squaring inverters make
 A (terminal above Von) and B (drop above Voff).
 
 - The gate latch sets on A while the comparator is not armed, and resets when
@@ -118,7 +119,7 @@ limit, and 107.3 uA on the schematic (12.7 uA of margin). The drawn wiring on
 the comparators' toggling nets accounts for the difference (design note on
 control current).
 
-The whole `.ci/run` took 27 minutes on 8 cores (CPU note).
+The whole `.ci/run` of commit 22f1ddb took 27 minutes on 8 cores (CPU note).
 
 ## Layout
 
@@ -127,7 +128,8 @@ bulk switches) is drawn by `layout/rect_core.tcl` with the PDK's device
 generators and explicit wires. `make layout` writes build/rect_core.gds, and
 `signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
 and the core's own row on its extracted netlist. The core measures 216.4 um by
-188.1 um (40,701 um2). Each comparator's reference and sense PMOS are
+188.1 um (40,701 um2, the `rect_core.area_um2` figure of the clean-clone run of
+commit 22f1ddb). Each comparator's reference and sense PMOS are
 interdigitated with dummies, and each fast leg is common-centroid. The switch
 current paths run on 6 um of metal3 for a 30 mA peak.
 
@@ -142,9 +144,9 @@ drawing alike, which moves the model's Voff and turn-off delay; the row
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (signoff/rect_core.toml) | Limit | tt | Worst |
+| Core row (signoff/rect_core.toml, extracted, clean-clone run of 22f1ddb) | Limit | tt | Worst |
 |---|---|---|---|
-| core_pce_fast | at least 65% | 81.4% | 80.0% (ff_hot) |
+| core_pce_fast | at least 65% | 81.5% | 80.1% (ff_hot) |
 
 ## Block benches and the model
 
@@ -194,7 +196,7 @@ build/rect_core.gds and `make layout_png` redraws the picture above.
 running the whole sign-off first when that folder holds none.
 `make junctions` writes the start-up benches' junction list again from the
 netlist, and `make crossings` runs each block's bench at the crossings of the
-specification's ranges (outside CI, about 40 CPU-minutes). CI runs `.ci/run`,
+specification's ranges (outside CI, about 40 CPU-minutes in the range-crossings note's run). CI runs `.ci/run`,
 which runs `make test`, `make layout` and then `signoff run` on every
 configuration in `signoff/`.
 

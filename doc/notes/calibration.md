@@ -29,6 +29,15 @@ guess of the EMF (0.131 of the target at 13.56 MHz, 0.107 at 1 MHz). The fast
 bench now simulates 130 periods where it took 240, and the slow bench 100 where
 it took 300.
 
+Two faults were met on the way. The first pass still ran at the deck's own
+`.param amp`, because the calibration altered the EMF only after each pass, so
+a 1 MHz deck started 22% high whatever its first guess. The calibration now
+sets the EMF before the first pass, and the decks' `.param amp` is 0 with a
+comment that the calibration sets it. The overdrive bench first used the lift
+like the other 13.56 MHz decks; its record then started above the clamp, and
+`vout_max_v` read 4.98 V. Without the lift its 80-period pass was not settled
+(0.37% between the last two 20-period spans), so it runs 140 periods.
+
 The passes are kept once, in `benches/calibrate.inc`, as bare control lines that
 each deck includes inside its own `.control` block. We tried two ways:
 

@@ -26,3 +26,6 @@ a 0.09 V/ns drop and the bench's on the real one, so the two still differ.
 The deck also prints what the model needs: the slopes of its own ramps, the
 closed-switch supply current and the charge of one switching cycle beyond the
 idle current.
+
+ngspice's `meas ... deriv v(rfs) at=` found nothing on the PWL source, so the
+slopes are taken from two `find` points on one segment of the ramp.
