@@ -3,7 +3,7 @@
 * REFERENCE LEG
 * Slow-mode unit, always on. The fast legs in speed_bank carry about thirteen
 * times its sense current in fast mode.
-XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMPR NA NA VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=2 ad=0.24 as=0.24 pd=2 ps=2
 * About 2 MOhm of triode NMOS sets 1 uA, in pieces because the model bins stop at 20 um
 XMRR1 NA VDDC NR1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMRR2 NR1 VDDC NR2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -22,7 +22,7 @@ XMCA VDDC NA VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.6
 * Sense devices carry 3.6 times the reference density, so the slow unit's current
 * is about a thirteenth of the fast legs'. The load sets Von near -25 mV, so the
 * closing switch cannot pull the terminal back through Von and chatter.
-XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=2.94 l=0.5 nf=7 ad=0.85 as=0.85 pd=7 ps=7
 XMLA1 DON VDDC LA1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLA2 LA1 VDDC LA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLA3 LA2 VDDC LA3 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,7 +34,7 @@ XMLA7 LA6 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=
 * TURN-OFF SENSE
 * Slow-mode Voff near 55 mV, below the 90 mV drop that a late slow-mode closure
 * leaves, so turn-off is armed in every half cycle
-XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=2.94 l=0.5 nf=7 ad=0.85 as=0.85 pd=7 ps=7
 XMLB1 DOFF VDDC LB1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMLB2 LB1 VDDC LB2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMLB3 LB2 VDDC LB3 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=11 ad=0.319 as=0.319 pd=2.78 ps=2.78
