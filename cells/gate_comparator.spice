@@ -19,9 +19,9 @@ XMRR8 NR7 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=18 ad=0.12 as=0.12 
 XMCA VDDC NA VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=1.5 as=1.5 pd=6.6 ps=6.6
 
 * TURN-ON SENSE
-* Sense devices carry 3.6 times the reference density, so the slow unit's current
-* is about a thirteenth of the fast legs'. The load sets Von near -25 mV, so the
-* closing switch cannot pull the terminal back through Von and chatter.
+* Sense devices have 3.5 times the reference's width, so the slow unit's current
+* is about a thirteenth of the fast legs'. The load sets slow-mode Von near -35 mV,
+* so the closing switch cannot pull the terminal back through Von and chatter.
 XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=2.94 l=0.5 nf=7 ad=0.85 as=0.85 pd=7 ps=7
 XMLA1 DON VDDC LA1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMLA2 LA1 VDDC LA2 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -32,7 +32,7 @@ XMLA6 LA5 VDDC LA6 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=20 ad=0.319 as=0.319
 XMLA7 LA6 VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * TURN-OFF SENSE
-* Slow-mode Voff near 55 mV, below the 90 mV drop that a late slow-mode closure
+* Slow-mode Voff near 65 mV, below the 90 mV drop that a late slow-mode closure
 * leaves, so turn-off is armed in every half cycle
 XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=2.94 l=0.5 nf=7 ad=0.85 as=0.85 pd=7 ps=7
 XMLB1 DOFF VDDC LB1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=11 ad=0.493 as=0.493 pd=3.98 ps=3.98
@@ -49,8 +49,8 @@ XMI2N A AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6
 XMI2P A AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMI5N AC A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMI5P AC A VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* BB drives the driver's turn-off stack directly, so its pull-up is wide. The
-* pull-up sits in the switch well, because the driver couples BB above VDDC at start-up.
+* BB drives the driver's turn-off stack directly. Its pull-up sits in the switch
+* well, because the driver couples BB above VDDC at start-up.
 XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMI3P BB DOFF VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMI4N B BB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6

@@ -31,3 +31,43 @@ figure, 138 uA.
 The stronger AB inverter that the VOUT ratio at ss_hot needed (note on the VOUT
 ratio margin) adds 1.5 uA, so the drawn core now draws 139.5 uA at tt
 (the extracted run that the README's results name).
+
+## Attempts in the fourth stage
+
+The drawn core is to hold at most 120 fF of wiring a side on the toggling nets
+and 50 fF on each switch gate, about 15 uA, so the schematic must come down to
+about 92 uA at tt. We shrank the output stage and the driver into the turn-off
+margin, and then the latch devices that had been sized to drive the larger
+driver. The topology is unchanged.
+
+| Attempt | Change | Control current at tt | VOUT ratio at ss_hot | Lateness at ss_hot | Reverse charge tt / ss_hot |
+|---|---|---|---|---|---|
+| 0 | circuit of commit 8f517ce | 107.55 uA | 0.8736 | 0.063 ns | 0.658% / 0.667% |
+| 1 | output stage XMD4N 16 um, XMD4P 20 um; driver 6 um (XMD3N 3 um) | 94.36 uA | 0.8739 | 0.025 ns | 0.656% / 0.661% |
+| 2 | output stage 12 and 12 um; driver 4 um (XMD3N 2 um) | 88.83 uA | 0.8728 | 0.061 ns | 0.649% / 0.685% |
+| 3 | attempt 2 with smaller latch devices (table below) and the retuned slow unit | 84.90 uA | 0.8724 | -0.067 ns | 0.660% / 0.655% |
+
+Every figure comes from `signoff sim signoff/abarect.toml fast --corner
+tt,ss_hot --schematic --samples 0`. Attempts 1 and 2 set the driver and output
+stage widths through `--at` on a deck with those widths as parameters.
+
+The schematic carries no wiring, so its lateness at ss_hot sits well below the
+0.53 ns of the earlier drawn core. Turn-on barely moved, because the turn-on
+edge is set by the sense and the squaring inverters more than by XMD4N. The
+whole change cost 0.0012 of VOUT ratio at ss_hot on the schematic.
+
+| Device | Function | Before | After |
+|---|---|---|---|
+| XMD4N | output stage pull-down | 20 um, 2 fingers | 12 um, 2 fingers |
+| XMD4P | output stage pull-up | 40 um, 4 fingers | 12 um, 2 fingers |
+| XMD1N, XMD2N | driver turn-off stack (BB, ARM) | 12 um, 2 fingers | 4 um |
+| XMD1P, XMD2P, XMD3P | driver pull-up stack (GX, ARM, BB) | 12 um, 2 fingers | 4 um |
+| XMD3N | driver pull-down from GX | 6 um | 2 um |
+| XMI3N, XMI3P | BB inverter | 6 um, 3 um | 4 um, 2 um |
+| XMI4P | B inverter pull-up | 2 um | 1 um |
+| XMA1P, XMA2P, XMA3P | ARMB pull-up stack | 2 um | 1 um |
+| XMG6N, XMG7N | G reset stack (BB, ARM) | 3 um | 2 um |
+| XMG4P, XMG5P, XMG6P, XMG7P | G pull-up stack | 3 um | 2 um |
+
+Every length is 0.5 um. The retuned slow unit is described in the slow-unit
+note.
