@@ -111,16 +111,16 @@ XMG10N G5 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * DRIVER
 * DRV = not(GX, or ARM and BB). An armed turn-off reaches the switch gate in
 * two stages from BB, ahead of the latch, which follows in parallel.
-XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 * The switch gate couples DRV above VDDC through the output stage, so the
 * pull-ups sit in the switch well
-XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMD5N D2 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16
-XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16
+XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
+XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 
 .ends gate_comparator

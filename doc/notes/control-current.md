@@ -46,23 +46,31 @@ driver. The topology is unchanged.
 | 1 | output stage XMD4N 16 um, XMD4P 20 um; driver 6 um (XMD3N 3 um) | 94.36 uA | 0.8739 | 0.025 ns | 0.656% / 0.661% |
 | 2 | output stage 12 and 12 um; driver 4 um (XMD3N 2 um) | 88.83 uA | 0.8728 | 0.061 ns | 0.649% / 0.685% |
 | 3 | attempt 2 with smaller latch devices (table below) and the retuned slow unit | 84.90 uA | 0.8724 | -0.067 ns | 0.660% / 0.655% |
+| 4 | attempt 3 with the output stage and driver of attempt 1 | 90.33 uA | 0.8731 | -0.056 ns | 0.665% / 0.665% |
 
-Every figure comes from `signoff sim signoff/abarect.toml fast --corner
+Attempt 4 is the committed circuit. Attempts 2 and 3 failed the 1 MHz
+fast-mode bench (note on gate pulses at 1 MHz in fast mode), and attempt 4
+passes it. Every figure in the table comes from `signoff sim signoff/abarect.toml fast --corner
 tt,ss_hot --schematic --samples 0`. Attempts 1 and 2 set the driver and output
 stage widths through `--at` on a deck with those widths as parameters.
 
 The schematic carries no wiring, so its lateness at ss_hot sits well below the
-0.53 ns of the earlier drawn core. Turn-on barely moved, because the turn-on
-edge is set by the sense and the squaring inverters more than by XMD4N. The
-whole change cost 0.0012 of VOUT ratio at ss_hot on the schematic.
+0.53 ns of the earlier drawn core. Turn-on barely moved (2.71 to 2.79 ns on the
+fast-mode comparator deck at tt, figures in the slow-unit note). The whole
+change cost 0.0012 of VOUT ratio at ss_hot on the schematic.
+
+At the other corners attempt 3 gave 98.6 uA at ff_hot and 76.9 uA at ss_cold,
+0.885 and 0.889 of VOUT ratio, 0.67% and 0.66% of reverse charge, 83.8% and
+85.4% PCE and two gate edges per period (same bench, `--corner
+ff_hot,ss_cold`). PCE at tt rose from 83.9% to 84.9%.
 
 | Device | Function | Before | After |
 |---|---|---|---|
-| XMD4N | output stage pull-down | 20 um, 2 fingers | 12 um, 2 fingers |
-| XMD4P | output stage pull-up | 40 um, 4 fingers | 12 um, 2 fingers |
-| XMD1N, XMD2N | driver turn-off stack (BB, ARM) | 12 um, 2 fingers | 4 um |
-| XMD1P, XMD2P, XMD3P | driver pull-up stack (GX, ARM, BB) | 12 um, 2 fingers | 4 um |
-| XMD3N | driver pull-down from GX | 6 um | 2 um |
+| XMD4N | output stage pull-down | 20 um, 2 fingers | 16 um, 2 fingers |
+| XMD4P | output stage pull-up | 40 um, 4 fingers | 20 um, 2 fingers |
+| XMD1N, XMD2N | driver turn-off stack (BB, ARM) | 12 um, 2 fingers | 6 um |
+| XMD1P, XMD2P, XMD3P | driver pull-up stack (GX, ARM, BB) | 12 um, 2 fingers | 6 um |
+| XMD3N | driver pull-down from GX | 6 um | 3 um |
 | XMI3N, XMI3P | BB inverter | 6 um, 3 um | 4 um, 2 um |
 | XMI4P | B inverter pull-up | 2 um | 1 um |
 | XMA1P, XMA2P, XMA3P | ARMB pull-up stack | 2 um | 1 um |

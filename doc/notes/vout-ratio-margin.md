@@ -29,3 +29,11 @@ Fix: the AB inverter's pull-down went from 2 to 4 um and its pull-up from 1 to
 
 Von moves further below Voff, which V8 asks for. The slower AB rise lies on the
 reset path, and the fast bench's lateness at ss_hot fell from 0.64 to 0.53 ns.
+
+## Smaller output stage
+
+The fourth-stage output stage (XMD4N and XMD4P at 12 um each, driver at 4 um,
+control-current note) moved the schematic's VOUT ratio at ss_hot from 0.8736 to
+0.8724, and the latch and slow-unit changes made with it left it there
+(`signoff sim signoff/abarect.toml fast --corner ss_hot --schematic --samples
+0`). The drawn core has not been simulated with these sizes.
