@@ -1,4 +1,4 @@
-.subckt gate_comparator RF VDDC WELL GATE DON DOFF GND
+.subckt gate_comparator RF VDDC WELL GATE DON DOFF GND START
 
 * REFERENCE LEG
 * Slow-mode unit, always on. The fast legs in speed_bank carry about thirteen
@@ -122,5 +122,17 @@ XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 
 XMD5N D2 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+
+* START-UP HOLDS
+* While START is high, the sense outputs are held at ground and the switch gate
+* at VDDC, so the switch starts as a diode. The sense PMOS would otherwise leave
+* DON and DOFF a threshold above NA after the terminal falls, and the terminal
+* couples the idle gate below ground.
+XMHA DON START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMHB DOFF START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMHG VDDC START GATE GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* D2 floats while the driver is too weak to hold it, and the falling well pulls
+* its drain junction below ground
+XMHD D2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends gate_comparator

@@ -1,4 +1,4 @@
-.subckt speed_bank SLOW VDDC GND RFP WELLP DONP DOFFP RFN WELLN DONN DOFFN
+.subckt speed_bank SLOW VDDC GND RFP WELLP DONP DOFFP RFN WELLN DONN DOFFN START
 
 * SLOW INPUT
 * Weak pull-down leaves an open pin in fast mode. The first inverter trips near 1 V
@@ -15,6 +15,16 @@ XMS3P FAST SLOWB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=
 * FAST LEGS
 XLEGP RFP VDDC WELLP DONP DOFFP FAST GND speed_leg
 XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
+
+* START-UP SIGNAL
+* START follows the terminal peaks while VDDC is low and is released near 1.2 V
+* of VDDC. CHARGE holds the peak, so in steady state XMUS is off (CHARGE stays
+* below VDDC) and nothing flows. XMUS sits in its own n-well on CHARGE, because
+* a drain in a switch well would be left above the well when the terminal falls.
+XMUP RFP RFP CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUN RFN RFN CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUS START VDDC CHARGE CHARGE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUD START VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends speed_bank
 

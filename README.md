@@ -66,6 +66,12 @@ thirteen times the slow unit's. The thresholds stay the same in both modes and
 only the delay scales. Junction nodes of the logic's PMOS stacks are held by
 small NMOS while their stack is off.
 
+At start-up VDDC is too low to run the comparators. A start-up signal START,
+charged from the terminal peaks in the speed bank, holds the sense outputs and
+the driver node D2 at ground and the switch gates at VDDC, so each switch
+conducts as a diode. START is released near 1.4 V of VDDC at ss_cold and draws
+no current in steady state (start-up note).
+
 ## Results
 
 The extracted column comes from `.ci/run` on a clean clone of commit 22f1ddb

@@ -52,3 +52,136 @@ On the drawn core the clean-clone run of commit d111df9 gave 0.564 V (fast) and
 clean-clone run of commit 22f1ddb gives 0.579 V and 0.525 V. The same three
 junctions lead the fast list in both runs: DONN over WELLN and DONP over WELLP
 near 1.3 us, and the substrate over GATEN at 0.24 us (0.564 V in both).
+
+## Attempts in the fourth stage
+
+The start-up holds are built around one start-up signal, START, which is high
+from the first carrier cycles and is released once VDDC can run the
+comparators. The terminal peaks charge CHARGE through two native diodes
+(XMUP, XMUN in speed_bank), and XMUS passes CHARGE to START while VDDC is more
+than a PMOS threshold below CHARGE. XMUD, a long NMOS gated by VDDC, pulls
+START down. In steady state CHARGE holds the terminal peak minus a native
+threshold, which is below VDDC, so XMUS is off and the generator draws no
+current. XMUS sits in its own n-well on CHARGE, because a drain in a switch
+well would be left above the well when the terminal falls.
+
+While START is high, each gate comparator holds its sense outputs at ground
+(XMHA, XMHB), its switch gate at VDDC (XMHG) and its driver node D2 at ground
+(XMHD). The switch then conducts as a diode, as it did before the comparators
+were powered.
+
+| Device | Cell | Drain | Gate | Source | Body | W/L (um) |
+|---|---|---|---|---|---|---|
+| XMUP | speed_bank | RFP | RFP | CHARGE | GND | 0.42/2, native |
+| XMUN | speed_bank | RFN | RFN | CHARGE | GND | 0.42/2, native |
+| XMUS | speed_bank | START | VDDC | CHARGE | CHARGE | 0.42/0.5, PMOS |
+| XMUD | speed_bank | START | VDDC | GND | GND | 0.42/20 |
+| XMHA | gate_comparator | DON | START | GND | GND | 0.42/1 |
+| XMHB | gate_comparator | DOFF | START | GND | GND | 0.42/1 |
+| XMHG | gate_comparator | VDDC | START | GATE | GND | 6/0.5 |
+| XMHD | gate_comparator | D2 | START | GND | GND | 0.42/0.5 |
+
+START is a new port of speed_bank and gate_comparator, and a new net of
+rect_core. CHARGE is internal to speed_bank.
+
+### Attempts
+
+Every row below is `signoff sim signoff/abarect.toml startup_fast --corner
+ss_cold --samples 0 --schematic`, with the worst three junctions from its post
+log. The schematic runs use a junction list written without `--drawn`, so that
+the names match the hierarchical schematic nets.
+
+| Attempt | Change | forward_bias_v | handover_v | Worst three |
+|---|---|---|---|---|
+| 0 | commit 8f517ce as it stands | 0.609 V | 0.432 V | DONP over WELLP (0.61 V at 0.95 us), DOFFN over WELLN (0.60 V at 0.91 us), substrate over GATEN (0.59 V at 0.39 us) |
+| 1 | START with XMUD at 0.42/8, holds on DON, DOFF and GATE | 0.600 V | 1.258 V | DONN over WELLN (0.60 V at 0.99 us), substrate over D2 of the P side (0.58 V at 0.86 us) and of the N side (0.52 V at 0.89 us) |
+| 2 | XMUD at 0.42/20 | 0.604 V | 1.352 V | substrate over D2 of the P side (0.60 V at 0.86 us), over D1 of the N side (0.51 V at 1.84 us), over D2 of the N side (0.50 V at 0.89 us) |
+| 3 | attempt 2 with the hold on D2 (XMHD) | 0.502 V | 1.389 V | substrate over D1 of the P side (0.50 V at 1.95 us) and of the N side (0.50 V at 1.91 us), substrate over G3 of the P side (0.47 V at 1.95 us) |
+
+Attempt 0 reads its handover from the gate's coupled excursion below ground.
+From attempt 1 on it is the real handover, where the driver first pulls a gate
+1 V below VOUT.
+
+In attempt 1 START was released near 1.26 V of VDDC at ss_cold. The sense
+loads are still too weak there to bring DON down within a half cycle, so DON
+was left a threshold above NA as before. Attempt 2 releases START (below 0.8 V) near 1.39 V.
+
+Holding the gate at VDDC makes the driver's D2 float at 1.1 to 1.2 V of VDDC,
+where the driver PMOS is barely on and the falling well pulls D2 below ground
+through its drain junction (0.60 V in attempt 2, 0.41 V in attempt 0).
+Attempt 3 holds D2 at ground while START is high, which agrees with the idle
+driver's state.
+
+What attempt 3 leaves, at ss_cold on the schematic:
+
+| Junction | Excess | VDDC | Attempt 0 |
+|---|---|---|---|
+| substrate over the driver stack node D1 | 0.50 V | 2.1 V, then 0.46 V in every cycle | 0.49 V |
+| substrate over the latch stack node G3 | 0.47 V | 2.1 V, then 0.46 V in every cycle | 0.47 V |
+| terminal over its own well | 0.41 V | 0 V, first cycle | 0.41 V |
+| terminal over its own well | 0.38 V | 1.2 to 1.7 V | 0.39 V |
+| sense output over its well | 0.38 V | 1.8 V | 0.38 V |
+| substrate over a switch gate | 0.05 V | 1.8 V | 0.59 V |
+
+The first two are stack nodes of the driver and the gate latch, pulled below
+ground after the handover in every cycle, and belong with the driver and latch
+sizing. The well junctions come from the well lagging its terminal, in the
+first cycle before the bulk switch's native start-up path has lifted the
+well, and by about
+0.25 V while VOUT is below 2 V, because the bulk switch's gate drive is then
+only about a PMOS threshold. The sense output follows the terminal and is left
+above the well when the switch closes and the terminal drops. START cannot
+cover this, because it must be released before the handover.
+
+At ff_hot (`startup_fast --corner ff_hot --schematic`, attempt 3) the run
+gives 0.382 V, handover_v 1.273 V and settle_us 3.10 us. Its worst three are
+the arm latch stack node A1 of either side (0.38 V at 7.4 us and 8.6 us, in
+steady state) and D1 of the N side (0.38 V at 1.62 us). The sense outputs
+reach 0.25 V over their well and the switch gates 0.04 V below ground.
+
+START itself stays between -0.15 V and CHARGE + 0.1 V over the whole run. It
+dips below ground in steady state because the switch gate couples into it
+through XMHG.
+
+### Slow mode
+
+Each row is `signoff sim signoff/abarect.toml startup_slow --corner ss_cold
+--samples 0 --schematic`.
+
+| Attempt | forward_bias_v | handover_v | settle_us | Worst three |
+|---|---|---|---|---|
+| 0 | 0.571 V | 0.903 V | 6.522 us | substrate over GATEP (0.57 V at 2.87 us), DONP over WELLP (0.57 V at 4.80 us), DOFFP over WELLP (0.55 V at 3.83 us) |
+| 2 | 0.510 V | 1.465 V | 6.495 us | DONN over WELLN (0.51 V at 4.37 us), substrate over A1 of the P side (0.45 V at 12.6 us) and of the N side (0.45 V at 15.1 us) |
+| 3 | 0.512 V | 1.453 V | 6.497 us | DONN over WELLN (0.51 V at 4.41 us), substrate over G3 of the P side (0.48 V at 4.40 us), over A1 of the P side (0.45 V at 11.6 us) |
+
+The handover of attempt 0 is again read from a coupled gate excursion. The
+switch gates are held in slow mode too (substrate over GATEN 0.02 V in
+attempt 2). DONN is left above its well after START is released, at 1.5 to
+1.6 V of VDDC. In slow mode only the slow unit's load, gated by VDDC, pulls
+DON down, and at ss_cold it cannot do so within a half cycle until VDDC is
+well above 1.6 V. START cannot be held longer, because the slow-mode handover
+is already 1.45 V. A stronger slow-unit load at low VDDC would close this.
+
+### Steady-state cost
+
+| Figure | Bench, corner | Before (attempt 0) | After | After run |
+|---|---|---|---|---|
+| control_current_ua | fast, tt, schematic | 107.55 uA | 107.89 uA | attempts 2 and 3 |
+| control_current_ua | fast, ff_hot, schematic | 123.71 uA | 124.01 uA | attempt 2 |
+| vout_ratio | fast, ss_hot, schematic | 0.87362 | 0.87358 | attempt 2 |
+| von_mv | comparator, tt, schematic | -21.386 mV | -21.323 mV | attempt 2 |
+| voff_mv | comparator, tt, schematic | 74.248 mV | 74.248 mV | attempt 2 |
+| von_mv | comparator_slow, tt, schematic | -42.492 mV | -42.429 mV | attempt 2 |
+| voff_mv | comparator_slow, tt, schematic | 35.649 mV | 35.489 mV | attempt 2 |
+| settle_us | startup_fast, ss_cold, schematic | 3.245 us | 3.430 us | attempt 3 |
+
+START sits at ground in steady state, so the added 0.3 uA of control current
+is most likely the charge of the new junctions on switching nodes, mostly
+XMHG's source on GATE. The comparator and ff_hot and ss_hot fast runs were made
+before XMHD was added. XMHD is off in steady state and adds 0.12 um2 of drain
+to D2.
+
+Not run: the start-up benches at tt and ss_hot, startup_slow at ff_hot, and
+every bench on the drawn core, because the layout does not yet
+contain the new devices.
+
