@@ -17,8 +17,8 @@ XLEGP RFP VDDC WELLP DONP DOFFP FAST GND speed_leg
 XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
 
 * START-UP SIGNAL
-* START follows the terminal peaks while VDDC is low and is released near 1.2 V
-* of VDDC. CHARGE holds the peak, so in steady state XMUS is off (CHARGE stays
+* START follows the terminal peaks while VDDC is low and is released near 1.4 V
+* of VDDC at ss_cold. CHARGE holds the peak, so in steady state XMUS is off (CHARGE stays
 * below VDDC) and nothing flows. XMUS sits in its own n-well on CHARGE, because
 * a drain in a switch well would be left above the well when the terminal falls.
 XMUP RFP RFP CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
