@@ -50,19 +50,20 @@ driver. The topology is unchanged.
 
 Attempt 4 is the committed circuit. Attempts 2 and 3 failed the 1 MHz
 fast-mode bench (note on gate pulses at 1 MHz in fast mode), and attempt 4
-passes it. Every figure in the table comes from `signoff sim signoff/abarect.toml fast --corner
-tt,ss_hot --schematic --samples 0`. Attempts 1 and 2 set the driver and output
-stage widths through `--at` on a deck with those widths as parameters.
+passes it. Every figure in the table comes from `signoff sim
+signoff/abarect.toml fast --corner tt,ss_hot --schematic --samples 0`.
+Attempts 1 and 2 set the driver and output stage widths through `--at` on a
+deck with those widths as parameters.
 
 The schematic carries no wiring, so its lateness at ss_hot sits well below the
-0.53 ns of the earlier drawn core. Turn-on barely moved (2.71 to 2.79 ns on the
-fast-mode comparator deck at tt, figures in the slow-unit note). The whole
-change cost 0.0012 of VOUT ratio at ss_hot on the schematic.
+0.53 ns of the earlier drawn core. Attempt 4 cost 0.0005 of VOUT ratio at
+ss_hot on the schematic and raised PCE at tt from 83.9% to 84.6%. It leaves
+about 1.7 uA under the 92 uA that the drawn core's budget allows.
 
-At the other corners attempt 3 gave 98.6 uA at ff_hot and 76.9 uA at ss_cold,
-0.885 and 0.889 of VOUT ratio, 0.67% and 0.66% of reverse charge, 83.8% and
-85.4% PCE and two gate edges per period (same bench, `--corner
-ff_hot,ss_cold`). PCE at tt rose from 83.9% to 84.9%.
+At ff_hot and ss_cold only attempt 3 was run (same bench, `--corner
+ff_hot,ss_cold`). It gave 98.6 uA and 76.9 uA, 0.885 and 0.889 of VOUT ratio,
+0.67% and 0.66% of reverse charge, 83.8% and 85.4% PCE and two gate edges per
+period.
 
 | Device | Function | Before | After |
 |---|---|---|---|

@@ -35,27 +35,39 @@ widths set through `--at`, with the smaller driver of the control-current note).
 
 Comparator decks on the schematic of the committed circuit, `signoff sim
 signoff/abarect.toml comparator comparator_slow --corner
-tt,ss_hot,ff_hot,ss_cold --schematic --samples 0`. The first column is the same
-deck on commit 8f517ce.
+tt,ss_hot,ff_hot,ss_cold --schematic --samples 0`, with the smaller output
+stage, driver and latch devices of the control-current note. The first column
+is the same deck on commit 8f517ce.
 
 | Figure, slow mode | tt before | tt | ss_hot | ff_hot | ss_cold |
 |---|---|---|---|---|---|
-| Von | -42.5 mV | -34.8 mV | -38.6 mV | -42.9 mV | -29.5 mV |
-| Voff | 35.6 mV | 64.9 mV | 62.7 mV | 61.9 mV | 69.1 mV |
-| Turn-on time | 13.3 ns | 13.9 ns | 16.2 ns | 14.3 ns | 13.7 ns |
-| Lateness | 20.9 ns | 9.8 ns | 15.1 ns | 14.6 ns | 5.6 ns |
-| Idle current | 1.74 uA | 1.74 uA | 1.31 uA | 1.88 uA | 1.62 uA |
-| Edge charge | 10.6 pC | 8.4 pC | 8.7 pC | 12.9 pC | 5.9 pC |
+| Von | -42.5 mV | -36.1 mV | -39.7 mV | -44.1 mV | -31.1 mV |
+| Voff | 35.6 mV | 67.0 mV | 64.7 mV | 57.5 mV | 71.3 mV |
+| Turn-on time | 13.3 ns | 13.9 ns | 16.2 ns | 14.2 ns | 13.7 ns |
+| Lateness | 20.9 ns | 9.8 ns | 15.0 ns | 14.5 ns | 5.5 ns |
+| Idle current | 1.74 uA | 1.74 uA | 1.31 uA | 1.88 uA | 1.61 uA |
+| Edge charge | 10.6 pC | 8.7 pC | 9.0 pC | 13.3 pC | 6.1 pC |
 
 | Figure, fast mode | tt before | tt | ss_hot | ff_hot | ss_cold |
 |---|---|---|---|---|---|
-| Von | -21.4 mV | -16.9 mV | -13.3 mV | -24.1 mV | -11.2 mV |
-| Voff | 74.2 mV | 67.2 mV | 67.0 mV | 66.3 mV | 75.5 mV |
-| Turn-on time | 2.71 ns | 2.79 ns | 3.24 ns | 2.89 ns | 2.71 ns |
-| Lateness | 0.99 ns | 1.30 ns | 1.49 ns | 1.47 ns | 1.14 ns |
-| Idle current | 3.69 uA | 3.74 uA | 2.37 uA | 3.54 uA | 3.82 uA |
-| Edge charge | 4.35 pC | 3.63 pC | 3.55 pC | 4.05 pC | 3.38 pC |
+| Von | -21.4 mV | -18.3 mV | -14.4 mV | -25.3 mV | -12.6 mV |
+| Voff | 74.2 mV | 69.2 mV | 68.6 mV | 67.7 mV | 77.3 mV |
+| Turn-on time | 2.71 ns | 2.76 ns | 3.19 ns | 2.85 ns | 2.67 ns |
+| Lateness | 0.99 ns | 1.09 ns | 1.24 ns | 1.26 ns | 0.93 ns |
+| Idle current | 3.69 uA | 3.73 uA | 2.36 uA | 3.53 uA | 3.81 uA |
+| Edge charge | 4.35 pC | 3.82 pC | 3.73 pC | 4.26 pC | 3.56 pC |
 
-Voff sits at least 98.6 mV above Von in slow mode (ss_cold) and 80.2 mV in
-fast mode (ss_hot), so both rows `voff_above_von_fast` and
-`voff_above_von_slow` hold at every corner.
+Voff sits at least 101.6 mV above Von in slow mode (ff_hot) and 83.0 mV in
+fast mode (ss_hot), so the rows `voff_above_von_fast` and `voff_above_von_slow`
+hold at every corner.
+
+The wider loads alone raise fast-mode Voff at tt from 74.2 to 77.5 mV (same
+deck on commit 8f517ce with only XMLA and XMLB changed). The smaller output
+stage, driver and latch devices bring it down to 69.2 mV, close to the
+slow-mode Voff, and add 0.1 ns of lateness on the deck. We did not trace that
+shift to one device.
+
+The slow bench at tt (`signoff sim signoff/abarect.toml slow --corner tt
+--schematic --samples 0`), run with the 12 um output stage and 4 um driver of
+attempt 3 in the control-current note, gave 2 gate edges per period, 92.5% PCE
+and 0.074% of reverse charge, against 92.1% and 1.27% on commit 8f517ce.

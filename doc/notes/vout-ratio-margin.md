@@ -32,8 +32,8 @@ reset path, and the fast bench's lateness at ss_hot fell from 0.64 to 0.53 ns.
 
 ## Smaller output stage
 
-The fourth-stage output stage (XMD4N and XMD4P at 12 um each, driver at 4 um,
-control-current note) moved the schematic's VOUT ratio at ss_hot from 0.8736 to
-0.8724, and the latch and slow-unit changes made with it left it there
-(`signoff sim signoff/abarect.toml fast --corner ss_hot --schematic --samples
-0`). The drawn core has not been simulated with these sizes.
+The fourth-stage output stage (XMD4N at 16 um and XMD4P at 20 um, driver at
+6 um, control-current note) moved the schematic's VOUT ratio at ss_hot from
+0.8736 to 0.8731 (`signoff sim signoff/abarect.toml fast --corner ss_hot
+--schematic --samples 0`). A 12 um output stage with a 4 um driver gave 0.8728.
+The drawn core has not been simulated with these sizes.
