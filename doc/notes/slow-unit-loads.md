@@ -21,7 +21,8 @@ are unchanged.
 
 The thresholds move by about 55 mV per um of load width near these values, so
 the widths were found from two sweeps (comparator_slow at tt, schematic, load
-widths set through `--at`, with the smaller driver of the control-current note).
+widths set through `--at`, with the 12 um output stage and 4 um driver of
+attempt 2 in the control-current note).
 
 | Load widths XMLA / XMLB | Slow-mode Von | Slow-mode Voff |
 |---|---|---|
@@ -67,7 +68,12 @@ stage, driver and latch devices bring it down to 69.2 mV, close to the
 slow-mode Voff, and add 0.1 ns of lateness on the deck. We did not trace that
 shift to one device.
 
-The slow bench at tt (`signoff sim signoff/abarect.toml slow --corner tt
---schematic --samples 0`), run with the 12 um output stage and 4 um driver of
-attempt 3 in the control-current note, gave 2 gate edges per period, 92.5% PCE
-and 0.074% of reverse charge, against 92.1% and 1.27% on commit 8f517ce.
+The slow bench at tt on the committed circuit (`signoff sim
+signoff/abarect.toml slow --corner tt --schematic --samples 0`) gives 2 gate
+edges per period, 92.4% PCE and 0.074% of reverse charge, against 92.1% and
+1.27% on commit 8f517ce. The same command also runs the 5.0 V case at tt,
+which gives 2.7 gate edges per period at most and 2.4 at least, with 2.26% of
+reverse charge (2.6 edges with the attempt-3 driver). The 5.0 V row is held at
+ss_cold on the drawn core, where the schematic already gave up to three edges
+a period (range crossings note). The 5.0 V case at tt was not run on commit
+8f517ce, and neither case was run at ss_cold or on the drawn core.
