@@ -131,8 +131,25 @@ XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=
 XMHA DON START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMHB DOFF START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMHG VDDC START GATE GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* D2 floats while the driver is too weak to hold it, and the falling well pulls
-* its drain junction below ground
+* D2 and G2 float while the logic is too weak to hold them, and the falling
+* well pulls their drain junctions below ground
 XMHD D2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMHL G2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* SENSE CLAMPS
+* A native diode from each sense output to VDDC lets DON and DOFF fall with
+* VDDC once the terminal drops, so they never stand above the well. Its long
+* channel keeps the leak at zero bias near 7 nA at tt, under a mV of Von.
+XMCN DON DON VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMCF DOFF DOFF VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* STACK KEEPERS
+* The inner node of each NMOS stack is held at ground while the upper device is
+* off. Left floating, it takes the channel charge of the lower device as that
+* one turns off, and goes half a volt below ground.
+XMKA1 A1 GATE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMKG1 G1 AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMKG3 G3 B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMKD1 D1 B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends gate_comparator
