@@ -161,6 +161,7 @@ set kinds {p sky130_fd_pr__pfet_g5v0d10v5 n sky130_fd_pr__nfet_g5v0d10v5 nn sky1
 set device_gap 0.4
 set ring_gap 2.0
 set stack_gap 1.0
+set chain_shift 0.155 ;# a device without bottom gate contacts is drawn this far above its centre
 set track_pitch 0.7
 
 proc new_cell {name sizes} {
@@ -282,6 +283,7 @@ proc chain_at {id kind body key entries x top} {
         set cy [expr {$bottom_y + $i * $step}]
         device ${::cell}_$name $type $w $l 1 {guard 0 botc 0}
         place dev_${::cell}_$name $cx $cy
+        set cy [expr {$cy - $::chain_shift}]
         set side [expr {$i % 2 == 0 ? -1 : 1}]
         set jx [expr {$cx + $side * $dx}]
         if {$i > 0} {
@@ -296,11 +298,13 @@ proc chain_at {id kind body key entries x top} {
         centred via1 $cx [expr {$cy + $gy}] 0.32 0.26
         incr i
     }
+    set top_y [expr {$top_y - $::chain_shift}]
+    set bottom_y [expr {$bottom_y - $::chain_shift}]
     rect m2 [expr {$cx - 0.08}] [expr {$bottom_y + $gy}] [expr {$cx + 0.08}] [expr {$top_y + $gy}]
     pin $id $b [expr {$cx - $side * $dx}] [expr {$top_y + $w / 2.0 - 0.19}] column
     pin $id $gate $cx [expr {$top_y + $gy}] bar
     set ring_right [expr {$cx + $half + 0.525}]
-    set ring_bottom [expr {$bottom_y - [ring_y $type $w]}]
+    set ring_bottom [expr {$bottom_y + $::chain_shift - [ring_y $type $w]}]
     group_ring $key $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
         [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
     pin $id $body $ring_right [expr {$ring_top - 0.4}] column
@@ -355,11 +359,24 @@ proc channel {id y nets} {
                     centred via1 $x $py 0.32 0.26
                 }
                 rect m2 [expr {$x - 0.08}] $py [expr {$x + 0.08}] $ty
-                centred m2 $x $ty 0.28 0.46
-                centred via2 $x $ty 0.28 0.28
                 lappend xs $x
             }
             dict unset by_net $net
+
+            # Terminals closer than a via pitch share one landing
+            set xs [lsort -real $xs]
+            set first [lindex $xs 0]
+            set last $first
+            foreach x [concat [lrange $xs 1 end] 1e9] {
+                if {$x - $last < 0.7} {
+                    set last $x
+                    continue
+                }
+                rect m2 [expr {$first - 0.14}] [expr {$ty - 0.23}] [expr {$last + 0.14}] [expr {$ty + 0.23}]
+                centred via2 $first $ty 0.28 0.28
+                set first $x
+                set last $x
+            }
         }
         if {[dict exists $::links $net]} {
             lappend xs {*}[dict get $::links $net]
