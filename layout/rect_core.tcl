@@ -19,7 +19,7 @@ proc fmt {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -179,7 +179,7 @@ proc pin {id net x y kind} {
 }
 
 # Guard ring of a group, centred at x y, gw and gh measured to its centre line
-proc group_ring {name kind x y gw gh} {
+proc group_ring {kind x y gw gh} {
     set type [dict get $::kinds $kind]
     if {$kind eq "p"} {
         set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
@@ -213,15 +213,18 @@ proc item_height {item} {
     return $height
 }
 
-# One ring of devices in a row, its left edge at x and its top at top
-proc group_at {id kind body entries x top} {
+# One ring of devices in a row, its left edge at x and its top (facing up) or
+# bottom (facing down) at edge
+proc group_at {id kind body entries x edge facing} {
     set type [dict get $::kinds $kind]
     set m [margin $type]
-    set ring_top [expr {$top - $m}]
+    set sign [expr {$facing eq "up" ? 1 : -1}]
+    set ring_out [expr {$edge - $sign * $m}]
+    set ring_in $ring_out
+    set column_end [expr {$ring_out - $sign * [ring_y $type 0]}]
+    set pin_y [expr {$column_end - $sign * 0.19}]
+    set bridge_y [expr {$column_end - $sign * 0.2}]
     set ring_left [expr {$x + $m}]
-    set ring_bottom $ring_top
-    set column_top [expr {$ring_top - [ring_y $type 0]}]
-    set bridge_y [expr {$column_top - 0.2}]
     set cx [expr {$ring_left + 0.525 - $::device_gap}]
     set last {}
     foreach entry $entries {
@@ -230,8 +233,9 @@ proc group_at {id kind body entries x top} {
         set wf [expr {double($w) / $nf}]
         set half [expr {$nf / 2.0 * [pitch $l] + 0.145}]
         set cx [expr {$cx + $::device_gap + $half}]
-        set cy [expr {$ring_top - [ring_y $type $wf]}]
-        set ring_bottom [expr {min($ring_bottom, $cy - [ring_y $type $wf])}]
+        set cy [expr {$ring_out - $sign * [ring_y $type $wf]}]
+        set far [expr {$cy - $sign * [ring_y $type $wf]}]
+        set ring_in [expr {$sign > 0 ? min($ring_in, $far) : max($ring_in, $far)}]
         device ${::cell}_$name $type $wf $l $nf {guard 0}
         place dev_${::cell}_$name $cx $cy
         if {$nf > 1} {
@@ -244,19 +248,21 @@ proc group_at {id kind body entries x top} {
                 rect m1 [expr {[lindex $last 1] - 0.115}] [expr {$bridge_y - 0.115}] [expr {$px + 0.115}] [expr {$bridge_y + 0.115}]
                 continue
             }
-            pin $id $net $px [expr {$column_top - 0.19}] column
+            pin $id $net $px $pin_y column
             set last [list $net $px]
         }
-        pin $id $gate [expr {$cx + [finger_x $l $nf 0]}] [expr {$cy + [gate_y $type $wf]}] bar
+        pin $id $gate [expr {$cx + [finger_x $l $nf 0]}] [expr {$cy + $sign * [gate_y $type $wf]}] bar
         set cx [expr {$cx + $half}]
     }
     set ring_right [expr {$cx + 0.525}]
-    group_ring [lindex $entries 0 0] $kind [expr {($ring_left + $ring_right) / 2.0}] \
-        [expr {($ring_top + $ring_bottom) / 2.0}] [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+    set ring_top [expr {max($ring_out, $ring_in)}]
+    set ring_bottom [expr {min($ring_out, $ring_in)}]
+    group_ring $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
+        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
     if {$kind eq "p"} {
         rect nwell [expr {$ring_left - $m}] [expr {$ring_bottom - $m}] [expr {$ring_right + $m}] [expr {$ring_top + $m}]
     }
-    pin $id $body $ring_right [expr {$ring_top - 0.4}] column
+    pin $id $body $ring_right [expr {$ring_out - $sign * 0.4}] column
     return [expr {$ring_right + $m}]
 }
 
@@ -305,16 +311,17 @@ proc chain_at {id kind body key entries x top} {
     pin $id $gate $cx [expr {$top_y + $gy}] bar
     set ring_right [expr {$cx + $half + 0.525}]
     set ring_bottom [expr {$bottom_y + $::chain_shift - [ring_y $type $w]}]
-    group_ring $key $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
+    group_ring $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
         [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
     pin $id $body $ring_right [expr {$ring_top - 0.4}] column
     return [expr {$ring_right + $m}]
 }
 
-# Items left to right from x, with their tops level; returns the row's top.
-# An item is {group kind body devices}, {chain kind body size devices} or
-# {space width}.
-proc row {id x y items} {
+# Items left to right from x, their tops level when facing up to the channel
+# above and their bottoms level when facing down to the channel below; y is
+# the row's lower edge. Returns the row's upper edge. An item is {group kind
+# body devices}, {chain kind body size devices} or {space width}.
+proc row {id x y items {facing up}} {
     set height 0.0
     foreach item $items {
         if {[lindex $item 0] ne "space"} {
@@ -322,9 +329,10 @@ proc row {id x y items} {
         }
     }
     set top [expr {$y + $height}]
+    set edge [expr {$facing eq "up" ? $top : $y}]
     foreach item $items {
         switch -- [lindex $item 0] {
-            group {set x [expr {[group_at $id {*}[lrange $item 1 end] $x $top] + $::ring_gap}]}
+            group {set x [expr {[group_at $id {*}[lrange $item 1 end] $x $edge $facing] + $::ring_gap}]}
             chain {set x [expr {[chain_at $id {*}[lrange $item 1 end] $x $top] + $::ring_gap}]}
             space {set x [expr {$x + [lindex $item 1]}]}
         }
@@ -338,7 +346,12 @@ proc row {id x y items} {
 # with a single terminal in the channel and no link is already whole on
 # metal1 and does not rise. A track that leaves the cell reaches out to the
 # x given for it.
+proc span {y nets} {
+    return [expr {$y + 0.6 + [llength $nets] * $::track_pitch}]
+}
+
 proc channel {id y nets} {
+    set risers {}
     set by_net [dict create]
     foreach p $::pins($id) {
         dict lappend by_net [lindex $p 0] $p
@@ -358,7 +371,8 @@ proc channel {id y nets} {
                 } else {
                     centred via1 $x $py 0.32 0.26
                 }
-                rect m2 [expr {$x - 0.08}] $py [expr {$x + 0.08}] $ty
+                rect m2 [expr {$x - 0.08}] [expr {min($py, $ty)}] [expr {$x + 0.08}] [expr {max($py, $ty)}]
+                lappend risers [list $net $x [expr {min($py, $ty) - 0.23}] [expr {max($py, $ty) + 0.23}]]
                 lappend xs $x
             }
             dict unset by_net $net
@@ -391,6 +405,19 @@ proc channel {id y nets} {
         if {[llength $ps] > 1 || [dict exists $::links $net]} {
             error "channel $id has no track for $net"
         }
+    }
+    set meets {}
+    foreach r1 $risers {
+        foreach r2 $risers {
+            lassign $r1 n1 x1 a1 b1
+            lassign $r2 n2 x2 a2 b2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.38 && $a1 < $b2 && $a2 < $b1} {
+                lappend meets "$n1/$n2 at [format %.2f $x1]"
+            }
+        }
+    }
+    if {[llength $meets] > 0} {
+        error "channel $id: risers meet: $meets"
     }
     return [expr {$y + 0.6 + $i * $::track_pitch}]
 }
@@ -636,10 +663,10 @@ proc comparator {} {
         XMLA       {1 20 1}
         XMLB       {1.1 11 1}
         XMCA       {5 5 1}
-        XMI1N      {4 0.5 1}
+        XMI1N      {4 0.5 2}
         XMI1P      {0.6 0.5 1}
         XMI2N      {2 0.5 1}
-        XMI2P      {4 0.5 1}
+        XMI2P      {4 0.5 2}
         XMI5N      {1 0.5 1}
         XMI5P      {2 0.5 1}
         XMI3N      {6 0.5 2}
@@ -681,11 +708,11 @@ proc comparator {} {
         XMD2N      {12 0.5 2}
         XMD3N      {6 0.5 1}
         XMD5N      {0.42 0.5 1}
-        XMD4N      {20 0.5 2}
+        XMD4N      {20 0.5 4}
         XMD1P      {12 0.5 2}
         XMD2P      {12 0.5 2}
         XMD3P      {12 0.5 2}
-        XMD4P      {40 0.5 4}
+        XMD4P      {40 0.5 8}
         LEG_XMPR   {1.25 0.5 1}
         LEG_XMPA   {10 0.5 8}
         LEG_XMPB   {20 0.5 16}
@@ -703,10 +730,17 @@ proc comparator {} {
         DOFF 24.0 DON 26.0 ARM 27.5 GATE 29.0 GX 31.0 FAST 37.5 WELL 45.5
     }
     set ::ends {GND -1.5 FAST -2.5 VDDC -3.5}
-    set ::reach {{4 RF} 46.5 {8 GATE} 46.5}
+    set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
+
+    # BIAS
+    set y [row 3 0 0 {
+        {group p VDDC {{XMCA VDDC NA VDDC} {LEG_XMCA VDDC LEG_NA VDDC}}}
+        {group n GND {{LEG_XMLB DOFF FAST GND}}}
+    }]
+    set y [channel 3 $y {GND VDDC FAST NA LEG_NA DOFF}]
 
     # LOADS AND REFERENCES
-    set y [row 1 0 0 {
+    set y [row 1 0 $y {
         {chain n GND XMRR {XMRR8 {GND VDDC NR7} XMRR7 {NR7 VDDC NR6} XMRR6 {NR6 VDDC NR5} XMRR5 {NR5 VDDC NR4}
             XMRR4 {NR4 VDDC NR3} XMRR3 {NR3 VDDC NR2} XMRR2 {NR2 VDDC NR1} XMRR1 {NR1 VDDC NA}}}
         {chain n GND XMLA {XMLA7 {GND VDDC LA6} XMLA6 {LA6 VDDC LA5} XMLA5 {LA5 VDDC LA4} XMLA4 {LA4 VDDC LA3}
@@ -723,13 +757,6 @@ proc comparator {} {
     }]
     set y [channel 2 $y {GND VDDC FAST LEG_NA DOFF DON}]
 
-    # BIAS
-    set y [row 3 0 $y {
-        {group p VDDC {{XMCA VDDC NA VDDC} {LEG_XMCA VDDC LEG_NA VDDC}}}
-        {group n GND {{LEG_XMLB DOFF FAST GND}}}
-    }]
-    set y [channel 3 $y {GND VDDC FAST NA LEG_NA DOFF}]
-
     # SENSE
     set y [row 4 0 $y {
         {group p WELL {{XMDUM WELL WELL WELL} {XMPA DON NA RF} {XMPR NA NA VDDC} {XMPB DOFF NA RF}
@@ -739,42 +766,40 @@ proc comparator {} {
     }]
     set y [channel 4 $y {WELL VDDC FAST NA LEG_NA RF DON DOFF}]
 
-    # SQUARING AND CLOSURE SENSE
-    set y [row 5 0 $y {
+    # SQUARING AND CLOSURE SENSE, ARM LATCH
+    # The arm latch faces down into the squaring row's channel
+    set below [row 5 0 $y {
         {group n GND {{XMI1N AB DON GND} {XMI2N GND AB A} {XMI5N AC A GND} {XMI3N GND DOFF BB}
             {XMI4N GND BB B} {XMCLN CL GATE GND}}}
         {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}
             {XMCLP CL GATE VDDC}}}
         {group p WELL {{XMI3P BB DOFF VDDC}}}
     }]
-    set y [channel 5 $y {GND VDDC WELL DON DOFF AB A AC BB B CL GATE}]
-
-    # ARM LATCH
-    set y [row 6 10 $y {
+    set nets {WELL DON DOFF GATE AB A BB VDDC GND AC B CL A2 A3 ARMB ARM}
+    set y [row 5 10.8 [span $below $nets] {
         {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
             {XMA4N GND AC ARM} {XMA7N A3 AC GND} {XMA6N GND ARM A2}}}
         {group p VDDC {{XMA1P VDDC ARM A2} {XMA2P A2 CL ARMB} {XMA3P ARMB B A2} {XMA5P ARM ARMB A3}
             {XMA4P A3 AC VDDC}}}
-    }]
-    set y [channel 6 $y {GND VDDC A2 A3 CL B AC ARMB ARM}]
+    } down]
+    channel 5 $below $nets
 
-    # GATE LATCH
-    set y [row 7 12 $y {
+    # GATE LATCH, DRIVER AND OUTPUT STAGE
+    # The driver faces down into the gate latch's channel
+    set below [row 7 12 [expr {$y + 2.0}] {
         {group n GND {{XMG1N GX A G1} {XMG2N G1 ARMB GND} {XMG5N GND GX G} {XMG6N G BB G3}
             {XMG7N G3 ARM GND} {XMG3N GND G GX} {XMG4N G AB GND} {XMG8N GND G G2}
             {XMG9N G4 AB GND} {XMG10N GND GX G5}}}
         {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
         {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
     }]
-    set y [channel 7 $y {GND VDDC WELL G2 G4 G5 A AB ARMB BB ARM G GX}]
-
-    # DRIVER AND OUTPUT STAGE
-    set y [row 8 20 $y {
+    set nets {G2 G4 G5 A AB ARMB G BB GX ARM GND VDDC WELL D1 D2 DRV GATE}
+    row 7 14.5 [span $below $nets] {
         {group n GND {{XMD5N D2 GX GND} {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND}
             {XMD4N GND DRV GATE}}}
         {group p WELL {{XMD1P D2 GX VDDC} {XMD2P D2 ARM DRV} {XMD3P D2 BB DRV} {XMD4P VDDC DRV GATE}}}
-    }]
-    set y [channel 8 $y {GND VDDC WELL D1 D2 BB ARM GX DRV GATE}]
+    } down
+    channel 7 $below $nets
 
     draw_links
 }
@@ -845,7 +870,7 @@ proc flip {x} {
 }
 
 comparator
-set gate_y $::track_y(8,GATE)
+set gate_y $::track_y(7,GATE)
 set rf_y $::track_y(4,RF)
 set well_y $::track_y(4,WELL)
 set pass_y [expr {$gate_y - $mp_gate_y}]
@@ -855,6 +880,8 @@ lassign [box values] bx1 by1 bx2 by2
 set bulk_top [bulk_switches [expr {$pass_y - 20.0}]]
 set bulk_well_y(1) $::track_y(1,WELLP)
 set bulk_well_y(-1) $::track_y(1,WELLN)
+set bulk_rf_y(1) $::track_y(1,RFP)
+set bulk_rf_y(-1) $::track_y(1,RFN)
 slow_input [expr {$pass_y - 40.0}]
 set slow_y $::track_y(1,SLOW)
 
@@ -899,8 +926,8 @@ foreach side {1 -1} {
     proc at {x} [list expr "$side > 0 ? \$x : 2.0 * $axis_x - \$x"]
     set bus_in [at [expr {$pass_x + 0.0}]]
     set bus_out [at [expr {$pass_x + $bus_width}]]
-    rect m3 [expr {min([at $comparator_width], $bus_out)}] [expr {$rf_y - 0.2}] [expr {max([at $comparator_width], $bus_out)}] [expr {$rf_y + 0.2}]
-    rect m3 [expr {min($bus_in, $bus_out)}] [expr {$rf_y - 0.2}] [expr {max($bus_in, $bus_out)}] $pass_y
+    rect m3 [at $comparator_width] [expr {$rf_y - 0.2}] $bus_out [expr {$rf_y + 0.2}]
+    rect m3 $bus_in [expr {min($rf_y, $bulk_rf_y($side)) - 0.2}] $bus_out $pass_y
 
     centred via3 [at $comparator_width] $gate_y 0.32 0.32
     rect m4 [expr {min([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y - 0.2}] \
