@@ -337,7 +337,6 @@ proc row {id x y items {facing up}} {
             space {set x [expr {$x + [lindex $item 1]}]}
         }
     }
-    puts "row $id: right edge [format %.2f [expr {$x - $::ring_gap}]], top [format %.2f $top]"
     return $top
 }
 
@@ -647,87 +646,42 @@ stack_m1_m4 [mirror $wellp_x] $wellp_y vertical
 
 # GATE COMPARATOR WITH ITS FAST LEG
 # Drawn once for the RFP side with its output stage at the right edge, and
-# placed mirrored for the RFN side. The long-channel loads and references
-# stand at the bottom, then the bias row, the sense row and the logic rows in
-# the order of the signal path, so the switch gate is driven from the top
-# right corner. The slow unit and the leg each have their sense and reference
-# devices in one ring of equal fingers, with a dummy at each end.
+# placed mirrored for the RFN side. The bias capacitors and the long-channel
+# loads and references stand at the bottom, then the sense row and the logic
+# rows in the order of the signal path, so the switch gate is driven from the
+# top right corner, level with the switch's gate bar. The slow unit and the
+# leg each have their sense and reference devices in one ring of equal
+# fingers, with a dummy at each end. The space left of the arm latch and left
+# of the driver is kept for start-up devices.
 
 proc comparator {} {
+    # SIZES: w (total), l, drawn fingers
     new_cell comparator {
-        XMPR       {0.84 0.5 2}
-        XMPA       {2.94 0.5 7}
-        XMPB       {2.94 0.5 7}
-        XMDUM      {0.42 0.5 1}
-        XMRR       {0.42 18 1}
-        XMLA       {1 20 1}
-        XMLB       {1.1 11 1}
-        XMCA       {5 5 1}
-        XMI1N      {4 0.5 2}
-        XMI1P      {0.6 0.5 1}
-        XMI2N      {2 0.5 1}
-        XMI2P      {4 0.5 2}
-        XMI5N      {1 0.5 1}
-        XMI5P      {2 0.5 1}
-        XMI3N      {6 0.5 2}
-        XMI3P      {3 0.5 1}
-        XMI4N      {1 0.5 1}
-        XMI4P      {2 0.5 1}
-        XMCLN      {0.42 0.5 1}
-        XMCLP      {1 0.5 1}
-        XMA1N      {1 0.5 1}
-        XMA2N      {1 0.5 1}
-        XMA3N      {1 0.5 1}
-        XMA4N      {1 0.5 1}
-        XMA5N      {1 0.5 1}
-        XMA6N      {0.42 0.5 1}
-        XMA7N      {0.42 0.5 1}
-        XMA1P      {2 0.5 1}
-        XMA2P      {2 0.5 1}
-        XMA3P      {2 0.5 1}
-        XMA4P      {2 0.5 1}
-        XMA5P      {2 0.5 1}
-        XMG1N      {2 0.5 1}
-        XMG2N      {2 0.5 1}
-        XMG3N      {1 0.5 1}
-        XMG4N      {1 0.5 1}
-        XMG5N      {1 0.5 1}
-        XMG6N      {3 0.5 1}
-        XMG7N      {3 0.5 1}
-        XMG8N      {0.42 0.5 1}
-        XMG9N      {0.42 0.5 1}
-        XMG10N     {0.42 0.5 1}
-        XMG1P      {2 0.5 1}
-        XMG2P      {2 0.5 1}
-        XMG3P      {2 0.5 1}
-        XMG4P      {3 0.5 1}
-        XMG5P      {3 0.5 1}
-        XMG6P      {3 0.5 1}
-        XMG7P      {3 0.5 1}
-        XMD1N      {12 0.5 2}
-        XMD2N      {12 0.5 2}
-        XMD3N      {6 0.5 1}
-        XMD5N      {0.42 0.5 1}
-        XMD4N      {20 0.5 4}
-        XMD1P      {12 0.5 2}
-        XMD2P      {12 0.5 2}
-        XMD3P      {12 0.5 2}
-        XMD4P      {40 0.5 8}
-        LEG_XMPR   {1.25 0.5 1}
-        LEG_XMPA   {10 0.5 8}
-        LEG_XMPB   {20 0.5 16}
-        LEG_XMDUM  {1.25 0.5 1}
-        LEG_XMSW   {0.42 0.5 1}
-        LEG_XMCA   {40 5 4}
-        LEG_XMRR   {0.42 12 1}
-        LEG_XMLA   {0.84 12 1}
-        LEG_XMLB   {1.68 5.5 1}
+        XMPR {0.84 0.5 2}  XMPA {2.94 0.5 7}  XMPB {2.94 0.5 7}  XMDUM {0.42 0.5 1}  XMCA {5 5 1}
+        XMRR {0.42 18 1}  XMLA {1 20 1}  XMLB {1.1 11 1}
+        XMI1N {4 0.5 2}  XMI1P {0.6 0.5 1}  XMI2N {2 0.5 1}  XMI2P {4 0.5 2}  XMI5N {1 0.5 1}  XMI5P {2 0.5 1}
+        XMI3N {6 0.5 2}  XMI3P {3 0.5 1}  XMI4N {1 0.5 1}  XMI4P {2 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
+        XMA1N {1 0.5 1}  XMA2N {1 0.5 1}  XMA3N {1 0.5 1}  XMA4N {1 0.5 1}  XMA5N {1 0.5 1}
+        XMA6N {0.42 0.5 1}  XMA7N {0.42 0.5 1}
+        XMA1P {2 0.5 1}  XMA2P {2 0.5 1}  XMA3P {2 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
+        XMG1N {2 0.5 1}  XMG2N {2 0.5 1}  XMG3N {1 0.5 1}  XMG4N {1 0.5 1}  XMG5N {1 0.5 1}
+        XMG6N {3 0.5 1}  XMG7N {3 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
+        XMG1P {2 0.5 1}  XMG2P {2 0.5 1}  XMG3P {2 0.5 1}
+        XMG4P {3 0.5 1}  XMG5P {3 0.5 1}  XMG6P {3 0.5 1}  XMG7P {3 0.5 1}
+        XMD1N {12 0.5 2}  XMD2N {12 0.5 2}  XMD3N {6 0.5 1}  XMD5N {0.42 0.5 1}
+        XMD1P {12 0.5 2}  XMD2P {12 0.5 2}  XMD3P {12 0.5 2}
+        XMD4N {20 0.5 4}
+        XMD4P {40 0.5 8}
+        LEG_XMPR {1.25 0.5 1}  LEG_XMPA {10 0.5 8}  LEG_XMPB {20 0.5 16}  LEG_XMDUM {1.25 0.5 1}
+        LEG_XMSW {0.42 0.5 1}  LEG_XMCA {40 5 4}
+        LEG_XMRR {0.42 12 1}  LEG_XMLA {0.84 12 1}
+        LEG_XMLB {1.68 5.5 1}
     }
 
     # Metal4 links, by x
     set ::links {
         GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 AC 17.0 AB 18.5 CL 20.5 BB 22.0
-        DOFF 24.0 DON 26.0 ARM 27.5 GATE 29.0 GX 31.0 FAST 37.5 WELL 45.5
+        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 FAST 37.5 WELL 45.5
     }
     set ::ends {GND -1.5 FAST -2.5 VDDC -3.5}
     set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
@@ -741,18 +695,18 @@ proc comparator {} {
 
     # LOADS AND REFERENCES
     set y [row 1 0 $y {
-        {chain n GND XMRR {XMRR8 {GND VDDC NR7} XMRR7 {NR7 VDDC NR6} XMRR6 {NR6 VDDC NR5} XMRR5 {NR5 VDDC NR4}
-            XMRR4 {NR4 VDDC NR3} XMRR3 {NR3 VDDC NR2} XMRR2 {NR2 VDDC NR1} XMRR1 {NR1 VDDC NA}}}
         {chain n GND XMLA {XMLA7 {GND VDDC LA6} XMLA6 {LA6 VDDC LA5} XMLA5 {LA5 VDDC LA4} XMLA4 {LA4 VDDC LA3}
             XMLA3 {LA3 VDDC LA2} XMLA2 {LA2 VDDC LA1} XMLA1 {LA1 VDDC DON}}}
+        {chain n GND XMRR {XMRR8 {GND VDDC NR7} XMRR7 {NR7 VDDC NR6} XMRR6 {NR6 VDDC NR5} XMRR5 {NR5 VDDC NR4}
+            XMRR4 {NR4 VDDC NR3} XMRR3 {NR3 VDDC NR2} XMRR2 {NR2 VDDC NR1} XMRR1 {NR1 VDDC NA}}}
     }]
     set y [channel 1 $y {GND VDDC NA DON}]
 
     set y [row 2 0 $y {
-        {chain n GND XMLB {XMLB5 {GND VDDC LB4} XMLB4 {LB4 VDDC LB3} XMLB3 {LB3 VDDC LB2} XMLB2 {LB2 VDDC LB1}
-            XMLB1 {LB1 VDDC DOFF}}}
         {chain n GND LEG_XMRR {LEG_XMRR4 {GND FAST LEG_NR3} LEG_XMRR3 {LEG_NR3 FAST LEG_NR2}
             LEG_XMRR2 {LEG_NR2 FAST LEG_NR1} LEG_XMRR1 {LEG_NR1 FAST LEG_NA}}}
+        {chain n GND XMLB {XMLB5 {GND VDDC LB4} XMLB4 {LB4 VDDC LB3} XMLB3 {LB3 VDDC LB2} XMLB2 {LB2 VDDC LB1}
+            XMLB1 {LB1 VDDC DOFF}}}
         {chain n GND LEG_XMLA {LEG_XMLA2 {GND FAST LEG_LA} LEG_XMLA1 {LEG_LA FAST DON}}}
     }]
     set y [channel 2 $y {GND VDDC FAST LEG_NA DOFF DON}]
@@ -770,13 +724,12 @@ proc comparator {} {
     # The arm latch faces down into the squaring row's channel
     set below [row 5 0 $y {
         {group n GND {{XMI1N AB DON GND} {XMI2N GND AB A} {XMI5N AC A GND} {XMI3N GND DOFF BB}
-            {XMI4N GND BB B} {XMCLN CL GATE GND}}}
-        {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}
-            {XMCLP CL GATE VDDC}}}
+            {XMI4N GND BB B}}}
+        {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}}}
         {group p WELL {{XMI3P BB DOFF VDDC}}}
     }]
-    set nets {WELL DON DOFF GATE AB A BB VDDC GND AC B CL A2 A3 ARMB ARM}
-    set y [row 5 10.8 [span $below $nets] {
+    set nets {WELL DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM}
+    set y [row 5 11.6 [span $below $nets] {
         {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
             {XMA4N GND AC ARM} {XMA7N A3 AC GND} {XMA6N GND ARM A2}}}
         {group p VDDC {{XMA1P VDDC ARM A2} {XMA2P A2 CL ARMB} {XMA3P ARMB B A2} {XMA5P ARM ARMB A3}
@@ -793,10 +746,11 @@ proc comparator {} {
         {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
         {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
     }]
-    set nets {G2 G4 G5 A AB ARMB G BB VDDC GX ARM GND WELL D1 D2 DRV GATE}
-    row 7 14.5 [span $below $nets] {
+    set nets {G2 G4 G5 A AB ARMB G BB VDDC GX ARM GND WELL CL D1 D2 DRV GATE}
+    row 7 8.4 [span $below $nets] {
+        {group p VDDC {{XMCLP CL GATE VDDC}}}
         {group n GND {{XMD5N D2 GX GND} {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND}
-            {XMD4N GND DRV GATE}}}
+            {XMD4N GND DRV GATE} {XMCLN GND GATE CL}}}
         {group p WELL {{XMD1P D2 GX VDDC} {XMD2P D2 ARM DRV} {XMD3P D2 BB DRV} {XMD4P VDDC DRV GATE}}}
     } down
     channel 7 $below $nets
@@ -874,7 +828,6 @@ set gate_y $::track_y(7,GATE)
 set rf_y $::track_y(4,RF)
 set well_y $::track_y(4,WELL)
 set pass_y [expr {$gate_y - $mp_gate_y}]
-puts "pass stage at y $pass_y"
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set bulk_top [bulk_switches [expr {$pass_y - 20.0}]]

@@ -9,6 +9,7 @@ missed on the extracted core.
 | schematic, built circuit | fast legs' reference at a quarter of the sense density, 40 x 20 um output stage, 0.6 pF NA bypass, keepers on the stack nodes | 106 uA |
 | extracted, first drawing | comparator logic on one metal3 track per net in channels above each row | 149 uA |
 | extracted, compacted drawing | logic of each comparator packed in netlist order, shared track heights, one flat cell | 138 uA |
+| extracted, hand-placed drawing | one comparator cell placed twice beside its switch, rows in signal-path order | not run |
 
 The schematic runs are `signoff sim signoff/abarect.toml fast --corner tt
 --schematic`, the extracted ones the same bench on the drawn core (commit
@@ -31,3 +32,44 @@ figure, 138 uA.
 The stronger AB inverter that the VOUT ratio at ss_hot needed (note on the VOUT
 ratio margin) adds 1.5 uA, so the drawn core now draws 139.5 uA at tt
 (the extracted run that the README's results name).
+
+## Hand-placed core
+
+The hand-placed core (layout/rect_core.tcl, 156.4 um by 120.1 um) still
+misses both wiring budgets. `signoff extract signoff/rect_core.toml` gives,
+summed over the extracted capacitors that touch each net:
+
+| Net | Wiring a side |
+|---|---|
+| DOFF | 38.8 fF |
+| DON | 32.1 fF |
+| BB | 27.9 fF |
+| DRV | 24.5 fF |
+| GX | 24.4 fF |
+| ARM | 24.2 fF |
+| AB | 21.9 fF |
+| ARMB | 20.6 fF |
+| A | 20.5 fF |
+| G | 16.1 fF |
+| CL | 14.6 fF |
+| D2 | 14.6 fF |
+| AC | 14.2 fF |
+| B | 11.7 fF |
+| D1, G1 to G5, A1 to A3 | 38.5 fF |
+| all toggling nets | 344 fF (budget 120 fF) |
+| GATEP, GATEN | 62.3 fF each (budget 50 fF) |
+
+Cause: every terminal of a comparator device still rises on metal2 to a
+metal3 track in the channel next to its row, and a net that meets two
+channels adds a metal4 link. The cost goes with the number of terminals more
+than with track length. Reordering the load chains cut about 40 um of DON
+and DOFF track and saved only 1 fF, and a track pitch of 1.0 um in place of
+0.7 um raised the sum by 10 fF because the rows moved apart. Of each switch
+gate, the 37 fF that couples to RFP and VOUT lies in the pass stage, where
+MP's gate bars run beside its terminal columns, so the comparator side holds
+about 25 fF.
+
+The next step is a drawing in which neighbouring devices share diffusion and
+are joined on metal1 and poly, with the supplies taken from the guard rings
+instead of from tracks, and a smaller driver and output stage. The row stays
+in `signoff/pending`.
