@@ -746,7 +746,7 @@ proc comparator {} {
         {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
         {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
     }]
-    set nets {G2 G4 G5 A AB ARMB G BB VDDC GX ARM GND WELL CL D1 D2 DRV GATE}
+    set nets {G2 G4 G5 A AB ARMB G BB VDDC GND GX ARM WELL CL D1 D2 DRV GATE}
     row 7 8.4 [span $below $nets] {
         {group p VDDC {{XMCLP CL GATE VDDC}}}
         {group n GND {{XMD5N D2 GX GND} {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND}
