@@ -43,20 +43,20 @@ summed over the extracted capacitors that touch each net:
 |---|---|
 | DOFF | 38.8 fF |
 | DON | 32.1 fF |
-| BB | 27.9 fF |
+| BB | 28.0 fF |
 | DRV | 24.5 fF |
-| GX | 24.4 fF |
-| ARM | 24.2 fF |
+| GX | 23.9 fF |
+| ARM | 23.8 fF |
 | AB | 21.9 fF |
 | ARMB | 20.6 fF |
 | A | 20.5 fF |
 | G | 16.1 fF |
-| CL | 14.6 fF |
 | D2 | 14.6 fF |
+| CL | 14.5 fF |
 | AC | 14.2 fF |
 | B | 11.7 fF |
 | D1, G1 to G5, A1 to A3 | 38.5 fF |
-| all toggling nets | 344 fF (budget 120 fF) |
+| all toggling nets | 343 fF (budget 120 fF) |
 | GATEP, GATEN | 62.3 fF each (budget 50 fF) |
 
 Cause: every terminal of a comparator device still rises on metal2 to a
