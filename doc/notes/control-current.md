@@ -55,7 +55,7 @@ summed over the extracted capacitors that touch each net:
 | CL | 14.5 fF |
 | AC | 14.2 fF |
 | B | 11.7 fF |
-| D1, G1 to G5, A1 to A3 | 38.5 fF |
+| D1, G1 to G5, A1 to A3 | 38.0 fF |
 | all toggling nets | 343 fF (budget 120 fF) |
 | GATEP, GATEN | 62.3 fF each (budget 50 fF) |
 
