@@ -129,8 +129,7 @@ generators, every device placed by hand and every wire written where it runs.
 `make layout` writes build/rect_core.gds, and `signoff run
 signoff/rect_core.toml` checks it: zero DRC errors, an LVS match, and the
 core's own row on its extracted netlist. The core measures 156.4 um by
-120.1 um (18,776 um2, the `rect_core.area_um2` figure of `signoff run
-signoff/rect_core.toml`).
+120.1 um (`rect_core.area_um2` 18,797 um2 in the run of commit 02b0365).
 
 One comparator cell, with its fast leg, is drawn beside MP1 and placed again,
 mirrored, beside MP2, with its output stage at the switch's gate bar. The pass
@@ -153,9 +152,9 @@ drawing alike, which moves the model's Voff and turn-off delay; the row
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (signoff/rect_core.toml, extracted, clean-clone run of 22f1ddb) | Limit | tt | Worst |
+| Core row (`signoff run signoff/rect_core.toml` of commit 02b0365, extracted) | Limit | tt | Worst |
 |---|---|---|---|
-| core_pce_fast | at least 65% | 81.5% | 80.1% (ff_hot) |
+| core_pce_fast | at least 65% | 81.5% | 79.9% (ff_hot) |
 
 ## Block benches and the model
 

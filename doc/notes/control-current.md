@@ -69,6 +69,11 @@ gate, the 37 fF that couples to RFP and VOUT lies in the pass stage, where
 MP's gate bars run beside its terminal columns, so the comparator side holds
 about 25 fF.
 
+The core's own bench (`signoff run signoff/rect_core.toml` of commit
+02b0365, core_fast at tt, VDDC tied to VOUT) draws 136.4 uA of control
+current on this drawing, and the fast bench of the whole rectifier was not
+rerun on it.
+
 The next step is a drawing in which neighbouring devices share diffusion and
 are joined on metal1 and poly, with the supplies taken from the guard rings
 instead of from tracks, and a smaller driver and output stage. The row stays
