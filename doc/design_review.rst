@@ -229,3 +229,125 @@ capacitance, "schematic" the netlists without it.
        1 MHz. The measured run is the last pass, so it keeps the same step.
      - the post script's 1% check of the input peak; a test holds every
        calibration pass to period/100 or finer. Done.
+
+Review of the drawn core
+------------------------
+
+The drawn core with its model was reviewed from its netlists, its layout
+script, the extracted netlist and the waveforms of a clean-clone CI run (W1 to
+W7). Two more readers then took the revised plan for the start-up holds, the
+control-current and layout budgets and the load modulator (X1 to X7). Figures
+are from the sign-off run named in the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - W1
+     - ``control_current_fast`` 107.3 uA on the schematic and 139.5 uA on the
+       drawn core, whose comparator nets ran in long routed channels (about
+       312 fF of wiring a side and 78 to 86 fF on each switch gate).
+     - high
+     - Output stage 16 and 20 um and driver 6 um in place of 20, 40 and 12 um,
+       smaller latch devices (control-current note, fourth-stage attempts);
+       the core redrawn by hand (W7).
+     - ``control_current_fast`` at tt on the drawn core, and the per-net
+       wiring table of the control-current note. CI_W1
+   * - W2
+     - ``startup_fast`` at ss_cold: the sense outputs stay near a PMOS threshold
+       while the well falls, 0.58 V forward.
+     - high
+     - A start-up signal START from the terminal peaks, released near 1.4 V of
+       VDDC, holds DON and DOFF at ground, and a long native diode from each
+       sense output to VDDC lets them fall with VDDC afterwards.
+     - ``forward_bias_fast`` and ``forward_bias_slow`` with their worst three
+       junctions in the post logs; comparator decks for Von and Voff. CI_W2
+   * - W3
+     - ``startup_fast`` at ss_cold: GATEN coupled 0.56 V below ground while
+       VDDC is below a threshold.
+     - high
+     - While START is high, a 6 um NMOS ties each switch gate to VDDC, so the
+       switch starts as a diode. START-gated pull-downs hold the driver node D2
+       and the latch node G2.
+     - the same rows and logs; the switch gates stayed within 0.05 V of ground
+       in the schematic runs of the start-up note. CI_W3
+   * - W4
+     - The SLOW-change rows were narrowed to tt and ss_cold.
+     - medium
+     - The rows run at all four corners. The bench starts each pass with a
+       charged tank and changes SLOW inside every calibration pass after the
+       first (SLOW-change bench note).
+     - ``slow_change_dip``, ``slow_change_opens`` and ``slow_change_no_chatter``
+       at tt, ss_cold, ss_hot and ff_hot. CI_W4
+   * - W5
+     - ``vout_ratio_fast`` at ss_hot had 0.005 of margin, which a start-up fix
+       or a smaller output stage could spend.
+     - medium
+     - The output stage was cut only as far as the ratio allows (0.8731 at
+       ss_hot on the schematic, VOUT-ratio note).
+     - ``vout_ratio_fast`` at ss_hot. CI_W5
+   * - W6
+     - ``driver_polarity`` patched the schematic only and was caught by LVS.
+     - medium
+     - The patch changes the schematic and the layout script alike, builds the
+       layout and must fail ``core_pce_fast``.
+     - the fault's entry in signoff/rect_core.toml. CI_W6
+   * - W7
+     - The layout script was a 1,199-line general router, 216 by 188 um.
+     - high
+     - layout/rect_core.tcl places every device by hand and writes each wire,
+       one comparator cell placed twice, mirrored, each beside its switch.
+     - DRC and LVS of signoff/rect_core.toml, ``rect_core.area_um2``, the
+       layout picture. CI_W7
+   * - X1
+     - A native start-up device conducts at zero gate voltage, so an unblocked
+       clamp leaks into the switch gate or the sense outputs in steady state.
+     - high
+     - Every START path has a standard-threshold device gated by START, which
+       sits at ground in steady state. START's own generator (a native peak
+       detector into an n-well island and a PMOS gated by VDDC) carries no
+       current once VDDC is above the peak less a threshold. The sense
+       clamps are 0.42 by 4 um natives from DON and DOFF to VDDC.
+     - comparator decks before and after at tt (start-up note); control
+       current at tt and ff_hot. CI_X1
+   * - X2
+     - ``mod_depth_slow`` at the ss corners with a 2 kOhm modulation resistor.
+     - high
+     - Size the resistor at the worst corner.
+     - The load modulator is not built yet; it stands in signoff/pending.
+       Open.
+   * - X3
+     - A modulated peak below the input range lets the VOUT ratio fall under
+       0.85.
+     - high
+     - The modulate benches calibrate the EMF with MOD high.
+     - Not built yet (load modulator). Open.
+   * - X4
+     - CPU time with four SLOW-change runs, the driver fault on a simulated
+       row and the modulator benches.
+     - medium
+     - A shorter SLOW-change bench; the modulator's bit inside its calibration
+       run.
+     - the CPU note's per-bench table from the clean-clone run. CI_X4
+   * - X5
+     - The slow unit's reference and sense devices shared no finger width.
+     - low
+     - 2 and 7 fingers of 0.42 um, with the slow unit's loads widened to bring
+       its thresholds back (slow-unit load note).
+     - ``make comparator_slow``; ``voff_above_von_slow`` at every corner. CI_X5
+   * - X6
+     - The binding fast rows never see the modulator.
+     - medium
+     - The fast and slow benches carry the modulator once it is built.
+     - Not built yet (load modulator). Open.
+   * - X7
+     - Two budget figures were wrong (references and inputs, wiring per net).
+     - low
+     - References and inputs at 8.5 uA; the wiring restated per net.
+     - ``control_current_fast`` at tt; the per-net wiring table of the
+       control-current note. CI_X7

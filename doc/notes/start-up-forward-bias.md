@@ -185,3 +185,43 @@ Not run: the start-up benches at tt and ss_hot, startup_slow at ff_hot, and
 every bench on the drawn core, because the layout does not yet
 contain the new devices.
 
+
+### Attempts on the merged schematic
+
+These runs take the control-current cuts and the holds above together, in a
+copy of the tree with the same schematic junction list. Each is `signoff sim
+signoff/abarect.toml startup_fast startup_slow --corner ss_cold --samples 0
+--schematic`, with `fast`, `comparator` and `comparator_slow` at tt beside it.
+
+| Attempt | Change | Fast | Slow | Worst three, fast / slow |
+|---|---|---|---|---|
+| 4 | native diodes from DON and DOFF to VDDC (XMCN, XMCF, 0.42/4), XMB3 16 um, NMOS keepers on D1, G3, A1 and G1 gated by the complement of the lower device | 0.371 V | 0.301 V | not valid: see below |
+| 5 | attempt 4 with a START hold on G2 (XMHL) | not run | not run | the comparator deck gave Voff -2.5 mV and 128 uA of control current |
+| 6 | attempt 5 without the keepers | 0.490 V | 0.584 V | G3 (0.49 V at 6.7 us), D1 / A1 of both sides (0.58 V at 17.5 us and 31.0 us), D1 |
+| 7 | PMOS keepers from VDDC on the same nodes, gated like the lower device | not kept | not kept | 305 uA of control current |
+| 8 | NMOS keepers to ground gated by the complement of the upper device (built) | 0.448 V | 0.363 V | D1 (0.45 V at 1.28 us), G3, D1 of the N side / D1 (0.36 V at 4.38 us), G of the N side (0.35 V at 4.89 us), G3 |
+
+- The keepers of attempts 4 and 5 tie the stack node to ground while the lower
+  device is off, which turns the stack into the upper device alone. The arm
+  latch then armed on CL only, so those runs measured a different circuit.
+- The PMOS keepers of attempt 7 hold the node at VDDC while the lower device
+  is off. The NMOS is symmetric, so the upper device then conducts from VDDC
+  into a low output, and the static current rose to 305 uA.
+- Attempt 8 grounds each node only while its upper device is off, where the
+  stack cannot conduct anyway. It removes A1 from the list. The stack nodes
+  were pulled below ground by the channel charge of the lower device as that
+  one turns off, with the upper device already off.
+
+With attempt 8 the fast bench at tt gives 91.05 uA of control current, against
+90.33 uA for the control-current cuts alone. The holds, clamps and keepers
+together therefore cost 0.72 uA at tt, over the 0.5 uA that the plan allows a
+start-up fix. Most of it is likely the junctions that they add to toggling
+nets (XMHG's 6 um source on the switch gate, the keepers' gates on B, AB and
+the gate). Von and Voff stay within 0.5 mV of the cuts alone in both modes
+(fast -17.9 and 69.0 mV, slow -35.9 and 66.2 mV at tt). The comparator decks
+were run at tt only.
+
+What stays, at ss_cold on the schematic: D1 and G3 at 0.45 V while VDDC is
+near 1 V in fast mode, where the keepers' gates are still weak, and the same
+nodes and G at 0.35 to 0.36 V in slow mode. `forward_bias_fast` and
+`forward_bias_slow` stay in `signoff/pending` with these best figures.
