@@ -658,32 +658,34 @@ proc comparator {} {
     # SIZES: w (total), l, drawn fingers
     new_cell comparator {
         XMPR {0.84 0.5 2}  XMPA {2.94 0.5 7}  XMPB {2.94 0.5 7}  XMDUM {0.42 0.5 1}  XMCA {5 5 1}
-        XMRR {0.42 18 1}  XMLA {1 20 1}  XMLB {1.1 11 1}
+        XMRR {0.42 18 1}  XMLA {1.1 20 1}  XMLB {1.7 11 1}
         XMI1N {4 0.5 2}  XMI1P {0.6 0.5 1}  XMI2N {2 0.5 1}  XMI2P {4 0.5 2}  XMI5N {1 0.5 1}  XMI5P {2 0.5 1}
-        XMI3N {6 0.5 2}  XMI3P {3 0.5 1}  XMI4N {1 0.5 1}  XMI4P {2 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
+        XMI3N {4 0.5 2}  XMI3P {2 0.5 1}  XMI4N {1 0.5 1}  XMI4P {1 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
         XMA1N {1 0.5 1}  XMA2N {1 0.5 1}  XMA3N {1 0.5 1}  XMA4N {1 0.5 1}  XMA5N {1 0.5 1}
         XMA6N {0.42 0.5 1}  XMA7N {0.42 0.5 1}
-        XMA1P {2 0.5 1}  XMA2P {2 0.5 1}  XMA3P {2 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
+        XMA1P {1 0.5 1}  XMA2P {1 0.5 1}  XMA3P {1 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
         XMG1N {2 0.5 1}  XMG2N {2 0.5 1}  XMG3N {1 0.5 1}  XMG4N {1 0.5 1}  XMG5N {1 0.5 1}
-        XMG6N {3 0.5 1}  XMG7N {3 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
+        XMG6N {2 0.5 1}  XMG7N {2 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
         XMG1P {2 0.5 1}  XMG2P {2 0.5 1}  XMG3P {2 0.5 1}
-        XMG4P {3 0.5 1}  XMG5P {3 0.5 1}  XMG6P {3 0.5 1}  XMG7P {3 0.5 1}
-        XMD1N {12 0.5 2}  XMD2N {12 0.5 2}  XMD3N {6 0.5 1}  XMD5N {0.42 0.5 1}
-        XMD1P {12 0.5 2}  XMD2P {12 0.5 2}  XMD3P {12 0.5 2}
-        XMD4N {20 0.5 4}
-        XMD4P {40 0.5 8}
+        XMG4P {2 0.5 1}  XMG5P {2 0.5 1}  XMG6P {2 0.5 1}  XMG7P {2 0.5 1}
+        XMD1N {6 0.5 2}  XMD2N {6 0.5 2}  XMD3N {3 0.5 1}  XMD5N {0.42 0.5 1}
+        XMD1P {6 0.5 2}  XMD2P {6 0.5 2}  XMD3P {6 0.5 2}
+        XMD4N {16 0.5 4}  XMD4P {20 0.5 4}
         LEG_XMPR {1.25 0.5 1}  LEG_XMPA {10 0.5 8}  LEG_XMPB {20 0.5 16}  LEG_XMDUM {1.25 0.5 1}
         LEG_XMSW {0.42 0.5 1}  LEG_XMCA {40 5 4}
         LEG_XMRR {0.42 12 1}  LEG_XMLA {0.84 12 1}
         LEG_XMLB {1.68 5.5 1}
+        XMHA {0.42 1 1}  XMHB {0.42 1 1}  XMHG {6 0.5 2}  XMHD {0.42 0.5 1}  XMHL {0.42 0.5 1}
+        XMCN {0.42 4 1}  XMCF {0.42 4 1}
+        XMKA1 {0.42 0.5 1}  XMKG1 {0.42 0.5 1}  XMKG3 {0.42 0.5 1}  XMKD1 {0.42 0.5 1}
     }
 
     # Metal4 links, by x
     set ::links {
         GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 AC 17.0 AB 18.5 CL 20.5 BB 22.0
-        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 FAST 37.5 WELL 45.5
+        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5 GATE 15.0
     }
-    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5}
+    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
     set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
 
     # BIAS
@@ -727,10 +729,12 @@ proc comparator {} {
             {XMI4N GND BB B}}}
         {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}}}
         {group p WELL {{XMI3P BB DOFF VDDC}}}
+        {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
+        {group nn GND {{XMCN DON DON VDDC} {XMCF VDDC DOFF DOFF}}}
     }]
-    set nets {WELL DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM}
-    set y [row 5 11.6 [span $below $nets] {
-        {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
+    set nets {WELL START DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM A1 GATE}
+    set y [row 5 10.12 [span $below $nets] {
+        {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMKA1 A1 GATE GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
             {XMA4N GND AC ARM} {XMA7N A3 AC GND} {XMA6N GND ARM A2}}}
         {group p VDDC {{XMA1P VDDC ARM A2} {XMA2P A2 CL ARMB} {XMA3P ARMB B A2} {XMA5P ARM ARMB A3}
             {XMA4P A3 AC VDDC}}}
@@ -739,18 +743,18 @@ proc comparator {} {
 
     # GATE LATCH, DRIVER AND OUTPUT STAGE
     # The driver faces down into the gate latch's channel
-    set below [row 7 12 [expr {$y + 2.0}] {
-        {group n GND {{XMG1N GX A G1} {XMG2N G1 ARMB GND} {XMG5N GND GX G} {XMG6N G BB G3}
-            {XMG7N G3 ARM GND} {XMG3N GND G GX} {XMG4N G AB GND} {XMG8N GND G G2}
-            {XMG9N G4 AB GND} {XMG10N GND GX G5}}}
+    set below [row 7 7.56 [expr {$y + 2.0}] {
+        {group n GND {{XMHL G2 START GND} {XMKG3 GND B G3} {XMKG1 G1 AB GND} {XMG1N GX A G1} {XMG2N G1 ARMB GND}
+            {XMG5N GND GX G} {XMG6N G BB G3} {XMG7N G3 ARM GND} {XMG3N GND G GX} {XMG4N G AB GND}
+            {XMG8N GND G G2} {XMG9N G4 AB GND} {XMG10N GND GX G5}}}
         {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
         {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
     }]
-    set nets {G2 G4 G5 A AB ARMB G BB VDDC GND GX ARM WELL CL D1 D2 DRV GATE}
-    row 7 8.4 [span $below $nets] {
+    set nets {G1 G3 G2 G4 G5 A AB ARMB G BB VDDC GND B START GX ARM WELL CL D1 D2 DRV GATE}
+    row 7 3.17 [span $below $nets] {
         {group p VDDC {{XMCLP CL GATE VDDC}}}
-        {group n GND {{XMD5N D2 GX GND} {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND}
-            {XMD4N GND DRV GATE} {XMCLN GND GATE CL}}}
+        {group n GND {{XMHG GATE START VDDC} {XMKD1 D1 B GND} {XMHD GND START D2} {XMD5N D2 GX GND}
+            {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND} {XMD4N GND DRV GATE} {XMCLN GND GATE CL}}}
         {group p WELL {{XMD1P D2 GX VDDC} {XMD2P D2 ARM DRV} {XMD3P D2 BB DRV} {XMD4P VDDC DRV GATE}}}
     } down
     channel 7 $below $nets
@@ -766,7 +770,7 @@ proc bulk_switches {y} {
     new_cell bulk {
         XMB1 {20 0.5 2}
         XMB2 {20 0.5 2}
-        XMB3 {4 0.9 1}
+        XMB3 {16 0.9 2}
     }
     set ::links [list GND $::axis_x VOUT [expr {$::axis_x + 2.0}] WELLP 55.0 WELLN [flip 55.0]]
     set ::reach [list {1 RFP} 51.0 {1 RFN} [flip 51.0]]
@@ -794,16 +798,29 @@ proc slow_input {y} {
         XMS2P {0.84 0.5 1}
         XMS3N {0.42 0.5 1}
         XMS3P {0.84 0.5 1}
+        XMUP  {0.42 2 1}
+        XMUN  {0.42 2 1}
+        XMUS  {0.42 0.5 1}
+        XMUD  {0.42 20 1}
     }
-    set ::links [list VDDC 57.0 FAST 58.0 GND $::axis_x]
-    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5}
-    set ::reach [list {1 SLOW} $::bulk_x]
+    set ::links [list VDDC 57.0 FAST 58.0 GND $::axis_x START 59.0]
+    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
+    set ::reach [list {1 SLOW} $::bulk_x {8 RFP} 51.0 {8 RFN} [flip 51.0]]
     set top [row 1 [expr {$::bulk_x + 1.0}] $y {
         {chain n GND XMPD {XMPD2 {GND VDDC PD1} XMPD {PD1 VDDC SLOW}}}
         {group n GND {{XMS1N FAST0 SLOW GND} {XMS2N GND FAST0 SLOWB} {XMS3N FAST SLOWB GND}}}
         {group p VDDC {{XMS1P FAST0 SLOW VDDC} {XMS2P VDDC FAST0 SLOWB} {XMS3P FAST SLOWB VDDC}}}
     }]
     set top [channel 1 $top {GND VDDC SLOW FAST0 SLOWB FAST}]
+
+    # START-UP SIGNAL
+    # XMUS has its own well on CHARGE
+    set top [row 8 [expr {$::bulk_x + 1.0}] [expr {$top + 2.0}] {
+        {group nn GND {{XMUP RFP RFP CHARGE} {XMUN CHARGE RFN RFN}}}
+        {group p CHARGE {{XMUS START VDDC CHARGE}}}
+        {chain n GND XMUD {XMUD {GND VDDC START}}}
+    }]
+    set top [channel 8 $top {GND VDDC CHARGE START RFP RFN}]
     draw_links
     return $top
 }
@@ -817,7 +834,7 @@ set comparator_width 46.5
 set pass_x 48.0
 set axis_x [expr {$pass_x + $axis}]
 set bulk_x 54.5
-set bulk_width 11.33
+set bulk_width 12.52
 
 proc flip {x} {
     return [expr {2.0 * $::axis_x - $x}]
@@ -835,8 +852,10 @@ set bulk_well_y(1) $::track_y(1,WELLP)
 set bulk_well_y(-1) $::track_y(1,WELLN)
 set bulk_rf_y(1) $::track_y(1,RFP)
 set bulk_rf_y(-1) $::track_y(1,RFN)
-slow_input [expr {$pass_y - 40.0}]
+slow_input [expr {$pass_y - 45.0}]
 set slow_y $::track_y(1,SLOW)
+set start_rf_y(1) $::track_y(8,RFP)
+set start_rf_y(-1) $::track_y(8,RFN)
 
 start rect_core_cells
 place comparator 0 0
@@ -850,11 +869,12 @@ place slow_input 0 0
 rect m3 0.2 -1.8 [flip 0.2] -1.2
 rect m3 1.2 -2.8 [flip 1.2] -2.2
 rect m3 1.2 -3.8 [flip 1.2] -3.2
-foreach {x y} {0.4 -1.5 37.5 -2.5 1.4 -3.5} {
+rect m3 33.7 -4.8 [flip 33.7] -4.2
+foreach {x y} {0.4 -1.5 37.5 -2.5 1.4 -3.5 34.0 -4.5} {
     centred via3 $x $y 0.32 0.32
     centred via3 [flip $x] $y 0.32 0.32
 }
-foreach {x y} [list $axis_x -1.5 58.0 -2.5 57.0 -3.5] {
+foreach {x y} [list $axis_x -1.5 58.0 -2.5 57.0 -3.5 59.0 -4.5] {
     centred via3 $x $y 0.32 0.32
 }
 
@@ -880,7 +900,7 @@ foreach side {1 -1} {
     set bus_in [at [expr {$pass_x + 0.0}]]
     set bus_out [at [expr {$pass_x + $bus_width}]]
     rect m3 [at $comparator_width] [expr {$rf_y - 0.2}] $bus_out [expr {$rf_y + 0.2}]
-    rect m3 $bus_in [expr {min($rf_y, $bulk_rf_y($side)) - 0.2}] $bus_out $pass_y
+    rect m3 $bus_in [expr {min($rf_y, $start_rf_y($side)) - 0.2}] $bus_out $pass_y
 
     centred via3 [at $comparator_width] $gate_y 0.32 0.32
     rect m4 [expr {min([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y - 0.2}] \
