@@ -683,7 +683,7 @@ proc comparator {} {
     # Metal4 links, by x
     set ::links {
         GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 AC 17.0 AB 18.5 CL 20.5 BB 22.0
-        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5 GATE 15.0
+        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5 GATE 16.5
     }
     set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
     set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
@@ -720,7 +720,13 @@ proc comparator {} {
             {LEG_XMPR LEG_NA LEG_NA VDDC} {LEG_XMPB DOFF LEG_NA RF} {LEG_XMDUM WELL WELL WELL}
             {LEG_XMSW LEG_NA FAST VDDC}}}
     }]
-    set y [channel 4 $y {WELL VDDC FAST NA LEG_NA RF DON DOFF}]
+    # Start-up holds and sense clamps face down into the sense channel, right of the squaring row
+    set nets {WELL FAST NA LEG_NA RF DOFF DON VDDC START GND}
+    row 4 27.7 [span $y $nets] {
+        {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
+        {group nn GND {{XMCN DON DON VDDC} {XMCF VDDC DOFF DOFF}}}
+    } down
+    set y [channel 4 $y $nets]
 
     # SQUARING AND CLOSURE SENSE, ARM LATCH
     # The arm latch faces down into the squaring row's channel
@@ -729,10 +735,8 @@ proc comparator {} {
             {XMI4N GND BB B}}}
         {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}}}
         {group p WELL {{XMI3P BB DOFF VDDC}}}
-        {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
-        {group nn GND {{XMCN DON DON VDDC} {XMCF VDDC DOFF DOFF}}}
     }]
-    set nets {WELL START DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM A1 GATE}
+    set nets {WELL DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM A1 GATE}
     set y [row 5 10.12 [span $below $nets] {
         {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMKA1 A1 GATE GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
             {XMA4N GND AC ARM} {XMA7N A3 AC GND} {XMA6N GND ARM A2}}}
@@ -750,7 +754,7 @@ proc comparator {} {
         {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
         {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
     }]
-    set nets {G1 G3 G2 G4 G5 A AB ARMB G BB VDDC GND B START GX ARM WELL CL D1 D2 DRV GATE}
+    set nets {G1 G3 G2 G4 G5 A AB ARMB G BB VDDC GND START B GX ARM WELL CL D1 D2 DRV GATE}
     row 7 3.17 [span $below $nets] {
         {group p VDDC {{XMCLP CL GATE VDDC}}}
         {group n GND {{XMHG GATE START VDDC} {XMKD1 D1 B GND} {XMHD GND START D2} {XMD5N D2 GX GND}
@@ -816,9 +820,10 @@ proc slow_input {y} {
     # START-UP SIGNAL
     # XMUS has its own well on CHARGE
     set top [row 8 [expr {$::bulk_x + 1.0}] [expr {$top + 2.0}] {
-        {group nn GND {{XMUP RFP RFP CHARGE} {XMUN CHARGE RFN RFN}}}
+        {group nn GND {{XMUP RFP RFP CHARGE}}}
         {group p CHARGE {{XMUS START VDDC CHARGE}}}
         {chain n GND XMUD {XMUD {GND VDDC START}}}
+        {group nn GND {{XMUN CHARGE RFN RFN}}}
     }]
     set top [channel 8 $top {GND VDDC CHARGE START RFP RFN}]
     draw_links
@@ -900,7 +905,8 @@ foreach side {1 -1} {
     set bus_in [at [expr {$pass_x + 0.0}]]
     set bus_out [at [expr {$pass_x + $bus_width}]]
     rect m3 [at $comparator_width] [expr {$rf_y - 0.2}] $bus_out [expr {$rf_y + 0.2}]
-    rect m3 $bus_in [expr {min($rf_y, $start_rf_y($side)) - 0.2}] $bus_out $pass_y
+    rect m3 $bus_in [expr {min($rf_y, $bulk_rf_y($side)) - 0.2}] $bus_out $pass_y
+    rect m3 [at 50.8] [expr {$start_rf_y($side) - 0.2}] [at 51.2] $bulk_rf_y($side)
 
     centred via3 [at $comparator_width] $gate_y 0.32 0.32
     rect m4 [expr {min([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y - 0.2}] \
