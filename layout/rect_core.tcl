@@ -651,8 +651,9 @@ stack_m1_m4 [mirror $wellp_x] $wellp_y vertical
 # rows in the order of the signal path, so the switch gate is driven from the
 # top right corner, level with the switch's gate bar. The slow unit and the
 # leg each have their sense and reference devices in one ring of equal
-# fingers, with a dummy at each end. The space left of the arm latch and left
-# of the driver is kept for start-up devices.
+# fingers, with a dummy at each end. The start-up holds and stack keepers
+# stand at the left ends of the latch and driver rows, and the sense clamps
+# right of the squaring row.
 
 proc comparator {} {
     # SIZES: w (total), l, drawn fingers
@@ -682,8 +683,8 @@ proc comparator {} {
 
     # Metal4 links, by x
     set ::links {
-        GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 AC 17.0 AB 18.5 CL 20.5 BB 22.0
-        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5 GATE 16.5
+        GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 GATE 16.5 AC 17.0 AB 18.5 CL 20.5 BB 22.0
+        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5
     }
     set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
     set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
@@ -720,8 +721,8 @@ proc comparator {} {
             {LEG_XMPR LEG_NA LEG_NA VDDC} {LEG_XMPB DOFF LEG_NA RF} {LEG_XMDUM WELL WELL WELL}
             {LEG_XMSW LEG_NA FAST VDDC}}}
     }]
-    # Start-up holds and sense clamps face down into the sense channel, right of the squaring row
-    set nets {WELL FAST NA LEG_NA RF DOFF DON VDDC START GND}
+    # Holds and clamps, facing the sense channel
+    set nets {WELL FAST NA LEG_NA RF START DOFF DON VDDC GND}
     row 4 27.7 [span $y $nets] {
         {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
         {group nn GND {{XMCN DON DON VDDC} {XMCF VDDC DOFF DOFF}}}
@@ -791,7 +792,7 @@ proc bulk_switches {y} {
     return $top
 }
 
-# SLOW INPUT
+# SLOW INPUT AND START-UP SIGNAL
 
 proc slow_input {y} {
     new_cell slow_input {
@@ -818,7 +819,7 @@ proc slow_input {y} {
     set top [channel 1 $top {GND VDDC SLOW FAST0 SLOWB FAST}]
 
     # START-UP SIGNAL
-    # XMUS has its own well on CHARGE
+    # XMUS sits in its own well on CHARGE, apart from every other well
     set top [row 8 [expr {$::bulk_x + 1.0}] [expr {$top + 2.0}] {
         {group nn GND {{XMUP RFP RFP CHARGE}}}
         {group p CHARGE {{XMUS START VDDC CHARGE}}}
@@ -832,8 +833,8 @@ proc slow_input {y} {
 
 # CORE
 # The pass stage stands between the two comparators, its MP gate bars level
-# with the comparators' gate tracks. The supplies and the fast-mode select run
-# in metal3 along the bottom edge.
+# with the comparators' gate tracks. The supplies, the fast-mode select and
+# START run in metal3 along the bottom edge.
 
 set comparator_width 46.5
 set pass_x 48.0
@@ -906,7 +907,7 @@ foreach side {1 -1} {
     set bus_out [at [expr {$pass_x + $bus_width}]]
     rect m3 [at $comparator_width] [expr {$rf_y - 0.2}] $bus_out [expr {$rf_y + 0.2}]
     rect m3 $bus_in [expr {min($rf_y, $bulk_rf_y($side)) - 0.2}] $bus_out $pass_y
-    rect m3 [at 50.8] [expr {$start_rf_y($side) - 0.2}] [at 51.2] $bulk_rf_y($side)
+    rect m3 [at 50.8] [expr {$start_rf_y($side) - 0.2}] [at 51.2] $bulk_rf_y($side) ;# to the start-up diode
 
     centred via3 [at $comparator_width] $gate_y 0.32 0.32
     rect m4 [expr {min([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y - 0.2}] \
