@@ -63,14 +63,22 @@ The speed bank adds one fast leg to each comparator in fast mode. A leg holds a
 reference at a quarter of the sense density and sense devices of 10 and 20 um,
 so the sense current, which comes from the terminal and not from VDDC, is about
 thirteen times the slow unit's. The thresholds stay the same in both modes and
-only the delay scales. Junction nodes of the logic's PMOS stacks are held by
-small NMOS while their stack is off.
+only the delay scales. The inner nodes of the logic's PMOS stacks are held by
+small NMOS while their stack is off, and those of its NMOS stacks are held at
+ground while their upper device is off, so that the lower device's channel
+charge cannot pull them below ground.
+
+The slow unit's reference and sense PMOS are 2 and 7 fingers of 0.42 um, so
+that they share one finger width. The output stage is 16 um (NMOS) and 20 um
+(PMOS) and the driver 6 um, cut from 20, 40 and 12 um into the turn-off margin
+to save control current (control-current note).
 
 At start-up VDDC is too low to run the comparators. A start-up signal START,
 charged from the terminal peaks in the speed bank, holds the sense outputs and
-the driver node D2 at ground and the switch gates at VDDC, so each switch
+the nodes D2 and G2 at ground and the switch gates at VDDC, so each switch
 conducts as a diode. START is released near 1.4 V of VDDC at ss_cold and draws
-no current in steady state (start-up note).
+no current in steady state. A long native diode from each sense output to VDDC
+then lets the sense outputs fall with VDDC (start-up note).
 
 ## Results
 

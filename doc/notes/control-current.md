@@ -84,46 +84,50 @@ note.
 
 ## Hand-placed core
 
-The hand-placed core (layout/rect_core.tcl, 156.4 um by 120.1 um) still
-misses both wiring budgets. `signoff extract signoff/rect_core.toml` gives,
-summed over the extracted capacitors that touch each net:
+The hand-placed core (layout/rect_core.tcl, 156.4 um by 127.4 um with the
+start-up devices) misses both wiring budgets. `signoff extract
+signoff/rect_core.toml` gives, summed over the extracted capacitors that touch
+each net, for the drawing of the earlier cells (commit 02b0365) and for the
+drawing of the present ones (holds, clamps, keepers and the cuts above):
 
-| Net | Wiring a side |
-|---|---|
-| DOFF | 38.8 fF |
-| DON | 32.1 fF |
-| BB | 28.0 fF |
-| DRV | 24.5 fF |
-| GX | 23.9 fF |
-| ARM | 23.8 fF |
-| AB | 21.9 fF |
-| ARMB | 20.6 fF |
-| A | 20.5 fF |
-| G | 16.1 fF |
-| D2 | 14.6 fF |
-| CL | 14.5 fF |
-| AC | 14.2 fF |
-| B | 11.7 fF |
-| D1, G1 to G5, A1 to A3 | 38.0 fF |
-| all toggling nets | 343 fF (budget 120 fF) |
-| GATEP, GATEN | 62.3 fF each (budget 50 fF) |
+| Net | Wiring a side, earlier cells | Present cells |
+|---|---|---|
+| DOFF | 38.8 fF | 44.2 fF |
+| DON | 32.1 fF | 38.2 fF |
+| BB | 28.0 fF | 27.7 fF |
+| DRV | 24.5 fF | 18.2 fF |
+| GX | 23.9 fF | 25.1 fF |
+| ARM | 23.8 fF | 25.2 fF |
+| AB | 21.9 fF | 26.5 fF |
+| ARMB | 20.6 fF | 23.4 fF |
+| A | 20.5 fF | 22.8 fF |
+| G | 16.1 fF | 17.3 fF |
+| D2 | 14.6 fF | 11.8 fF |
+| CL | 14.5 fF | 16.8 fF |
+| AC | 14.2 fF | 15.0 fF |
+| B | 11.7 fF | 19.1 fF |
+| D1, G1 to G5, A1 to A3 | 38.0 fF | 46.1 fF |
+| all toggling nets | 343 fF | 381 fF (budget 120 fF) |
+| GATEP, GATEN | 62.3 fF each | 65.9 fF each (budget 50 fF) |
 
 Cause: every terminal of a comparator device still rises on metal2 to a
 metal3 track in the channel next to its row, and a net that meets two
 channels adds a metal4 link. The cost goes with the number of terminals more
-than with track length. Reordering the load chains cut about 40 um of DON
-and DOFF track and saved only 1 fF, and a track pitch of 1.0 um in place of
-0.7 um raised the sum by 10 fF because the rows moved apart. Of each switch
-gate, the 37 fF that couples to RFP and VOUT lies in the pass stage, where
-MP's gate bars run beside its terminal columns, so the comparator side holds
-about 25 fF.
+than with track length, so the new devices' terminals on DON, DOFF, B and AB
+added 38 fF a side. Reordering the load chains cut about 40 um of DON and DOFF
+track and saved only 1 fF, and a track pitch of 1.0 um in place of 0.7 um
+raised the sum by 10 fF because the rows moved apart. Of each switch gate, the
+37 fF that couples to RFP and VOUT lies in the pass stage, where MP's gate bars
+run beside its terminal columns, so the comparator side holds about 25 fF.
 
-The core's own bench (`signoff run signoff/rect_core.toml` of commit
-02b0365, core_fast at tt, VDDC tied to VOUT) draws 136.4 uA of control
-current on this drawing, and the fast bench of the whole rectifier was not
-rerun on it.
+| Attempt on the drawn core | Control current at tt |
+|---|---|
+| hand-placed drawing of the earlier cells (core_fast of `signoff run signoff/rect_core.toml`, commit 02b0365) | 136.4 uA |
+| hand-placed drawing of the present cells (`signoff sim signoff/abarect.toml fast --corner tt --samples 0`) | 123.8 uA |
 
-The next step is a drawing in which neighbouring devices share diffusion and
-are joined on metal1 and poly, with the supplies taken from the guard rings
-instead of from tracks, and a smaller driver and output stage. The row stays
-in `signoff/pending`.
+The cuts brought the drawn core from 139.5 uA to 123.8 uA, but the wiring of
+381 fF a side and 66 fF on each gate costs about 40 uA at 3.3 V, against the 15 uA that
+the budget allows. Meeting the row needs a drawing in which neighbouring
+devices share diffusion and are joined on metal1 and poly, with the supplies
+taken from the guard rings instead of from tracks. The row stays in
+`signoff/pending` with its best figure.
