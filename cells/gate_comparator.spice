@@ -51,10 +51,10 @@ XMI5N AC A GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6
 XMI5P AC A VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * BB drives the driver's turn-off stack directly. Its pull-up sits in the switch
 * well, because the driver couples BB above VDDC at start-up.
-XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMI3P BB DOFF VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMI3N BB DOFF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMI3P BB DOFF VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMI4N B BB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMI4P B BB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMI4P B BB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * CLOSURE SENSE
 * CL rises once the switch gate is really down, past VDDC/2. Arming from the
@@ -72,9 +72,9 @@ XMCLP CL GATE VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XMA1N ARMB CL A1 GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA2N A1 B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMA3N ARMB ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMA1P A2 ARM VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMA2P ARMB CL A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMA3P ARMB B A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMA1P A2 ARM VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA2P ARMB CL A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMA3P ARMB B A2 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMA6N A2 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * ARM = not(AC or ARMB)
 XMA4N ARM AC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -99,29 +99,29 @@ XMG8N G2 G GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * G = not(AB, or GX, or ARM and BB)
 XMG4N G AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMG5N G GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMG6N G BB G3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG7N G3 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG4P G4 AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG5P G5 GX G4 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG6P G BB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMG7P G ARM G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMG6N G BB G3 GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMG7N G3 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMG4P G4 AB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG5P G5 GX G4 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG6P G BB G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMG7P G ARM G5 VDDC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
 XMG9N G4 AB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMG10N G5 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * DRIVER
 * DRV = not(GX, or ARM and BB). An armed turn-off reaches the switch gate in
 * two stages from BB, ahead of the latch, which follows in parallel.
-XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMD1N DRV BB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD2N D1 ARM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD3N DRV GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * The switch gate couples DRV above VDDC through the output stage, so the
 * pull-ups sit in the switch well
-XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD1P D2 GX VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD2P DRV ARM D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
+XMD3P DRV BB D2 WELL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=2.6 as=3.5 pd=14.6 ps=19.2
 XMD5N D2 GX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
-XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMD4N GATE DRV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMD4P GATE DRV VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 
 * START-UP HOLDS
 * While START is high, the sense outputs are held at ground and the switch gate
@@ -135,13 +135,6 @@ XMHG VDDC START GATE GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 
 * well pulls their drain junctions below ground
 XMHD D2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMHL G2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-
-* SENSE CLAMPS
-* A native diode from each sense output to VDDC lets DON and DOFF fall with
-* VDDC once the terminal drops, so they never stand above the well. Its long
-* channel keeps the leak at zero bias near 7 nA at tt, under a mV of Von.
-XMCN DON DON VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCF DOFF DOFF VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * STACK KEEPERS
 * The inner node of each NMOS stack is held at ground while the upper device is

@@ -48,8 +48,9 @@ XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 XMLA1 DON FAST LA GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLA2 LA FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * The turn-off sense runs at twice the turn-on current, because its delay sets the
-* reverse charge. Its load puts Voff near 85 mV.
+* reverse charge. Its load puts Voff near 95 mV, so turn-off trips early enough
+* at ss and 85 C to make up for the drawn sense nodes' wiring.
 XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=5.5 ad=0.49 as=0.49 pd=3.9 ps=3.9
+XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4.5 ad=0.49 as=0.49 pd=3.9 ps=3.9
 
 .ends speed_leg

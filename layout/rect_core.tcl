@@ -661,23 +661,22 @@ proc comparator {} {
         XMPR {0.84 0.5 2}  XMPA {2.94 0.5 7}  XMPB {2.94 0.5 7}  XMDUM {0.42 0.5 1}  XMCA {5 5 1}
         XMRR {0.42 18 1}  XMLA {1.1 20 1}  XMLB {1.7 11 1}
         XMI1N {4 0.5 2}  XMI1P {0.6 0.5 1}  XMI2N {2 0.5 1}  XMI2P {4 0.5 2}  XMI5N {1 0.5 1}  XMI5P {2 0.5 1}
-        XMI3N {4 0.5 2}  XMI3P {2 0.5 1}  XMI4N {1 0.5 1}  XMI4P {1 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
+        XMI3N {6 0.5 2}  XMI3P {3 0.5 1}  XMI4N {1 0.5 1}  XMI4P {2 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
         XMA1N {1 0.5 1}  XMA2N {1 0.5 1}  XMA3N {1 0.5 1}  XMA4N {1 0.5 1}  XMA5N {1 0.5 1}
         XMA6N {0.42 0.5 1}  XMA7N {0.42 0.5 1}
-        XMA1P {1 0.5 1}  XMA2P {1 0.5 1}  XMA3P {1 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
+        XMA1P {2 0.5 1}  XMA2P {2 0.5 1}  XMA3P {2 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
         XMG1N {2 0.5 1}  XMG2N {2 0.5 1}  XMG3N {1 0.5 1}  XMG4N {1 0.5 1}  XMG5N {1 0.5 1}
-        XMG6N {2 0.5 1}  XMG7N {2 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
+        XMG6N {3 0.5 1}  XMG7N {3 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
         XMG1P {2 0.5 1}  XMG2P {2 0.5 1}  XMG3P {2 0.5 1}
-        XMG4P {2 0.5 1}  XMG5P {2 0.5 1}  XMG6P {2 0.5 1}  XMG7P {2 0.5 1}
-        XMD1N {6 0.5 2}  XMD2N {6 0.5 2}  XMD3N {3 0.5 1}  XMD5N {0.42 0.5 1}
-        XMD1P {6 0.5 2}  XMD2P {6 0.5 2}  XMD3P {6 0.5 2}
-        XMD4N {16 0.5 4}  XMD4P {20 0.5 4}
+        XMG4P {3 0.5 1}  XMG5P {3 0.5 1}  XMG6P {3 0.5 1}  XMG7P {3 0.5 1}
+        XMD1N {12 0.5 2}  XMD2N {12 0.5 2}  XMD3N {6 0.5 1}  XMD5N {0.42 0.5 1}
+        XMD1P {12 0.5 2}  XMD2P {12 0.5 2}  XMD3P {12 0.5 2}
+        XMD4N {20 0.5 4}  XMD4P {40 0.5 8}
         LEG_XMPR {1.25 0.5 1}  LEG_XMPA {10 0.5 8}  LEG_XMPB {20 0.5 16}  LEG_XMDUM {1.25 0.5 1}
         LEG_XMSW {0.42 0.5 1}  LEG_XMCA {40 5 4}
         LEG_XMRR {0.42 12 1}  LEG_XMLA {0.84 12 1}
-        LEG_XMLB {1.68 5.5 1}
+        LEG_XMLB {1.68 4.5 1}
         XMHA {0.42 1 1}  XMHB {0.42 1 1}  XMHG {6 0.5 2}  XMHD {0.42 0.5 1}  XMHL {0.42 0.5 1}
-        XMCN {0.42 4 1}  XMCF {0.42 4 1}
         XMKA1 {0.42 0.5 1}  XMKG1 {0.42 0.5 1}  XMKG3 {0.42 0.5 1}  XMKD1 {0.42 0.5 1}
     }
 
@@ -721,11 +720,10 @@ proc comparator {} {
             {LEG_XMPR LEG_NA LEG_NA VDDC} {LEG_XMPB DOFF LEG_NA RF} {LEG_XMDUM WELL WELL WELL}
             {LEG_XMSW LEG_NA FAST VDDC}}}
     }]
-    # Holds and clamps, facing the sense channel
+    # Holds, facing the sense channel
     set nets {WELL FAST NA LEG_NA RF START DOFF DON VDDC GND}
     row 4 27.7 [span $y $nets] {
         {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
-        {group nn GND {{XMCN DON DON VDDC} {XMCF VDDC DOFF DOFF}}}
     } down
     set y [channel 4 $y $nets]
 
