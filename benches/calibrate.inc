@@ -25,7 +25,7 @@
 * The loop ends on a later pass (never on the first, which starts from a
 * guessed VOUT) that is within 0.4%, so the vectors in memory are that pass's
 * settled run of tsteady, and the deck writes its steady record from them.
-* After eight passes the last one stands, and the post script's own level and
+* After four passes the last one stands, and the post script's own level and
 * settling checks judge it.
 * Keep every pass at period/100 or finer, because gear on a coarser step damps
 * and detunes the tank, and the run would then miss the 1% level check.
@@ -48,7 +48,7 @@ let tend = tcal
 let amplast = 0
 let vpklast = 0
 let slope = 1
-while pass < 8
+while pass < 4
   let pass = pass + 1
   if charged
     tran $&calstep $&tend 0 $&tmax uic

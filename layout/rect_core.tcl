@@ -1,25 +1,35 @@
 # CURRENT DENSITY
-# The switch paths are sized for 16 mA peak within the average-current limits
-# of the SKY130 high-density standard cell library's technology LEF (nominal
-# corner), layer sections met1, met2 and met3, DCCURRENTDENSITY AVERAGE at
-# Tj = 90 C: 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3.
+# The switch paths carry 30 mA peak within the average-current limits of the
+# SKY130 high-density standard cell library's technology LEF (nominal corner),
+# layer sections met1, met2 and met3, DCCURRENTDENSITY AVERAGE at Tj = 90 C:
+# 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3. The average switch current
+# is about 1 mA, so holding the peak to these limits leaves a wide margin.
 #  - RFP, RFN, VOUT and GND buses: met3, 6 um wide, 40 mA.
 #  - Straps: met2 and met3 stacked, 2.783 um wide, three per net and device,
 #    26 mA each, with via2 between every pair of fingers.
 #  - Finger columns: met1 widened to 0.4 um. A strap feeds them every 3.3 um,
-#    so a column carries at most 1.1 mA in MN and 0.55 mA in MP.
+#    so a column carries at most 1.1 mA (2.8 mA/um) in MN and 0.55 mA in MP.
 
 drc off
+cellname create rect_core_cells
+load rect_core_cells
+
 set bus_width 6.0
 
 # PRIMITIVES
+# While sketching, rows are laid out for their terminals only and nothing is drawn
+
+set sketching 0
 
 proc fmt {value} {
     return [format %.3fum $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    if {$::sketching} {
+        return
+    }
+    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     paint $layer
 }
 
@@ -41,7 +51,11 @@ proc stack_m1_m4 {x y {along horizontal}} {
     } else {
         centred via1 $x $y 0.26 0.32
     }
-    stack_m2_m4 $x $y
+    centred m2 $x $y 0.4 0.4
+    centred via2 $x $y 0.28 0.28
+    centred m3 $x $y 0.5 0.5
+    centred via3 $x $y 0.32 0.32
+    centred m4 $x $y 0.4 0.4
 }
 
 proc stack_m2_m4 {x y} {
@@ -52,36 +66,27 @@ proc stack_m2_m4 {x y} {
     centred m4 $x $y 0.4 0.4
 }
 
-proc start {name} {
-    set ::cell $name
-    cellname create $name
-    load $name
-}
+# DEVICES
 
-# A device drawn again with the same name reuses its first drawing
-proc device {name type w l nf {extra {}}} {
-    if {[info exists ::drawn($name)]} {
-        return
-    }
-    set ::drawn($name) 1
+proc device {name type w l nf} {
     set p [sky130::${type}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
-    foreach {key value} $extra {
-        dict set p $key $value
-    }
+    # Metal1 on the ring's sides only: contacts on all four sides crowd the corners
+    dict set p viagl 100
+    dict set p viagr 100
     cellname create dev_$name
     load dev_$name
     box values 0 0 0 0
     sky130::${type}_draw $p
-    load $::cell
+    load rect_core_cells
     select clear
 }
 
-proc place {cell x y} {
+proc place {name x y} {
     box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
-    getcell $cell child 0 0
+    getcell dev_$name child 0 0
 }
 
 # GEOMETRY
@@ -146,303 +151,11 @@ proc gate_bars {type x y w l nf} {
     rect m1 $x1 [expr {$y - $gy - 0.115}] $x2 [expr {$y - $gy + 0.115}]
 }
 
-
-# ROWS
-# A row holds guard rings side by side, their tops level, each ring around
-# devices of one kind and body. Every terminal rises on metal2 to its net's
-# metal3 track in the channel above the row, and a net that meets more than
-# one channel has a metal4 link at a fixed x with a via3 on each of its tracks.
-#
-# A device is {name drain gate source}, its size {w l nf} in the cell's size
-# table, w the total width and the drain on the even columns. Neighbours whose
-# facing columns are on one net are joined on metal1 and rise once.
-
-set kinds {p sky130_fd_pr__pfet_g5v0d10v5 n sky130_fd_pr__nfet_g5v0d10v5 nn sky130_fd_pr__nfet_05v0_nvt}
-set device_gap 0.4
-set ring_gap 2.0
-set stack_gap 1.0
-set chain_shift 0.155 ;# a device without bottom gate contacts is drawn this far above its centre
-set track_pitch 0.7
-
-proc new_cell {name sizes} {
-    start $name
-    set ::size $sizes
-    set ::links [dict create]
-    set ::ends [dict create]
-    set ::tracks [dict create]
-    set ::reach [dict create]
-    array unset ::pins
-}
-
-proc pin {id net x y kind} {
-    lappend ::pins($id) [list $net $x $y $kind]
-}
-
-# Guard ring of a group, centred at x y, gw and gh measured to its centre line
-proc group_ring {kind x y gw gh} {
-    set type [dict get $::kinds $kind]
-    if {$kind eq "p"} {
-        set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
-    } else {
-        set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
-    }
-    set p [dict merge $sky130::ruleset [sky130::${type}_defaults] $extra {viagl 100 viagr 100}]
-    set name ring_${::cell}_[incr ::ring_count]
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    sky130::guard_ring $gw $gh $p
-    load $::cell
-    select clear
-    place $name $x $y
-}
-
-proc item_height {item} {
-    set type [dict get $::kinds [lindex $item 1]]
-    set entries [lindex $item end]
-    if {[lindex $item 0] eq "chain"} {
-        lassign [dict get $::size [lindex $item 3]] w
-        set n [expr {[llength $entries] / 2}]
-        return [expr {($n - 1) * ($w + $::stack_gap) + 2.0 * [half_height $type $w]}]
-    }
-    set height 0.0
-    foreach entry $entries {
-        lassign [dict get $::size [lindex $entry 0]] w l nf
-        set height [expr {max($height, 2.0 * [half_height $type [expr {double($w) / $nf}]])}]
-    }
-    return $height
-}
-
-# One ring of devices in a row, its left edge at x and its top (facing up) or
-# bottom (facing down) at edge
-proc group_at {id kind body entries x edge facing} {
-    set type [dict get $::kinds $kind]
-    set m [margin $type]
-    set sign [expr {$facing eq "up" ? 1 : -1}]
-    set ring_out [expr {$edge - $sign * $m}]
-    set ring_in $ring_out
-    set column_end [expr {$ring_out - $sign * [ring_y $type 0]}]
-    set pin_y [expr {$column_end - $sign * 0.19}]
-    set bridge_y [expr {$column_end - $sign * 0.2}]
-    set ring_left [expr {$x + $m}]
-    set cx [expr {$ring_left + 0.525 - $::device_gap}]
-    set last {}
-    foreach entry $entries {
-        lassign $entry name drain gate source
-        lassign [dict get $::size $name] w l nf
-        set wf [expr {double($w) / $nf}]
-        set half [expr {$nf / 2.0 * [pitch $l] + 0.145}]
-        set cx [expr {$cx + $::device_gap + $half}]
-        set cy [expr {$ring_out - $sign * [ring_y $type $wf]}]
-        set far [expr {$cy - $sign * [ring_y $type $wf]}]
-        set ring_in [expr {$sign > 0 ? min($ring_in, $far) : max($ring_in, $far)}]
-        device ${::cell}_$name $type $wf $l $nf {guard 0}
-        place dev_${::cell}_$name $cx $cy
-        if {$nf > 1} {
-            gate_bars $type $cx $cy $wf $l $nf
-        }
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 == 0 ? $drain : $source}]
-            set px [expr {$cx + [column_x $l $nf $k]}]
-            if {$k == 0 && [lindex $last 0] eq $net} {
-                rect m1 [expr {[lindex $last 1] - 0.115}] [expr {$bridge_y - 0.115}] [expr {$px + 0.115}] [expr {$bridge_y + 0.115}]
-                continue
-            }
-            pin $id $net $px $pin_y column
-            set last [list $net $px]
-        }
-        pin $id $gate [expr {$cx + [finger_x $l $nf 0]}] [expr {$cy + $sign * [gate_y $type $wf]}] bar
-        set cx [expr {$cx + $half}]
-    }
-    set ring_right [expr {$cx + 0.525}]
-    set ring_top [expr {max($ring_out, $ring_in)}]
-    set ring_bottom [expr {min($ring_out, $ring_in)}]
-    group_ring $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
-        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
-    if {$kind eq "p"} {
-        rect nwell [expr {$ring_left - $m}] [expr {$ring_bottom - $m}] [expr {$ring_right + $m}] [expr {$ring_top + $m}]
-    }
-    pin $id $body $ring_right [expr {$ring_out - $sign * 0.4}] column
-    return [expr {$ring_right + $m}]
-}
-
-# A series chain of long devices, stacked from its ground end upwards in one
-# ring. Links alternate between the two sides, the gates share a metal2 strap
-# at the centre, and only the top device's free end rises to the channel.
-proc chain_at {id kind body key entries x top} {
-    set type [dict get $::kinds $kind]
-    lassign [dict get $::size $key] w l
-    set m [margin $type]
-    set n [expr {[llength $entries] / 2}]
-    set step [expr {$w + $::stack_gap}]
-    set ring_top [expr {$top - $m}]
-    set ring_left [expr {$x + $m}]
-    set half [expr {[pitch $l] / 2.0 + 0.145}]
-    set dx [expr {[pitch $l] / 2.0}]
-    set cx [expr {$ring_left + 0.525 + $half}]
-    set top_y [expr {$ring_top - [ring_y $type $w]}]
-    set bottom_y [expr {$top_y - ($n - 1) * $step}]
-    set gy [gate_y $type $w]
-    set i 0
-    foreach {name nets} $entries {
-        lassign $nets a gate b
-        set cy [expr {$bottom_y + $i * $step}]
-        device ${::cell}_$name $type $w $l 1 {guard 0 botc 0}
-        place dev_${::cell}_$name $cx $cy
-        set cy [expr {$cy - $::chain_shift}]
-        set side [expr {$i % 2 == 0 ? -1 : 1}]
-        set jx [expr {$cx + $side * $dx}]
-        if {$i > 0} {
-            rect m2 [expr {$jx - 0.08}] [expr {$cy - $step}] [expr {$jx + 0.08}] $cy
-            centred via1 $jx [expr {$cy - $step}] 0.26 0.32
-            centred via1 $jx $cy 0.26 0.32
-        } elseif {$a eq $body} {
-            rect m1 [expr {$ring_left - 0.1}] [expr {$cy - 0.115}] $jx [expr {$cy + 0.115}]
-        } else {
-            error "chain $name starts off the body net"
-        }
-        centred via1 $cx [expr {$cy + $gy}] 0.32 0.26
-        incr i
-    }
-    set top_y [expr {$top_y - $::chain_shift}]
-    set bottom_y [expr {$bottom_y - $::chain_shift}]
-    rect m2 [expr {$cx - 0.08}] [expr {$bottom_y + $gy}] [expr {$cx + 0.08}] [expr {$top_y + $gy}]
-    pin $id $b [expr {$cx - $side * $dx}] [expr {$top_y + $w / 2.0 - 0.19}] column
-    pin $id $gate $cx [expr {$top_y + $gy}] bar
-    set ring_right [expr {$cx + $half + 0.525}]
-    set ring_bottom [expr {$bottom_y + $::chain_shift - [ring_y $type $w]}]
-    group_ring $kind [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_top + $ring_bottom) / 2.0}] \
-        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
-    pin $id $body $ring_right [expr {$ring_top - 0.4}] column
-    return [expr {$ring_right + $m}]
-}
-
-# Items left to right from x, their tops level when facing up to the channel
-# above and their bottoms level when facing down to the channel below; y is
-# the row's lower edge. Returns the row's upper edge. An item is {group kind
-# body devices}, {chain kind body size devices} or {space width}.
-proc row {id x y items {facing up}} {
-    set height 0.0
-    foreach item $items {
-        if {[lindex $item 0] ne "space"} {
-            set height [expr {max($height, [item_height $item])}]
-        }
-    }
-    set top [expr {$y + $height}]
-    set edge [expr {$facing eq "up" ? $top : $y}]
-    foreach item $items {
-        switch -- [lindex $item 0] {
-            group {set x [expr {[group_at $id {*}[lrange $item 1 end] $x $edge $facing] + $::ring_gap}]}
-            chain {set x [expr {[chain_at $id {*}[lrange $item 1 end] $x $top] + $::ring_gap}]}
-            space {set x [expr {$x + [lindex $item 1]}]}
-        }
-    }
-    return $top
-}
-
-# CHANNELS
-# The tracks of a channel stand in the order given, from the bottom. A net
-# with a single terminal in the channel and no link is already whole on
-# metal1 and does not rise. A track that leaves the cell reaches out to the
-# x given for it.
-proc span {y nets} {
-    return [expr {$y + 0.6 + [llength $nets] * $::track_pitch}]
-}
-
-proc channel {id y nets} {
-    set risers {}
-    set by_net [dict create]
-    foreach p $::pins($id) {
-        dict lappend by_net [lindex $p 0] $p
-    }
-    set i 0
-    foreach net $nets {
-        set ty [expr {$y + 0.6 + $i * $::track_pitch}]
-        incr i
-        dict lappend ::tracks $net $ty
-        set ::track_y($id,$net) $ty
-        set xs {}
-        if {[dict exists $by_net $net]} {
-            foreach p [dict get $by_net $net] {
-                lassign $p net x py kind
-                if {$kind eq "column"} {
-                    centred via1 $x $py 0.26 0.32
-                } else {
-                    centred via1 $x $py 0.32 0.26
-                }
-                rect m2 [expr {$x - 0.08}] [expr {min($py, $ty)}] [expr {$x + 0.08}] [expr {max($py, $ty)}]
-                lappend risers [list $net $x [expr {min($py, $ty) - 0.23}] [expr {max($py, $ty) + 0.23}]]
-                lappend xs $x
-            }
-            dict unset by_net $net
-
-            # Terminals closer than a via pitch share one landing
-            set xs [lsort -real $xs]
-            set first [lindex $xs 0]
-            set last $first
-            foreach x [concat [lrange $xs 1 end] 1e9] {
-                if {$x - $last < 0.7} {
-                    set last $x
-                    continue
-                }
-                rect m2 [expr {$first - 0.14}] [expr {$ty - 0.23}] [expr {$last + 0.14}] [expr {$ty + 0.23}]
-                centred via2 $first $ty 0.28 0.28
-                set first $x
-                set last $x
-            }
-        }
-        if {[dict exists $::links $net]} {
-            lappend xs {*}[dict get $::links $net]
-        }
-        if {[dict exists $::reach "$id $net"]} {
-            lappend xs [dict get $::reach "$id $net"]
-        }
-        set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
-    }
-    dict for {net ps} $by_net {
-        if {[llength $ps] > 1 || [dict exists $::links $net]} {
-            error "channel $id has no track for $net"
-        }
-    }
-    set meets {}
-    foreach r1 $risers {
-        foreach r2 $risers {
-            lassign $r1 n1 x1 a1 b1
-            lassign $r2 n2 x2 a2 b2
-            if {$n1 ne $n2 && abs($x1 - $x2) < 0.38 && $a1 < $b2 && $a2 < $b1} {
-                lappend meets "$n1/$n2 at [format %.2f $x1]"
-            }
-        }
-    }
-    if {[llength $meets] > 0} {
-        error "channel $id: risers meet: $meets"
-    }
-    return [expr {$y + 0.6 + $i * $::track_pitch}]
-}
-
-# Links on metal4, reaching a cell edge where the net leaves the cell
-proc draw_links {} {
-    dict for {net xs} $::links {
-        set ys [dict get $::tracks $net]
-        foreach x $xs {
-            foreach y $ys {
-                centred via3 $x $y 0.32 0.32
-            }
-            if {[dict exists $::ends $net]} {
-                lappend ys [dict get $::ends $net]
-            }
-            set ys [lsort -real $ys]
-            rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
-        }
-    }
-}
 # PASS STAGE
 # Even columns (both ends) of MP and MN carry the terminal on the outer bus,
 # odd ones the centre bus (VOUT for MP, GND for MN). Six strap levels cross each
 # 20 um finger, alternating between the two nets.
 
-start pass
 set pass_mn_y 15.3
 set pass_mp_y 40.1
 set axis 30.2
@@ -543,13 +256,12 @@ proc pass_side {sign mp mn mnat} {
         set nat_x [mirror 20.6]
     }
 
-    # Metal1 on the ring sides only, because contacts on all four sides crowd the corners
-    device $mp sky130_fd_pr__pfet_g5v0d10v5 20 0.5 20 {viagl 100 viagr 100}
-    device $mn sky130_fd_pr__nfet_g5v0d10v5 20 0.5 10 {viagl 100 viagr 100}
-    device $mnat sky130_fd_pr__nfet_05v0_nvt 10 0.9 2 {viagl 100 viagr 100}
-    place dev_$mp $mp_x $pass_mp_y
-    place dev_$mn $mn_x $pass_mn_y
-    place dev_$mnat $nat_x $pass_mn_y
+    device $mp sky130_fd_pr__pfet_g5v0d10v5 20 0.5 20
+    device $mn sky130_fd_pr__nfet_g5v0d10v5 20 0.5 10
+    device $mnat sky130_fd_pr__nfet_05v0_nvt 10 0.9 2
+    place $mp $mp_x $pass_mp_y
+    place $mn $mn_x $pass_mn_y
+    place $mnat $nat_x $pass_mn_y
     gate_bars pfet $mp_x $pass_mp_y 20 0.5 20
     gate_bars nfet $mn_x $pass_mn_y 20 0.5 10
     gate_bars nfet $nat_x $pass_mn_y 10 0.9 2
@@ -634,289 +346,848 @@ centred via3 3.0 $gate_rfp_y 0.32 0.32
 centred m4 [expr {2.0 * $axis - 3.0}] $gate_rfn_y 0.6 0.6
 centred m4 3.0 $gate_rfp_y 0.6 0.6
 
-# Points where the comparators and the lower blocks meet the stage
+# Points where the rows above reach the pass stage: net, x, y, kind
 set mp_gate_y [expr {$pass_mp_y + [gate_y pfet 20]}]
-set gatep_x [expr {16.6 + [finger_x 0.5 20 0]}]
-set wellp_x [expr {16.6 - [ring_x 0.5 20]}]
-set wellp_y [expr {$pass_mp_y - [ring_y pfet 20] + 0.4}]
-stack_m1_m4 $gatep_x $mp_gate_y
-stack_m1_m4 [mirror $gatep_x] $mp_gate_y
-stack_m1_m4 $wellp_x $wellp_y vertical
-stack_m1_m4 [mirror $wellp_x] $wellp_y vertical
+set mp_ring_y [expr {$pass_mp_y + [ring_y pfet 20] - 0.4}]
+set mp_ring_x [expr {16.6 - [ring_x 0.5 20]}]
+set taps [list \
+    [list RFP 3.0 [expr {$top_of_pass - 1.0}] bus] \
+    [list RFN [expr {2.0 * $axis - 3.0}] [expr {$top_of_pass - 1.0}] bus] \
+    [list VOUT [expr {$axis + 1.5}] [expr {$top_of_pass - 1.0}] bus] \
+    [list GND [expr {$axis - 1.5}] [expr {$split_y - 2.0}] bus] \
+    [list GATEP [expr {16.6 + [finger_x 0.5 20 9]}] $mp_gate_y bar] \
+    [list GATEN [expr {[mirror 16.6] + [finger_x 0.5 20 10]}] $mp_gate_y bar] \
+    [list WELLP $mp_ring_x $mp_ring_y side] \
+    [list WELLN [mirror $mp_ring_x] $mp_ring_y side] \
+]
 
-# GATE COMPARATOR WITH ITS FAST LEG
-# Drawn once for the RFP side with its output stage at the right edge, and
-# placed mirrored for the RFN side. The bias capacitors and the long-channel
-# loads and references stand at the bottom, then the sense row and the logic
-# rows in the order of the signal path, so the switch gate is driven from the
-# top right corner, level with the switch's gate bar. The slow unit and the
-# leg each have their sense and reference devices in one ring of equal
-# fingers, with a dummy at each end. The start-up holds and stack keepers
-# stand at the left ends of the latch and driver rows, and the sense clamps
-# right of the squaring row.
+# ROWS
+# The blocks other than the pass stage are drawn in rows. Every terminal rises
+# on metal2 to the channel above its row, where each net has one metal3 track.
+# A net that meets more than one channel also has a metal4 spine, with a via3
+# on each of its tracks.
+#
+# A table row is: name row type w l nf drain gate source body, with w the total
+# width and the drain on the even columns. A matched row is: name row type w l
+# fingers body, one single-finger device per {drain gate source} in fingers,
+# each on its own diffusion. A finger narrower than w adds its width.
 
-proc comparator {} {
-    # SIZES: w (total), l, drawn fingers
-    new_cell comparator {
-        XMPR {0.84 0.5 2}  XMPA {2.94 0.5 7}  XMPB {2.94 0.5 7}  XMDUM {0.42 0.5 1}  XMCA {5 5 1}
-        XMRR {0.42 18 1}  XMLA {1.1 20 1}  XMLB {1.7 11 1}
-        XMI1N {4 0.5 2}  XMI1P {0.6 0.5 1}  XMI2N {2 0.5 1}  XMI2P {4 0.5 2}  XMI5N {1 0.5 1}  XMI5P {2 0.5 1}
-        XMI3N {6 0.5 2}  XMI3P {3 0.5 1}  XMI4N {1 0.5 1}  XMI4P {2 0.5 1}  XMCLN {0.42 0.5 1}  XMCLP {1 0.5 1}
-        XMA1N {1 0.5 1}  XMA2N {1 0.5 1}  XMA3N {1 0.5 1}  XMA4N {1 0.5 1}  XMA5N {1 0.5 1}
-        XMA6N {0.42 0.5 1}  XMA7N {0.42 0.5 1}
-        XMA1P {2 0.5 1}  XMA2P {2 0.5 1}  XMA3P {2 0.5 1}  XMA4P {2 0.5 1}  XMA5P {2 0.5 1}
-        XMG1N {2 0.5 1}  XMG2N {2 0.5 1}  XMG3N {1 0.5 1}  XMG4N {1 0.5 1}  XMG5N {1 0.5 1}
-        XMG6N {3 0.5 1}  XMG7N {3 0.5 1}  XMG8N {0.42 0.5 1}  XMG9N {0.42 0.5 1}  XMG10N {0.42 0.5 1}
-        XMG1P {2 0.5 1}  XMG2P {2 0.5 1}  XMG3P {2 0.5 1}
-        XMG4P {3 0.5 1}  XMG5P {3 0.5 1}  XMG6P {3 0.5 1}  XMG7P {3 0.5 1}
-        XMD1N {12 0.5 2}  XMD2N {12 0.5 2}  XMD3N {6 0.5 1}  XMD5N {0.42 0.5 1}
-        XMD1P {12 0.5 2}  XMD2P {12 0.5 2}  XMD3P {12 0.5 2}
-        XMD4N {20 0.5 4}  XMD4P {40 0.5 8}
-        LEG_XMPR {1.25 0.5 1}  LEG_XMPA {10 0.5 8}  LEG_XMPB {20 0.5 16}  LEG_XMDUM {1.25 0.5 1}
-        LEG_XMSW {0.42 0.5 1}  LEG_XMCA {40 5 4}
-        LEG_XMRR {0.42 12 1}  LEG_XMLA {0.84 12 1}
-        LEG_XMLB {1.68 4.5 1}
-        XMHA {0.42 1 1}  XMHB {0.42 1 1}  XMHG {6 0.5 2}  XMHD {0.42 0.5 1}  XMHL {0.42 0.5 1}
-        XMKA1 {0.42 0.5 1}  XMKG1 {0.42 0.5 1}  XMKG3 {0.42 0.5 1}  XMKD1 {0.42 0.5 1}
+set row_gap 2.0
+set track_pitch 1.1
+set spine_pitch 1.6
+
+set kinds [dict create \
+    p5 sky130_fd_pr__pfet_g5v0d10v5 \
+    n5 sky130_fd_pr__nfet_g5v0d10v5 \
+    nn sky130_fd_pr__nfet_05v0_nvt]
+
+proc is_matched {entry} {
+    return [expr {[llength $entry] == 6}]
+}
+
+proc matched_pitch {l} {
+    return [expr {$l + 0.89}]
+}
+
+# Height of an entry inside its ring, n-well or HV marker included
+proc entry_height {entry} {
+    global kinds
+    return [expr {2.0 * [half_height [dict get $kinds [lindex $entry 1]] [finger_width $entry]]}]
+}
+
+proc draw_entry {entry} {
+    global kinds
+    if {$::sketching} {
+        return
+    }
+    lassign $entry name type w l
+    set type [dict get $kinds $type]
+    if {[is_matched $entry]} {
+        set i 0
+        foreach finger [lindex $entry 4] {
+            draw_device ${name}_$i $type [finger_w $entry $finger] $l 1
+            incr i
+        }
+        return
+    }
+    set nf [lindex $entry 4]
+    draw_device $name $type [expr {double($w) / $nf}] $l $nf
+}
+
+proc draw_device {name type w l nf} {
+    set p [sky130::${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    cellname create dev_$name
+    load dev_$name
+    box values 0 0 0 0
+    sky130::${type}_draw $p
+    load rect_core_cells
+    select clear
+}
+
+# A matched finger may carry its own width after its nets. Fingers are drawn
+# one by one with their tops on the entry's widest finger, so every terminal
+# keeps the row's heights.
+proc finger_w {entry finger} {
+    if {[llength $finger] > 3} {
+        return [lindex $finger 3]
+    }
+    return [lindex $entry 2]
+}
+
+proc place_entry {entry x y} {
+    if {$::sketching} {
+        return
+    }
+    if {![is_matched $entry]} {
+        place [lindex $entry 0] $x $y
+        return
+    }
+    lassign $entry name type w l fingers
+    set n [llength $fingers]
+    set i 0
+    foreach finger $fingers {
+        set wf [finger_w $entry $finger]
+        set xf [expr {$x + ($i - ($n - 1) / 2.0) * [matched_pitch $l]}]
+        place ${name}_$i $xf [expr {$y + ($w - $wf) / 2.0}]
+        incr i
+    }
+}
+
+# Terminals of a placed entry as {net x y_via kind}, kind being left or right
+# for the end columns
+proc terminals {entry x y} {
+    global kinds
+    set result {}
+    if {[is_matched $entry]} {
+        lassign $entry name type w l fingers
+        set type [dict get $kinds $type]
+        set n [llength $fingers]
+        set offset [expr {$l / 2.0 + 0.145}]
+        set top [expr {$y + $w / 2.0 - 0.19}]
+        set i 0
+        foreach finger $fingers {
+            lassign $finger drain gate source
+            set xf [expr {$x + ($i - ($n - 1) / 2.0) * [matched_pitch $l]}]
+            set side [expr {$i % 2 == 0 ? -1 : 1}]
+            set outer [expr {$i == 0 ? "left" : ($i == $n - 1 ? "right" : "column")}]
+            set drain_kind [expr {$side < 0 && $i == 0 || $side > 0 && $i == $n - 1 ? $outer : "column"}]
+            set source_kind [expr {$side > 0 && $i == 0 || $side < 0 && $i == $n - 1 ? $outer : "column"}]
+            lappend result [list $drain [expr {$xf + $side * $offset}] $top $drain_kind]
+            lappend result [list $source [expr {$xf - $side * $offset}] $top $source_kind]
+            lappend result [list $gate $xf [expr {$y + [gate_y $type $w]}] bar]
+            incr i
+        }
+        return $result
+    }
+    lassign $entry name type w l nf drain gate source
+    set type [dict get $kinds $type]
+    set w [expr {double($w) / $nf}]
+    set top [expr {$y + $w / 2.0 - 0.19}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 == 0 ? $drain : $source}]
+        set kind [expr {$k == 0 ? "left" : ($k == $nf ? "right" : "column")}]
+        lappend result [list $net [expr {$x + [column_x $l $nf $k]}] $top $kind]
+    }
+    lappend result [list $gate [expr {$x + [finger_x $l $nf 0]}] [expr {$y + [gate_y $type $w]}] bar]
+    return $result
+}
+
+# Rename a block's entries for one instance: ports through the map, inner nets
+# and device names with the prefix. Returns {row entry} pairs, the row taken
+# out of the entry.
+proc instance {entries prefix map} {
+    set rename {net {
+        upvar map map prefix prefix
+        if {[dict exists $map $net]} {
+            return [dict get $map $net]
+        }
+        return ${prefix}_$net
+    }}
+    set result {}
+    foreach entry $entries {
+        set row [lindex $entry 1]
+        set renamed [list ${prefix}_[lindex $entry 0] {*}[lrange $entry 2 4]]
+        if {[llength $entry] == 7} {
+            set fingers {}
+            foreach finger [lindex $entry 5] {
+                lappend fingers [concat [lmap net [lrange $finger 0 2] {apply $rename $net}] [lrange $finger 3 end]]
+            }
+            lappend renamed $fingers [apply $rename [lindex $entry 6]]
+        } else {
+            lappend renamed [lindex $entry 5] {*}[lmap net [lrange $entry 6 9] {apply $rename $net}]
+        }
+        lappend result $row $renamed
+    }
+    return $result
+}
+
+# Entries of one row, in table order
+proc pick {pairs name} {
+    set result {}
+    foreach {row entry} $pairs {
+        if {$row eq $name} {
+            lappend result $entry
+        }
+    }
+    return $result
+}
+
+# GROUPS
+# Neighbouring devices of one kind and body share one guard ring, drawn by the
+# kit's ring generator, and sit 0.4 um apart inside it. Their tops line up, so
+# every terminal is equally near the channel. Next to each other, columns of one
+# net are joined on metal1, as are end columns on the body's net and the ring,
+# and rise once.
+
+set device_gap 0.4
+
+# Magic writes the HV marker of a cell from that cell's own diffusion, so NMOS
+# devices of different widths in one ring would leave notches between their
+# markers. The top cell is therefore written flattened, where the marker is
+# drawn once over each ring, and an NMOS ring may hold any widths.
+proc neighbourhood {entry} {
+    switch -- [lindex $entry 1] {
+        p5 {return "p [lindex $entry end]"}
+        nn {return "native [finger_width $entry]"}
+    }
+    return "n"
+}
+
+proc groups {entries} {
+    set result {}
+    set current {}
+    foreach entry $entries {
+        if {[llength $current] > 0 && [neighbourhood $entry] ne [neighbourhood [lindex $current 0]]} {
+            lappend result $current
+            set current {}
+        }
+        lappend current $entry
+    }
+    if {[llength $current] > 0} {
+        lappend result $current
+    }
+    return $result
+}
+
+# Half width of a device's diffusion, from its centre
+proc core {entry} {
+    if {[is_matched $entry]} {
+        lassign $entry name type w l fingers
+        return [expr {([llength $fingers] - 1) / 2.0 * [matched_pitch $l] + $l / 2.0 + 0.29}]
+    }
+    lassign $entry name type w l nf
+    return [expr {$nf / 2.0 * [pitch $l] + 0.145}]
+}
+
+proc finger_width {entry} {
+    if {[is_matched $entry]} {
+        return [lindex $entry 2]
+    }
+    return [expr {double([lindex $entry 2]) / [lindex $entry 4]}]
+}
+
+proc group_width {group} {
+    global device_gap kinds
+    set width [expr {2.0 * (0.525 + [margin [dict get $kinds [lindex $group 0 1]]]) - $device_gap}]
+    foreach entry $group {
+        set width [expr {$width + 2.0 * [core $entry] + $device_gap}]
+    }
+    return $width
+}
+
+proc row_width {entries} {
+    global row_gap
+    set width [expr {-$row_gap}]
+    foreach group [groups $entries] {
+        set width [expr {$width + [group_width $group] + $row_gap}]
+    }
+    return $width
+}
+
+# Guard ring of a group, centred at x y, gw and gh measured to its centre line
+proc group_ring {name kind x y gw gh} {
+    global kinds
+    if {$::sketching} {
+        return
+    }
+    set type [dict get $kinds $kind]
+    if {$kind eq "p5"} {
+        set extra {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
+    } else {
+        set extra {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
+    }
+    set p [dict merge $sky130::ruleset [sky130::${type}_defaults] $extra {viagl 100 viagr 100}]
+    cellname create ring_$name
+    load ring_$name
+    box values 0 0 0 0
+    sky130::guard_ring $gw $gh $p
+    load rect_core_cells
+    select clear
+    place_cell ring_$name $x $y
+}
+
+proc place_cell {cell x y} {
+    box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
+    getcell $cell child 0 0
+}
+
+# Place a row with its top at y + height; returns {terminals top_y right_x}
+proc row {entries x0 y height} {
+    global row_gap device_gap kinds
+    set x $x0
+    set all {}
+    foreach group [groups $entries] {
+        set kind [lindex $group 0 1]
+        set type [dict get $kinds $kind]
+        set m [margin $type]
+        set body [lindex $group 0 end]
+        set ring_top [expr {$y + $height - $m}]
+        set column_top [expr {$ring_top - [ring_y $type 0]}]
+        set bridge_y [expr {$column_top - 0.2}]
+        set ring_left [expr {$x + $m}]
+        set ring_bottom $ring_top
+        set cx [expr {$ring_left + 0.525 - $device_gap}]
+        set terms {}
+        foreach entry $group {
+            set half [core $entry]
+            set cx [expr {$cx + $device_gap + $half}]
+            set wf [finger_width $entry]
+            set cy [expr {$ring_top - [ring_y $type $wf]}]
+            set ring_bottom [expr {min($ring_bottom, $cy - [ring_y $type $wf])}]
+            draw_entry $entry
+            place_entry $entry $cx $cy
+            if {![is_matched $entry] && [lindex $entry 4] > 1} {
+                gate_bars $type $cx $cy $wf [lindex $entry 3] [lindex $entry 4]
+            }
+            lappend terms [terminals $entry $cx $cy]
+            set cx [expr {$cx + $half}]
+        }
+        set ring_right [expr {$cx + 0.525}]
+
+        # Joins on metal1
+        set previous {}
+        set count [llength $terms]
+        for {set i 0} {$i < $count} {incr i} {
+            foreach t [lindex $terms $i] {
+                lassign $t net tx ty where
+                if {$where eq "left" && $i == 0 && $net eq $body} {
+                    rect m1 [expr {$ring_left - 0.115}] [expr {$bridge_y - 0.115}] [expr {$tx + 0.115}] [expr {$bridge_y + 0.115}]
+                } elseif {$where eq "right" && $i == $count - 1 && $net eq $body} {
+                    rect m1 [expr {$tx - 0.115}] [expr {$bridge_y - 0.115}] [expr {$ring_right + 0.115}] [expr {$bridge_y + 0.115}]
+                } elseif {$where eq "left" && $previous ne "" && [lindex $previous 0] eq $net} {
+                    rect m1 [expr {[lindex $previous 1] - 0.115}] [expr {$bridge_y - 0.115}] [expr {$tx + 0.115}] [expr {$bridge_y + 0.115}]
+                } else {
+                    lappend all [list $net $tx $ty [expr {$where eq "bar" ? "bar" : "column"}]]
+                }
+                if {$where eq "right"} {
+                    set previous [list $net $tx]
+                }
+            }
+        }
+
+        set gw [expr {$ring_right - $ring_left}]
+        set gh [expr {$ring_top - $ring_bottom}]
+        group_ring [lindex $group 0 0] $kind [expr {($ring_left + $ring_right) / 2.0}] \
+            [expr {($ring_top + $ring_bottom) / 2.0}] $gw $gh
+        if {$kind eq "p5"} {
+            rect nwell [expr {$ring_left - $m}] [expr {$ring_bottom - $m}] [expr {$ring_right + $m}] [expr {$ring_top + $m}]
+        }
+        lappend all [list $body $ring_right [expr {$ring_top - 0.4}] column]
+        set x [expr {$ring_right + $m + $row_gap}]
+    }
+    return [list $all [expr {$y + $height}] [expr {$x - $row_gap}]]
+}
+
+# Lift every terminal on metal2 to its net's track in the channel starting at
+# y, at the levels that pack_tracks chose. Returns the track height of each net.
+set quiet {VDDC GND VOUT RFP RFN WELLP WELLN BANK_FAST}
+
+# The comparator's turn-on path, whose tracks are packed first
+set urgent {DON AB A GX DRV GATE}
+
+proc is_urgent {net} {
+    global urgent
+    regsub {^(CMP[PN]_)|[PN]$} $net {} base
+    return [expr {$base in $urgent}]
+}
+
+proc channel {terminals y levels} {
+    global track_pitch
+    set tracks [dict create]
+    set landings [dict create]
+    dict for {net level} $levels {
+        dict set tracks $net [expr {$y + 0.6 + $level * $track_pitch}]
+    }
+    foreach t $terminals {
+        lassign $t net x yv kind
+        set ty [dict get $tracks $net]
+        if {$kind eq "column"} {
+            centred via1 $x $yv 0.26 0.32
+        } else {
+            centred via1 $x $yv 0.32 0.26
+        }
+        rect m2 [expr {$x - 0.08}] $yv [expr {$x + 0.08}] $ty
+        dict lappend landings $net $x
     }
 
-    # Metal4 links, by x
-    set ::links {
-        GND 0.4 VDDC 1.4 NA 3.5 B 10.5 A 12.0 ARMB 14.0 LEG_NA 16.0 GATE 16.5 AC 17.0 AB 18.5 CL 20.5 BB 22.0
-        DOFF 24.0 DON 26.0 ARM 27.5 GX 31.0 START 34.0 FAST 37.5 WELL 45.5
+    # Terminals of one net closer than a via pitch share one landing
+    dict for {net xs} $landings {
+        set ty [dict get $tracks $net]
+        set xs [lsort -real $xs]
+        set first [lindex $xs 0]
+        set last $first
+        foreach x [concat [lrange $xs 1 end] 1e9] {
+            if {$x - $last < 0.7} {
+                set last $x
+                continue
+            }
+            rect m2 [expr {$first - 0.14}] [expr {$ty - 0.23}] [expr {$last + 0.14}] [expr {$ty + 0.23}]
+            centred via2 $first $ty 0.28 0.28
+            set first $x
+            set last $x
+        }
     }
-    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
-    set ::reach {{4 RF} 46.5 {7 GATE} 46.5}
-
-    # BIAS
-    set y [row 3 0 0 {
-        {group p VDDC {{XMCA VDDC NA VDDC} {LEG_XMCA VDDC LEG_NA VDDC}}}
-        {group n GND {{LEG_XMLB DOFF FAST GND}}}
-    }]
-    set y [channel 3 $y {GND VDDC FAST NA LEG_NA DOFF}]
-
-    # LOADS AND REFERENCES
-    set y [row 1 0 $y {
-        {chain n GND XMLA {XMLA7 {GND VDDC LA6} XMLA6 {LA6 VDDC LA5} XMLA5 {LA5 VDDC LA4} XMLA4 {LA4 VDDC LA3}
-            XMLA3 {LA3 VDDC LA2} XMLA2 {LA2 VDDC LA1} XMLA1 {LA1 VDDC DON}}}
-        {chain n GND XMRR {XMRR8 {GND VDDC NR7} XMRR7 {NR7 VDDC NR6} XMRR6 {NR6 VDDC NR5} XMRR5 {NR5 VDDC NR4}
-            XMRR4 {NR4 VDDC NR3} XMRR3 {NR3 VDDC NR2} XMRR2 {NR2 VDDC NR1} XMRR1 {NR1 VDDC NA}}}
-    }]
-    set y [channel 1 $y {GND VDDC NA DON}]
-
-    set y [row 2 0 $y {
-        {chain n GND LEG_XMRR {LEG_XMRR4 {GND FAST LEG_NR3} LEG_XMRR3 {LEG_NR3 FAST LEG_NR2}
-            LEG_XMRR2 {LEG_NR2 FAST LEG_NR1} LEG_XMRR1 {LEG_NR1 FAST LEG_NA}}}
-        {chain n GND XMLB {XMLB5 {GND VDDC LB4} XMLB4 {LB4 VDDC LB3} XMLB3 {LB3 VDDC LB2} XMLB2 {LB2 VDDC LB1}
-            XMLB1 {LB1 VDDC DOFF}}}
-        {chain n GND LEG_XMLA {LEG_XMLA2 {GND FAST LEG_LA} LEG_XMLA1 {LEG_LA FAST DON}}}
-    }]
-    set y [channel 2 $y {GND VDDC FAST LEG_NA DOFF DON}]
-
-    # SENSE
-    set y [row 4 0 $y {
-        {group p WELL {{XMDUM WELL WELL WELL} {XMPA DON NA RF} {XMPR NA NA VDDC} {XMPB DOFF NA RF}
-            {XMDUM WELL WELL WELL} {LEG_XMDUM WELL WELL WELL} {LEG_XMPA DON LEG_NA RF}
-            {LEG_XMPR LEG_NA LEG_NA VDDC} {LEG_XMPB DOFF LEG_NA RF} {LEG_XMDUM WELL WELL WELL}
-            {LEG_XMSW LEG_NA FAST VDDC}}}
-    }]
-    # Holds, facing the sense channel
-    set nets {WELL FAST NA LEG_NA RF START DOFF DON VDDC GND}
-    row 4 27.7 [span $y $nets] {
-        {group n GND {{XMHB DOFF START GND} {XMHA GND START DON}}}
-    } down
-    set y [channel 4 $y $nets]
-
-    # SQUARING AND CLOSURE SENSE, ARM LATCH
-    # The arm latch faces down into the squaring row's channel
-    set below [row 5 0 $y {
-        {group n GND {{XMI1N AB DON GND} {XMI2N GND AB A} {XMI5N AC A GND} {XMI3N GND DOFF BB}
-            {XMI4N GND BB B}}}
-        {group p VDDC {{XMI1P AB DON VDDC} {XMI2P VDDC AB A} {XMI5P AC A VDDC} {XMI4P VDDC BB B}}}
-        {group p WELL {{XMI3P BB DOFF VDDC}}}
-    }]
-    set nets {WELL DON DOFF AB A BB VDDC GND AC B CL A2 A3 ARMB ARM A1 GATE}
-    set y [row 5 10.12 [span $below $nets] {
-        {group n GND {{XMA1N ARMB CL A1} {XMA2N A1 B GND} {XMKA1 A1 GATE GND} {XMA3N GND ARM ARMB} {XMA5N ARM ARMB GND}
-            {XMA4N GND AC ARM} {XMA7N A3 AC GND} {XMA6N GND ARM A2}}}
-        {group p VDDC {{XMA1P VDDC ARM A2} {XMA2P A2 CL ARMB} {XMA3P ARMB B A2} {XMA5P ARM ARMB A3}
-            {XMA4P A3 AC VDDC}}}
-    } down]
-    channel 5 $below $nets
-
-    # GATE LATCH, DRIVER AND OUTPUT STAGE
-    # The driver faces down into the gate latch's channel
-    set below [row 7 7.56 [expr {$y + 2.0}] {
-        {group n GND {{XMHL G2 START GND} {XMKG3 GND B G3} {XMKG1 G1 AB GND} {XMG1N GX A G1} {XMG2N G1 ARMB GND}
-            {XMG5N GND GX G} {XMG6N G BB G3} {XMG7N G3 ARM GND} {XMG3N GND G GX} {XMG4N G AB GND}
-            {XMG8N GND G G2} {XMG9N G4 AB GND} {XMG10N GND GX G5}}}
-        {group p VDDC {{XMG4P VDDC AB G4} {XMG5P G4 GX G5} {XMG6P G5 BB G} {XMG7P G ARM G5}}}
-        {group p WELL {{XMG1P VDDC G G2} {XMG2P G2 A GX} {XMG3P GX ARMB G2}}}
-    }]
-    set nets {G1 G3 G2 G4 G5 A AB ARMB G BB VDDC GND START B GX ARM WELL CL D1 D2 DRV GATE}
-    row 7 3.17 [span $below $nets] {
-        {group p VDDC {{XMCLP CL GATE VDDC}}}
-        {group n GND {{XMHG GATE START VDDC} {XMKD1 D1 B GND} {XMHD GND START D2} {XMD5N D2 GX GND}
-            {XMD3N GND GX DRV} {XMD1N D1 BB DRV} {XMD2N D1 ARM GND} {XMD4N GND DRV GATE} {XMCLN GND GATE CL}}}
-        {group p WELL {{XMD1P D2 GX VDDC} {XMD2P D2 ARM DRV} {XMD3P D2 BB DRV} {XMD4P VDDC DRV GATE}}}
-    } down
-    channel 7 $below $nets
-
-    draw_links
+    return $tracks
 }
 
 # BULK SWITCHES
-# Both switches in one row under the pass stage, each beside its terminal's
-# bus, with the ground drop between them
+# XMB1 and XMB2 in the well they switch, the native start-up diode beside them
 
-proc bulk_switches {y} {
-    new_cell bulk {
-        XMB1 {20 0.5 2}
-        XMB2 {20 0.5 2}
-        XMB3 {16 0.9 2}
+set bulk_switch {
+    {XMB1 bulk p5 20 0.5 2 WELL VOUT RF WELL}
+    {XMB2 bulk p5 20 0.5 2 WELL RF VOUT WELL}
+    {XMB3 bulk nn 4 0.9 1 RF RF WELL GND}
+}
+
+# GATE COMPARATOR
+# The reference diode XMPR sits between its two sense devices, with a dummy at
+# each end. The sense row holds every device on DON and DOFF, the loads at its
+# ends, so both sense nodes stay on one short track. A single finger's drain and
+# source are interchangeable, and they are listed so that chained devices meet
+# on metal1.
+#
+# The logic row holds the gate latch, the driver and the arm latch, from the
+# left, so that the nets two of them share stay short. The gate latch lies over
+# the sense inverter that drives AB, and the AC inverter sits beside the A
+# inverter to keep A, which is on the turn-on path, off the arm latch.
+
+set comparator {
+    {XMLA1  sense   n5 1    20  1 LA1 VDDC DON GND}
+    {XMI1N  sense   n5 4    0.5 1 AB DON GND GND}
+    {XMI1P  sense   p5 0.6  0.5 1 AB DON VDDC VDDC}
+    {XMPARB sense   p5 1.5  0.5 {{WELL WELL WELL} {DON NA RF} {NA NA VDDC 0.42} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMI3P  sense   p5 3    0.5 1 BB DOFF VDDC WELL}
+    {XMI3N  sense   n5 6    0.5 2 GND DOFF BB GND}
+    {XMLB1  sense   n5 1.1  11  1 DOFF VDDC LB1 GND}
+    {XMG7P  logic   p5 3    0.5 1 G5 ARM G VDDC}
+    {XMG6P  logic   p5 3    0.5 1 G BB G5 VDDC}
+    {XMG5P  logic   p5 3    0.5 1 G5 GX G4 VDDC}
+    {XMG4P  logic   p5 3    0.5 1 G4 AB VDDC VDDC}
+    {XMI2P  logic   p5 4    0.5 1 VDDC AB A VDDC}
+    {XMI5P  logic   p5 2    0.5 1 AC A VDDC VDDC}
+    {XMG3N  logic   n5 1    0.5 1 GX G GND GND}
+    {XMG5N  logic   n5 1    0.5 1 GND GX G GND}
+    {XMG4N  logic   n5 1    0.5 1 GND AB G GND}
+    {XMG6N  logic   n5 3    0.5 1 G BB G3 GND}
+    {XMG7N  logic   n5 3    0.5 1 G3 ARM GND GND}
+    {XMG9N  logic   n5 0.42 0.5 1 G4 AB GND GND}
+    {XMG10N logic   n5 0.42 0.5 1 GND GX G5 GND}
+    {XMD5N  logic   n5 0.42 0.5 1 D2 GX GND GND}
+    {XMG8N  logic   n5 0.42 0.5 1 GND G G2 GND}
+    {XMG1N  logic   n5 2    0.5 1 GX A G1 GND}
+    {XMG2N  logic   n5 2    0.5 1 G1 ARMB GND GND}
+    {XMI2N  logic   n5 2    0.5 1 GND AB A GND}
+    {XMI5N  logic   n5 1    0.5 1 AC A GND GND}
+    {XMG3P  logic   p5 2    0.5 1 G2 ARMB GX WELL}
+    {XMG2P  logic   p5 2    0.5 1 GX A G2 WELL}
+    {XMG1P  logic   p5 2    0.5 1 G2 G VDDC WELL}
+    {XMD1P  logic   p5 12   0.5 2 D2 GX VDDC WELL}
+    {XMD2P  logic   p5 12   0.5 2 D2 ARM DRV WELL}
+    {XMD3P  logic   p5 12   0.5 2 D2 BB DRV WELL}
+    {XMD4P  logic   p5 40   0.5 4 GATE DRV VDDC WELL}
+    {XMD2N  logic   n5 12   0.5 2 GND ARM D1 GND}
+    {XMD1N  logic   n5 12   0.5 2 DRV BB D1 GND}
+    {XMD3N  logic   n5 6    0.5 1 DRV GX GND GND}
+    {XMD4N  logic   n5 20   0.5 2 GATE DRV GND GND}
+    {XMI4P  logic   p5 2    0.5 1 B BB VDDC VDDC}
+    {XMCLP  logic   p5 1    0.5 1 VDDC GATE CL VDDC}
+    {XMA3P  logic   p5 2    0.5 1 A2 B ARMB VDDC}
+    {XMA2P  logic   p5 2    0.5 1 ARMB CL A2 VDDC}
+    {XMA1P  logic   p5 2    0.5 1 A2 ARM VDDC VDDC}
+    {XMA5P  logic   p5 2    0.5 1 ARM ARMB A3 VDDC}
+    {XMA4P  logic   p5 2    0.5 1 A3 AC VDDC VDDC}
+    {XMCLN  logic   n5 0.42 0.5 1 GND GATE CL GND}
+    {XMA6N  logic   n5 0.42 0.5 1 A2 ARM GND GND}
+    {XMA7N  logic   n5 0.42 0.5 1 GND AC A3 GND}
+    {XMI4N  logic   n5 1    0.5 1 B BB GND GND}
+    {XMA2N  logic   n5 1    0.5 1 GND B A1 GND}
+    {XMA1N  logic   n5 1    0.5 1 A1 CL ARMB GND}
+    {XMA3N  logic   n5 1    0.5 1 ARMB ARM GND GND}
+    {XMA5N  logic   n5 1    0.5 1 GND ARMB ARM GND}
+    {XMA4N  logic   n5 1    0.5 1 ARM AC GND GND}
+    {XMLA2  ladder  n5 1    20  1 LA1 VDDC LA2 GND}
+    {XMLA3  ladder  n5 1    20  1 LA2 VDDC LA3 GND}
+    {XMLA4  ladder  n5 1    20  1 LA3 VDDC LA4 GND}
+    {XMLA5  ladder  n5 1    20  1 LA4 VDDC LA5 GND}
+    {XMLA6  ladder  n5 1    20  1 LA5 VDDC LA6 GND}
+    {XMLA7  ladder2 n5 1    20  1 LA6 VDDC GND GND}
+    {XMLB2  ladder2 n5 1.1  11  1 LB1 VDDC LB2 GND}
+    {XMLB3  ladder2 n5 1.1  11  1 LB2 VDDC LB3 GND}
+    {XMLB4  ladder2 n5 1.1  11  1 LB3 VDDC LB4 GND}
+    {XMLB5  ladder2 n5 1.1  11  1 LB4 VDDC GND GND}
+    {XMCA   legbias p5 5    5   1 VDDC NA VDDC VDDC}
+    {XMRR1  legbias n5 0.42 18  1 NA VDDC NR1 GND}
+    {XMRR2  bias    n5 0.42 18  1 NR1 VDDC NR2 GND}
+    {XMRR3  bias    n5 0.42 18  1 NR2 VDDC NR3 GND}
+    {XMRR4  bias    n5 0.42 18  1 NR3 VDDC NR4 GND}
+    {XMRR5  bias    n5 0.42 18  1 NR4 VDDC NR5 GND}
+    {XMRR6  bias2   n5 0.42 18  1 NR5 VDDC NR6 GND}
+    {XMRR7  bias2   n5 0.42 18  1 NR6 VDDC NR7 GND}
+    {XMRR8  bias2   n5 0.42 18  1 NR7 VDDC GND GND}
+}
+
+# SPEED BANK
+# The SLOW input sits with the bulk switches. Each fast leg joins the rows of
+# its comparator.
+
+set speed_bank {
+    {XMPD  bulk n5 0.42 20  1 SLOW VDDC PD1 GND}
+    {XMPD2 bulk n5 0.42 20  1 PD1 VDDC GND GND}
+    {XMS1N bulk n5 4    0.5 1 FAST0 SLOW GND GND}
+    {XMS1P bulk p5 0.42 4   1 FAST0 SLOW VDDC VDDC}
+    {XMS2N bulk n5 0.42 0.5 1 SLOWB FAST0 GND GND}
+    {XMS2P bulk p5 0.84 0.5 1 SLOWB FAST0 VDDC VDDC}
+    {XMS3N bulk n5 0.42 0.5 1 FAST SLOWB GND GND}
+    {XMS3P bulk p5 0.84 0.5 1 FAST SLOWB VDDC VDDC}
+}
+
+# The leg's sense pair and reference use 5 um fingers, a quarter finger for
+# XMPR, laid out as B A B R B A B between dummies.
+set speed_leg {
+    {XMLA1  sense   n5 0.84 12  1 DON FAST LA GND}
+    {XMPARB sense   p5 5    0.5 {{WELL WELL WELL} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {NA NA VDDC 1.25} {DOFF NA RF} {DON NA RF} {DOFF NA RF} {WELL WELL WELL}} WELL}
+    {XMLB   sense   n5 1.68 5.5 1 GND FAST DOFF GND}
+    {XMCA   legbias p5 40   5   4 VDDC NA VDDC VDDC}
+    {XMSW   legbias p5 0.42 0.5 1 VDDC FAST NA WELL}
+    {XMRR1  legbias n5 0.42 12  1 NA FAST NR1 GND}
+    {XMRR2  legbias n5 0.42 12  1 NR1 FAST NR2 GND}
+    {XMLA2  ladder2 n5 0.84 12  1 LA FAST GND GND}
+    {XMRR3  bias2   n5 0.42 12  1 NR2 FAST NR3 GND}
+    {XMRR4  bias2   n5 0.42 12  1 NR3 FAST GND GND}
+}
+
+# INSTANCES
+# The RFP side's blocks fill the left half of each row, the RFN side's the
+# right half, each row centred in its half.
+
+set side_p {RF RFP WELL WELLP GATE GATEP DON DONP DOFF DOFFP VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
+set side_n {RF RFN WELL WELLN GATE GATEN DON DONN DOFF DOFFN VDDC VDDC GND GND VOUT VOUT FAST BANK_FAST}
+set bank_ports {SLOW SLOW VDDC VDDC GND GND}
+
+set left [concat \
+    [instance $bulk_switch BULKP $side_p] \
+    [instance $speed_bank BANK $bank_ports] \
+    [instance $comparator CMPP $side_p] \
+    [instance $speed_leg LEGP $side_p]]
+set right [concat \
+    [instance $bulk_switch BULKN $side_n] \
+    [instance $comparator CMPN $side_n] \
+    [instance $speed_leg LEGN $side_n]]
+
+# Loads at the ends of the sense row, the leg's matched devices beside the unit's
+proc sense_row {pairs} {
+    set entries [pick $pairs sense]
+    set order {CMP*_XMLA1 LEG*_XMLA1 CMP*_XMI1N CMP*_XMI1P CMP*_XMPARB LEG*_XMPARB
+        CMP*_XMI3P CMP*_XMI3N LEG*_XMLB CMP*_XMLB1}
+    return [lmap pattern $order {lsearch -inline -glob $entries "$pattern *"}]
+}
+
+set row_names {bulk sense logic legbias ladder ladder2 bias bias2}
+set half_width 0.0
+foreach side [list $left $right] {
+    foreach name $row_names {
+        set half_width [expr {max($half_width, [row_width [pick $side $name]])}]
     }
-    set ::links [list GND $::axis_x VOUT [expr {$::axis_x + 2.0}] WELLP 55.0 WELLN [flip 55.0]]
-    set ::reach [list {1 RFP} 51.0 {1 RFN} [flip 51.0]]
-    set top [row 1 $::bulk_x $y {
-        {group p WELLP {{XMB1 WELLP VOUT RFP} {XMB2 WELLP RFP VOUT}}}
-        {group nn GND {{XMB3 RFP RFP WELLP}}}
-    }]
-    row 1 [flip [expr {$::bulk_x + $::bulk_width}]] $y {
-        {group nn GND {{XMB3 RFN RFN WELLN}}}
-        {group p WELLN {{XMB2 WELLN RFN VOUT} {XMB1 WELLN VOUT RFN}}}
+}
+set right_x0 [expr {max($half_width + 4.0, 2.0 * $axis + 2.0)}]
+
+# CHANNELS AND SPINES
+# The rows are first sketched for their terminals, so that spines can be placed
+# and tracks packed before anything is drawn. Nets whose spans do not come near
+# each other share a track height. The turn-on path's nets lie lowest, then the
+# nets with more terminals.
+
+proc row_plan {name} {
+    global left right half_width right_x0
+    if {$name eq "sense"} {
+        set left_entries [sense_row $left]
+        set right_entries [sense_row $right]
+    } else {
+        set left_entries [pick $left $name]
+        set right_entries [pick $right $name]
     }
-    set top [channel 1 $top {GND WELLP WELLN VOUT RFP RFN}]
-    draw_links
-    return $top
-}
-
-# SLOW INPUT AND START-UP SIGNAL
-
-proc slow_input {y} {
-    new_cell slow_input {
-        XMPD  {0.42 20 1}
-        XMS1N {4 0.5 1}
-        XMS1P {0.42 4 1}
-        XMS2N {0.42 0.5 1}
-        XMS2P {0.84 0.5 1}
-        XMS3N {0.42 0.5 1}
-        XMS3P {0.84 0.5 1}
-        XMUP  {0.42 2 1}
-        XMUN  {0.42 2 1}
-        XMUS  {0.42 0.5 1}
-        XMUD  {0.42 20 1}
+    set height 0.0
+    foreach entry [concat $left_entries $right_entries] {
+        set height [expr {max($height, [entry_height $entry])}]
     }
-    set ::links [list VDDC 57.0 FAST 58.0 GND $::axis_x START 59.0]
-    set ::ends {GND -1.5 FAST -2.5 VDDC -3.5 START -4.5}
-    set ::reach [list {1 SLOW} $::bulk_x {8 RFP} 51.0 {8 RFN} [flip 51.0]]
-    set top [row 1 [expr {$::bulk_x + 1.0}] $y {
-        {chain n GND XMPD {XMPD2 {GND VDDC PD1} XMPD {PD1 VDDC SLOW}}}
-        {group n GND {{XMS1N FAST0 SLOW GND} {XMS2N GND FAST0 SLOWB} {XMS3N FAST SLOWB GND}}}
-        {group p VDDC {{XMS1P FAST0 SLOW VDDC} {XMS2P VDDC FAST0 SLOWB} {XMS3P FAST SLOWB VDDC}}}
-    }]
-    set top [channel 1 $top {GND VDDC SLOW FAST0 SLOWB FAST}]
-
-    # START-UP SIGNAL
-    # XMUS sits in its own well on CHARGE, apart from every other well
-    set top [row 8 [expr {$::bulk_x + 1.0}] [expr {$top + 2.0}] {
-        {group nn GND {{XMUP RFP RFP CHARGE}}}
-        {group p CHARGE {{XMUS START VDDC CHARGE}}}
-        {chain n GND XMUD {XMUD {GND VDDC START}}}
-        {group nn GND {{XMUN CHARGE RFN RFN}}}
-    }]
-    set top [channel 8 $top {GND VDDC CHARGE START RFP RFN}]
-    draw_links
-    return $top
+    set x_left [expr {($half_width - [row_width $left_entries]) / 2.0}]
+    set x_right [expr {$right_x0 + ($half_width - [row_width $right_entries]) / 2.0}]
+    return [list $left_entries $right_entries $height $x_left $x_right]
 }
 
-# CORE
-# The pass stage stands between the two comparators, its MP gate bars level
-# with the comparators' gate tracks. The supplies, the fast-mode select and
-# START run in metal3 along the bottom edge.
-
-set comparator_width 46.5
-set pass_x 48.0
-set axis_x [expr {$pass_x + $axis}]
-set bulk_x 54.5
-set bulk_width 12.52
-
-proc flip {x} {
-    return [expr {2.0 * $::axis_x - $x}]
+proc spans_of {terms} {
+    set spans [dict create]
+    foreach t $terms {
+        lassign $t net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    return $spans
 }
 
-comparator
-set gate_y $::track_y(7,GATE)
-set rf_y $::track_y(4,RF)
-set well_y $::track_y(4,WELL)
-set pass_y [expr {$gate_y - $mp_gate_y}]
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set bulk_top [bulk_switches [expr {$pass_y - 20.0}]]
-set bulk_well_y(1) $::track_y(1,WELLP)
-set bulk_well_y(-1) $::track_y(1,WELLN)
-set bulk_rf_y(1) $::track_y(1,RFP)
-set bulk_rf_y(-1) $::track_y(1,RFN)
-slow_input [expr {$pass_y - 45.0}]
-set slow_y $::track_y(1,SLOW)
-set start_rf_y(1) $::track_y(8,RFP)
-set start_rf_y(-1) $::track_y(8,RFN)
-
-start rect_core_cells
-place comparator 0 0
-place comparator [expr {2.0 * $axis_x - ($bx1 + $bx2) / 200.0}] 0
-sideways
-place pass $pass_x $pass_y
-place bulk 0 0
-place slow_input 0 0
-
-# Supply and select strips
-rect m3 0.2 -1.8 [flip 0.2] -1.2
-rect m3 1.2 -2.8 [flip 1.2] -2.2
-rect m3 1.2 -3.8 [flip 1.2] -3.2
-rect m3 33.7 -4.8 [flip 33.7] -4.2
-foreach {x y} {0.4 -1.5 37.5 -2.5 1.4 -3.5 34.0 -4.5} {
-    centred via3 $x $y 0.32 0.32
-    centred via3 [flip $x] $y 0.32 0.32
-}
-foreach {x y} [list $axis_x -1.5 58.0 -2.5 57.0 -3.5 59.0 -4.5] {
-    centred via3 $x $y 0.32 0.32
+# A net with one terminal in a channel and no spine is already complete on
+# metal1, and needs neither riser nor track
+proc connected {terms spine_x} {
+    set count [dict create]
+    foreach t $terms {
+        dict incr count [lindex $t 0]
+    }
+    set result {}
+    foreach t $terms {
+        set net [lindex $t 0]
+        if {[dict get $count $net] > 1 || [dict exists $spine_x $net]} {
+            lappend result $t
+        }
+    }
+    return $result
 }
 
-# Ground drop from the stage's centre bus, under the low-side gate wires
-rect m3 [expr {$axis_x - 3.0}] [expr {$pass_y - 1.0}] [expr {$axis_x + 3.0}] $pass_y
-centred via3 $axis_x [expr {$pass_y - 0.6}] 0.32 0.32
-rect m4 [expr {$axis_x - 0.2}] -1.8 [expr {$axis_x + 0.2}] [expr {$pass_y - 0.4}]
-
-# VOUT down to the bulk switches on metal5, over the low-side gate wires
-set vout_x [expr {$axis_x + 2.0}]
-set vout_top [expr {$pass_y + $split_y + 2.0}]
-set vout_bottom $::track_y(1,VOUT)
-foreach y [list $vout_top $vout_bottom] {
-    centred via3 $vout_x $y 0.32 0.32
-    centred m4 $vout_x $y 1.4 1.4
-    centred via4 $vout_x $y 1.18 1.18
+proc pack_tracks {terms spine_x} {
+    global quiet
+    set spans [spans_of $terms]
+    set pins [dict create]
+    foreach t $terms {
+        dict incr pins [lindex $t 0]
+    }
+    set order {}
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        if {[dict exists $spine_x $net]} {
+            set x1 [expr {min($x1, [dict get $spine_x $net])}]
+            set x2 [expr {max($x2, [dict get $spine_x $net])}]
+        }
+        dict set spans $net [list $x1 $x2]
+        lappend order [list $net [expr {$net in $quiet}] [dict get $pins $net] [expr {$x2 - $x1}] [is_urgent $net]]
+    }
+    set order [lsort -real -index 3 $order]
+    set order [lsort -integer -decreasing -index 2 $order]
+    set order [lsort -integer -decreasing -index 4 $order]
+    set order [lsort -integer -index 1 $order]
+    set levels [dict create]
+    set taken [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] x1 x2
+        for {set level 0} {1} {incr level} {
+            set free 1
+            if {[dict exists $taken $level]} {
+                foreach {u1 u2} [dict get $taken $level] {
+                    if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        dict set levels $net $level
+        dict lappend taken $level $x1 $x2
+    }
+    return $levels
 }
-rect m5 [expr {$vout_x - 0.8}] [expr {$vout_bottom - 0.8}] [expr {$vout_x + 0.8}] [expr {$vout_top + 0.8}]
 
-# Each side: terminal bus down to the sense row, gate and well to the stage
-foreach side {1 -1} {
-    proc at {x} [list expr "$side > 0 ? \$x : 2.0 * $axis_x - \$x"]
-    set bus_in [at [expr {$pass_x + 0.0}]]
-    set bus_out [at [expr {$pass_x + $bus_width}]]
-    rect m3 [at $comparator_width] [expr {$rf_y - 0.2}] $bus_out [expr {$rf_y + 0.2}]
-    rect m3 $bus_in [expr {min($rf_y, $bulk_rf_y($side)) - 0.2}] $bus_out $pass_y
-    rect m3 [at 50.8] [expr {$start_rf_y($side) - 0.2}] [at 51.2] $bulk_rf_y($side) ;# to the start-up diode
+set pass_nets {RFP RFN VOUT GND GATEP GATEN WELLP WELLN}
+set channel0_y [expr {$top_of_pass + 0.5}]
+set tracks0 [dict create]
+foreach net $pass_nets {
+    dict set tracks0 $net [expr {$channel0_y + 0.6 + [dict size $tracks0] * $track_pitch}]
+}
+set spans0 [dict create]
+foreach tap $taps {
+    lassign $tap net x
+    dict set spans0 $net [list $x $x]
+}
 
-    centred via3 [at $comparator_width] $gate_y 0.32 0.32
-    rect m4 [expr {min([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y - 0.2}] \
-        [expr {max([at 46.3], [at [expr {$pass_x + $gatep_x + 0.2}]])}] [expr {$gate_y + 0.2}]
+# Sketch
+set sketching 1
+set sketches [list $spans0]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left 0.0 $height] terms
+    lassign [row $right_entries $x_right 0.0 $height] more
+    lappend sketches [spans_of [concat $terms $more]]
+}
+set sketching 0
 
-    set well_tap_y [expr {$pass_y + $wellp_y}]
-    rect m4 [expr {min([at 45.3], [at [expr {$pass_x + $wellp_x}]])}] [expr {$well_tap_y - 0.2}] \
-        [expr {max([at 45.3], [at [expr {$pass_x + $wellp_x}]])}] [expr {$well_tap_y + 0.2}]
-    rect m4 [expr {min([at 45.3], [at 55.2])}] [expr {$bulk_well_y($side) - 0.2}] \
-        [expr {max([at 45.3], [at 55.2])}] [expr {$bulk_well_y($side) + 0.2}]
-    rect m4 [expr {[at 45.5] - 0.2}] [expr {$bulk_well_y($side) - 0.2}] [expr {[at 45.5] + 0.2}] $well_y
+# Length of track that a spine at x adds to the spans
+proc spine_cost {x spans} {
+    set cost 0.0
+    foreach span $spans {
+        lassign $span x1 x2
+        set cost [expr {$cost + max(0.0, $x1 - $x, $x - $x2)}]
+    }
+    return $cost
+}
+
+# A spine for every net that meets more than one channel, where it adds the
+# least track (of those places, the nearest to the middle of its tracks) or as
+# near there as the spines already placed allow. Drops from channel 0 into
+# the pass stage take their places first. Spines are kept apart by the
+# channels they reach, as their heights are not known yet.
+set occupied {}
+foreach tap $taps {
+    lassign $tap net x
+    lappend occupied [list $x -1 0]
+}
+set spine_channels [dict create]
+set spine_middles [dict create]
+set spine_spans [dict create]
+set index 0
+foreach spans $sketches {
+    dict for {net span} $spans {
+        dict lappend spine_channels $net $index
+        dict lappend spine_middles $net [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+        dict lappend spine_spans $net $span
+    }
+    incr index
+}
+set spine_x [dict create]
+dict for {net indices} $spine_channels {
+    if {[llength $indices] < 2} {
+        continue
+    }
+    set i1 [lindex $indices 0]
+    set i2 [lindex $indices end]
+    set middles [lsort -real [dict get $spine_middles $net]]
+    set middle [lindex $middles [expr {[llength $middles] / 2}]]
+    set spans [dict get $spine_spans $net]
+    set best $middle
+    foreach x [concat {*}$spans] {
+        set difference [expr {[spine_cost $x $spans] - [spine_cost $best $spans]}]
+        if {$difference < -0.01 || (abs($difference) <= 0.01 && abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    set want [expr {round($best / $spine_pitch) * $spine_pitch}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$want + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $spine_pitch}]
+        set free 1
+        foreach used $occupied {
+            lassign $used ux u1 u2
+            if {abs($ux - $x) < $spine_pitch - 0.01 && $u1 <= $i2 && $i1 <= $u2} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            break
+        }
+    }
+    dict set spine_x $net $x
+    lappend occupied [list $x $i1 $i2]
+}
+
+# Rows and their channels
+set channels [list [list $tracks0 $spans0]]
+set y [expr {$channel0_y + 1.2 + [llength $pass_nets] * $track_pitch + 1.0}]
+foreach name $row_names {
+    lassign [row_plan $name] left_entries right_entries height x_left x_right
+    lassign [row $left_entries $x_left $y $height] terms top
+    lassign [row $right_entries $x_right $y $height] more top_right
+    lappend terms {*}$more
+    set top [expr {max($top, $top_right)}]
+    set terms [connected $terms $spine_x]
+    set tracks [channel $terms [expr {$top + 0.5}] [pack_tracks $terms $spine_x]]
+    lappend channels [list $tracks [spans_of $terms]]
+    set y [expr {[lindex [lsort -real [concat [expr {$top + 0.5}] [dict values $tracks]]] end] + 0.6 + 1.0}]
+}
+
+set spine_tracks [dict create]
+foreach channel $channels {
+    dict for {net ty} [lindex $channel 0] {
+        dict lappend spine_tracks $net $ty
+    }
+}
+dict for {net x} $spine_x {
+    set ys [lsort -real [dict get $spine_tracks $net]]
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+}
+
+set drawn [dict create]
+foreach channel $channels {
+    lassign $channel tracks spans
+    dict for {net ty} $tracks {
+        lassign [dict get $spans $net] x1 x2
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set x1 [expr {min($x1, $sx)}]
+            set x2 [expr {max($x2, $sx)}]
+            centred via3 $sx $ty 0.32 0.32
+        }
+        set key [format %.3f $ty]
+        if {[dict exists $drawn $key]} {
+            foreach {u1 u2} [dict get $drawn $key] {
+                if {$x1 < $u2 + 1.0 && $u1 < $x2 + 1.0} {
+                    error "tracks of $net and another net meet at y = $ty"
+                }
+            }
+        }
+        dict lappend drawn $key $x1 $x2
+        rect m3 [expr {$x1 - 0.3}] [expr {$ty - 0.2}] [expr {$x2 + 0.3}] [expr {$ty + 0.2}]
+    }
+}
+
+# Drops on metal4 from channel 0 down to the pass stage
+foreach tap $taps {
+    lassign $tap net x y kind
+    set ty [dict get $tracks0 $net]
+    rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    centred via3 $x $ty 0.32 0.32
+    if {$kind eq "bus"} {
+        centred via3 $x $y 0.32 0.32
+        centred m4 $x $y 0.4 0.4
+    } elseif {$kind eq "side"} {
+        stack_m1_m4 $x $y vertical
+    } else {
+        stack_m1_m4 $x $y
+    }
+}
+
+# LABELS
+label_at RFP metal3 3.0 4.0
+label_at RFN metal3 [expr {2.0 * $axis - 3.0}] 4.0
+label_at VOUT metal3 [expr {$axis - 1.5}] [expr {$top_of_pass - 1.0}]
+label_at GND metal3 $axis 10.0
+foreach net {GATEP GATEN WELLP WELLN} {
+    label_at $net metal3 [expr {[lindex [dict get $spans0 $net] 0] - 0.25}] [dict get $tracks0 $net]
+}
+set vddc_y [lindex [lsort -real [dict get $spine_tracks VDDC]] 0]
+label_at VDDC metal4 [dict get $spine_x VDDC] [expr {$vddc_y + 0.4}]
+foreach channel $channels {
+    lassign $channel tracks spans
+    if {[dict exists $tracks SLOW]} {
+        label_at SLOW metal3 [expr {[lindex [dict get $spans SLOW] 0] - 0.25}] [dict get $tracks SLOW]
+    }
 }
 
 select top cell
@@ -924,18 +1195,5 @@ puts "rect_core: [box size] (internal units)"
 # Flattened, for one HV marker over each ring
 flatten rect_core
 load rect_core
-
-# LABELS
-label_at RFP metal3 [expr {$pass_x + 3.0}] [expr {$pass_y + 4.0}]
-label_at RFN metal3 [flip [expr {$pass_x + 3.0}]] [expr {$pass_y + 4.0}]
-label_at VOUT metal3 [expr {$axis_x - 1.5}] [expr {$pass_y + $top_of_pass - 1.0}]
-label_at SLOW metal3 $bulk_x $slow_y
-label_at GND metal3 [expr {$axis_x + 10.0}] -1.5
-label_at VDDC metal3 [expr {$axis_x + 10.0}] -3.5
-label_at GATEP metal4 50.0 $gate_y
-label_at GATEN metal4 [flip 50.0] $gate_y
-label_at WELLP metal4 50.0 [expr {$pass_y + $wellp_y}]
-label_at WELLN metal4 [flip 50.0] [expr {$pass_y + $wellp_y}]
-
 gds write build/rect_core.gds
 quit -noprompt

@@ -63,22 +63,8 @@ The speed bank adds one fast leg to each comparator in fast mode. A leg holds a
 reference at a quarter of the sense density and sense devices of 10 and 20 um,
 so the sense current, which comes from the terminal and not from VDDC, is about
 thirteen times the slow unit's. The thresholds stay the same in both modes and
-only the delay scales. The inner nodes of the logic's PMOS stacks are held by
-small NMOS while their stack is off, and those of its NMOS stacks are held at
-ground while their upper device is off, so that the lower device's channel
-charge cannot pull them below ground.
-
-The slow unit's reference and sense PMOS are 2 and 7 fingers of 0.42 um, so
-that they share one finger width. The output stage is 16 um (NMOS) and 20 um
-(PMOS) and the driver 6 um, cut from 20, 40 and 12 um into the turn-off margin
-to save control current (control-current note).
-
-At start-up VDDC is too low to run the comparators. A start-up signal START,
-charged from the terminal peaks in the speed bank, holds the sense outputs and
-the nodes D2 and G2 at ground and the switch gates at VDDC, so each switch
-conducts as a diode. START is released near 1.4 V of VDDC at ss_cold and draws
-no current in steady state. A long native diode from each sense output to VDDC
-then lets the sense outputs fall with VDDC (start-up note).
+only the delay scales. Junction nodes of the logic's PMOS stacks are held by
+small NMOS while their stack is off.
 
 ## Results
 
@@ -139,36 +125,28 @@ The whole `.ci/run` of commit 22f1ddb took 27 minutes on 8 cores (CPU note).
 
 The core (`rect_core`: pass stage, two gate comparators, speed bank and two
 bulk switches) is drawn by `layout/rect_core.tcl` with the PDK's device
-generators, every device placed by hand and every wire written where it runs.
-`make layout` writes build/rect_core.gds, and `signoff run
-signoff/rect_core.toml` checks it: zero DRC errors, an LVS match, and the
-core's own row on its extracted netlist. The core measures 156.4 um by
-120.1 um (`rect_core.area_um2` 18,797 um2 in the run of commit 02b0365).
-
-One comparator cell, with its fast leg, is drawn beside MP1 and placed again,
-mirrored, beside MP2, with its output stage at the switch's gate bar. The pass
-stage stands between the two, and the bulk switches and the SLOW input sit
-under it. In each comparator the reference and sense PMOS of the slow unit
-(2, 7 and 7 fingers of 0.42 um) and of the fast leg (1, 8 and 16 fingers of
-1.25 um) stand in one ring, in one orientation, with a dummy at each end. The
-switch current paths run on 6 um of metal3 and on stacked metal2 and metal3
-straps, sized for a 16 mA peak.
+generators and explicit wires. `make layout` writes build/rect_core.gds, and
+`signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
+and the core's own row on its extracted netlist. The core measures 216.4 um by
+188.1 um (40,701 um2, the `rect_core.area_um2` figure of the clean-clone run of
+commit 22f1ddb). Each comparator's reference and sense PMOS are
+interdigitated with dummies, and each fast leg is common-centroid. The switch
+current paths run on 6 um of metal3 for a 30 mA peak.
 
 Three planted faults stand in the configurations, each a patch applied to a
 copy. In signoff/rect_core.toml, `low_gate_via` leaves out the via on the
-low-side gate drops of the layout script, which LVS catches, and
-`driver_polarity` feeds the comparator's output stage from the gate latch
-instead of the driver in the schematic and the drawing alike, which the row
-`core_pce_fast` must catch. In signoff/abarect.toml, `leg_load_copied` gives
+low-side gate drops of the layout script, and `driver_polarity` feeds the
+comparator's output stage from the latch instead of the driver stage in the
+schematic; LVS catches both. In signoff/abarect.toml, `leg_load_copied` gives
 the fast leg's turn-off load the size of a turn-on load in the schematic and the
 drawing alike, which moves the model's Voff and turn-off delay; the row
 `voff_above_von_fast` catches it at every corner.
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (`signoff run signoff/rect_core.toml` of commit 02b0365, extracted) | Limit | tt | Worst |
+| Core row (signoff/rect_core.toml, extracted, clean-clone run of 22f1ddb) | Limit | tt | Worst |
 |---|---|---|---|
-| core_pce_fast | at least 65% | 81.5% | 79.9% (ff_hot) |
+| core_pce_fast | at least 65% | 81.5% | 80.1% (ff_hot) |
 
 ## Block benches and the model
 

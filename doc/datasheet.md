@@ -19,7 +19,7 @@ supply of its own and runs from its output.
   VOUT
 - Shunt clamp holds VOUT near 4.6 V at 5.0 V peak input
 - Starts from 0 V in 3.5 us (fast) and 7.0 us (slow) at the worst corner
-- 5 V devices only (g5v0d10v5), core area 18,797 um2
+- 5 V devices only (g5v0d10v5), core area 40,701 um2
 
 ## Block diagram
 
@@ -119,7 +119,7 @@ model has no clamp, so above about 4.5 V of VOUT it reads high.
 ## Layout
 
 The core (pass stage, two gate comparators, speed bank and two bulk switches)
-measures 156.4 um by 120.1 um (18,797 um2). It is drawn by
+measures 216.4 um by 188.1 um (40,701 um2). It is drawn by
 `layout/rect_core.tcl`, has zero DRC errors and matches its schematic in LVS.
 The clamp is supplied as a schematic.
 
