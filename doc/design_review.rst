@@ -236,8 +236,12 @@ Review of the drawn core
 The drawn core with its model was reviewed from its netlists, its layout
 script, the extracted netlist and the waveforms of a clean-clone CI run (W1 to
 W7). Two more readers then took the revised plan for the start-up holds, the
-control-current and layout budgets and the load modulator (X1 to X7). Figures
-are from the sign-off run named in the README unless a row names another run.
+control-current and layout budgets and the load modulator (X1 to X7). The
+repairs of W1, W2, W3, W5, W6, W7 and X5 were built and drawn, but the drawn
+core that carried them missed ``vout_ratio_fast`` at ss_hot, so the core
+circuit and drawing are again those of commit 54d282b (note on the hand-placed
+core). Figures are from the sign-off run named in the README unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -250,32 +254,34 @@ are from the sign-off run named in the README unless a row names another run.
      - Covered by, and status
    * - W1
      - ``control_current_fast`` 107.3 uA on the schematic and 139.5 uA on the
-       drawn core, whose comparator nets ran in long routed channels (about
+       drawn core, whose comparator nets run in long routed channels (about
        312 fF of wiring a side and 78 to 86 fF on each switch gate).
      - high
-     - Output stage 16 and 20 um and driver 6 um in place of 20, 40 and 12 um,
-       smaller latch devices (control-current note, fourth-stage attempts);
-       the core redrawn by hand (W7).
-     - ``control_current_fast`` at tt on the drawn core, and the per-net
-       wiring table of the control-current note. CI_W1
+     - Tried: output stage 16 and 20 um and driver 6 um, smaller latch devices
+       (90.3 uA on the schematic), and a hand drawing (123.8 uA with the cuts).
+       The hand drawing carried 381 fF a side and turned off 1.83 ns late at
+       ss_hot, so neither landed.
+     - ``control_current_fast`` at tt; control-current note and note on the
+       hand-placed core. Open, in ``signoff/pending``.
    * - W2
      - ``startup_fast`` at ss_cold: the sense outputs stay near a PMOS threshold
        while the well falls, 0.58 V forward.
      - high
-     - A start-up signal START from the terminal peaks, released near 1.4 V of
-       VDDC, holds DON and DOFF at ground, and a long native diode from each
-       sense output to VDDC lets them fall with VDDC afterwards.
+     - Tried: a start-up signal START from the terminal peaks, released near
+       1.4 V of VDDC, holding DON and DOFF at ground, and native clamps from
+       the sense outputs to VDDC. Best 0.448 V fast and 0.363 V slow on the
+       schematic at ss_cold; not landed with the hand drawing.
      - ``forward_bias_fast`` and ``forward_bias_slow`` with their worst three
-       junctions in the post logs; comparator decks for Von and Voff. CI_W2
+       junctions in the post logs; start-up note, attempts 0 to 8. Open, in
+       ``signoff/pending``.
    * - W3
      - ``startup_fast`` at ss_cold: GATEN coupled 0.56 V below ground while
        VDDC is below a threshold.
      - high
-     - While START is high, a 6 um NMOS ties each switch gate to VDDC, so the
-       switch starts as a diode. START-gated pull-downs hold the driver node D2
-       and the latch node G2.
-     - the same rows and logs; the switch gates stayed within 0.05 V of ground
-       in the schematic runs of the start-up note. CI_W3
+     - Tried: while START is high a 6 um NMOS ties each switch gate to VDDC,
+       which kept the gates within 0.05 V of ground on the schematic. Not
+       landed with the hand drawing.
+     - the same rows and logs. Open, in ``signoff/pending``.
    * - W4
      - The SLOW-change rows were narrowed to tt and ss_cold.
      - medium
@@ -283,43 +289,44 @@ are from the sign-off run named in the README unless a row names another run.
        charged tank and changes SLOW inside every calibration pass after the
        first (SLOW-change bench note).
      - ``slow_change_dip``, ``slow_change_opens`` and ``slow_change_no_chatter``
-       at tt, ss_cold, ss_hot and ff_hot. CI_W4
+       at tt, ss_cold, ss_hot and ff_hot. SC_STATUS
    * - W5
      - ``vout_ratio_fast`` at ss_hot had 0.005 of margin, which a start-up fix
        or a smaller output stage could spend.
      - medium
-     - The output stage was cut only as far as the ratio allows (0.8731 at
-       ss_hot on the schematic, VOUT-ratio note).
-     - ``vout_ratio_fast`` at ss_hot. CI_W5
+     - This is what stopped the hand drawing: it gave 0.844 to 0.8485 at
+       ss_hot, so the core of commit 54d282b stays.
+     - ``vout_ratio_fast`` at ss_hot: VR_STATUS
    * - W6
-     - ``driver_polarity`` patched the schematic only and was caught by LVS.
+     - ``driver_polarity`` patches the schematic only and is caught by LVS.
      - medium
-     - The patch changes the schematic and the layout script alike, builds the
-       layout and must fail ``core_pce_fast``.
-     - the fault's entry in signoff/rect_core.toml. CI_W6
+     - Built for the hand drawing (the patch changed the schematic and the
+       script alike and ``core_pce_fast`` caught it in the sign-off run of
+       commit cfac5b4). It went with the drawing, so the fault is again the
+       schematic slip that LVS catches.
+     - the fault's entry in signoff/rect_core.toml. Open.
    * - W7
-     - The layout script was a 1,199-line general router, 216 by 188 um.
+     - The layout script is a 1,199-line general router, 216 by 188 um.
      - high
-     - layout/rect_core.tcl places every device by hand and writes each wire,
-       one comparator cell placed twice, mirrored, each beside its switch.
-     - DRC and LVS of signoff/rect_core.toml, ``rect_core.area_um2``, the
-       layout picture. CI_W7
+     - A hand-placed script (941 lines, 20,410 um2, DRC and LVS clean) was
+       built but did not land, because its sense-node wiring slowed the
+       comparator (note on the hand-placed core).
+     - DRC and LVS of signoff/rect_core.toml; ``rect_core.area_um2``. Open.
    * - X1
      - A native start-up device conducts at zero gate voltage, so an unblocked
        clamp leaks into the switch gate or the sense outputs in steady state.
      - high
-     - Every START path has a standard-threshold device gated by START, which
-       sits at ground in steady state. START's own generator (a native peak
-       detector into an n-well island and a PMOS gated by VDDC) carries no
-       current once VDDC is above the peak less a threshold. The sense
-       clamps are 0.42 by 4 um natives from DON and DOFF to VDDC.
-     - comparator decks before and after at tt (start-up note); control
-       current at tt and ff_hot. CI_X1
+     - In the holds that were tried, every START path has a standard-threshold
+       device gated by START, which sits at ground in steady state. The holds,
+       clamps and keepers together cost 0.72 uA at tt on the schematic, over
+       the 0.5 uA allowed, and moved Von and Voff by under 0.5 mV.
+     - comparator decks and the fast bench at tt before and after (start-up
+       note). Open with W2 and W3.
    * - X2
      - ``mod_depth_slow`` at the ss corners with a 2 kOhm modulation resistor.
      - high
      - Size the resistor at the worst corner.
-     - The load modulator is not built yet; it stands in signoff/pending.
+     - The load modulator is not built yet; it stands in ``signoff/pending``.
        Open.
    * - X3
      - A modulated peak below the input range lets the VOUT ratio fall under
@@ -331,15 +338,15 @@ are from the sign-off run named in the README unless a row names another run.
      - CPU time with four SLOW-change runs, the driver fault on a simulated
        row and the modulator benches.
      - medium
-     - A shorter SLOW-change bench; the modulator's bit inside its calibration
-       run.
-     - the CPU note's per-bench table from the clean-clone run. CI_X4
+     - A shorter SLOW-change bench. The driver fault stays on LVS (W6), and
+       the modulator is not built.
+     - the CPU note's per-bench table from the clean-clone run. CPU_STATUS
    * - X5
-     - The slow unit's reference and sense devices shared no finger width.
+     - The slow unit's reference and sense devices share no finger width.
      - low
-     - 2 and 7 fingers of 0.42 um, with the slow unit's loads widened to bring
-       its thresholds back (slow-unit load note).
-     - ``make comparator_slow``; ``voff_above_von_slow`` at every corner. CI_X5
+     - 2 and 7 fingers of 0.42 um with wider loads were built for the hand
+       drawing (slow-unit load note) and went with it.
+     - ``make comparator_slow``; ``voff_above_von_slow``. Open.
    * - X6
      - The binding fast rows never see the modulator.
      - medium
@@ -349,5 +356,5 @@ are from the sign-off run named in the README unless a row names another run.
      - Two budget figures were wrong (references and inputs, wiring per net).
      - low
      - References and inputs at 8.5 uA; the wiring restated per net.
-     - ``control_current_fast`` at tt; the per-net wiring table of the
-       control-current note. CI_X7
+     - the per-net wiring table of the control-current note, for the router
+       drawing and the hand drawing. Done.

@@ -131,3 +131,11 @@ the budget allows. Meeting the row needs a drawing in which neighbouring
 devices share diffusion and are joined on metal1 and poly, with the supplies
 taken from the guard rings instead of from tracks. The row stays in
 `signoff/pending` with its best figure.
+
+## Status
+
+The cuts and the hand drawing did not land. With the cuts the drawn core
+turned off 1.83 ns late at ss_hot (5.6% reverse charge) and its VOUT ratio
+fell to 0.844 there, and without them the hand drawing still missed the VOUT
+ratio at ss_hot (note on the hand-placed core). The core is again that of
+commit 54d282b, at 139.5 uA, and the row stays in `signoff/pending`.

@@ -17,3 +17,5 @@ Fix: the output stage went back up to 16 um (XMD4N) and 20 um (XMD4P) and the
 driver to 6 um, with the smaller latch devices kept. The same bench then gave
 exactly 2 gate edges per period for both switches, 91.2% PCE and 0.082% of
 reverse charge at tt (89.8% and 0.062% for the circuit of commit 8f517ce).
+
+The circuit of this note did not land (note on the hand-placed core).

@@ -77,3 +77,9 @@ reverse charge (2.6 edges with the attempt-3 driver). The 5.0 V row is held at
 ss_cold on the drawn core, where the schematic already gave up to three edges
 a period (range crossings note). The 5.0 V case at tt was not run on commit
 8f517ce, and neither case was run at ss_cold or on the drawn core.
+
+## Status
+
+The 0.42 um fingers and these loads went with the hand drawing and did not
+land (note on the hand-placed core). The slow unit is again a 0.42 um
+reference and 1.5 um sense devices, as in commit 54d282b.

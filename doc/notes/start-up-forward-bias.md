@@ -225,3 +225,13 @@ What stays, at ss_cold on the schematic: D1 and G3 at 0.45 V while VDDC is
 near 1 V in fast mode, where the keepers' gates are still weak, and the same
 nodes and G at 0.35 to 0.36 V in slow mode. `forward_bias_fast` and
 `forward_bias_slow` stay in `signoff/pending` with these best figures.
+
+### Status
+
+The holds, the keepers and the wider well diode did not land, because the
+hand drawing that carried them missed `vout_ratio_fast` at ss_hot (note on the
+hand-placed core). On that drawing at ss_cold (commit c1680c3, `signoff sim
+signoff/abarect.toml startup_fast startup_slow --corner ss_cold --samples 0`)
+they gave 0.499 V in fast mode and 0.418 V in slow mode, with handover at
+1.56 V and 1.68 V, above the 1.5 V that the plan allows. The core is again
+that of commit 54d282b, and both rows stay in `signoff/pending`.

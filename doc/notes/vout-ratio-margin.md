@@ -36,4 +36,6 @@ The fourth-stage output stage (XMD4N at 16 um and XMD4P at 20 um, driver at
 6 um, control-current note) moved the schematic's VOUT ratio at ss_hot from
 0.8736 to 0.8731 (`signoff sim signoff/abarect.toml fast --corner ss_hot
 --schematic --samples 0`). A 12 um output stage with a 4 um driver gave 0.8728.
-The drawn core has not been simulated with these sizes.
+On the hand drawing the same sizes gave 0.844 at ss_hot, and the hand drawing
+with the earlier sizes 0.845 to 0.8485, so neither landed (note on the
+hand-placed core). The drawing of commit 54d282b keeps 0.855.
