@@ -6,11 +6,6 @@
 *   tcal     length of the first pass, which starts from the deck's vout0
 *   tsteady  length of every later pass, each starting from the VOUT that the
 *            last one reached
-*   tafter   time that every later pass runs on past tsteady, outside the level
-*            window (0 but in a deck that changes a pin at tsteady)
-*   charged  1 where the deck's .ic gives the tank its charge and every other
-*            node its state, so that each pass skips the operating point
-*            (uic); 0 elsewhere
 *   lift     1 where the empty tank builds up within a few periods while the
 *            load drains the 1 nF (13.56 MHz): VOUT dips by about 0.35 V and then
 *            recovers with the output time constant of about 27 periods, so the
@@ -50,23 +45,12 @@ let vpklast = 0
 let slope = 1
 while pass < 4
   let pass = pass + 1
-  if charged
-    tran $&calstep $&tend 0 $&tmax uic
-  else
-    tran $&calstep $&tend 0 $&tmax
-  end
-  let tlevel = tend
-  if pass gt 1
-    let tlevel = tend - tafter
-  end
-  let window = (time ge (tlevel - 20*period))*(time le tlevel)
+  tran $&calstep $&tend 0 $&tmax
+  let window = time ge (tend - 20*period)
   let vpk = vecmax(abs(v(rfp) - v(rfn))*window)
   let ratio = target/vpk
   let vstart = v(vout)[0]
   let vend = v(vout)[length(time) - 1]
-  if tlevel lt tend
-    let vend = mean(v(vout)*window)/mean(window)
-  end
   let early = time le (10*period)
   let vdip = vecmin(v(vout)*early + 100*(1 - early))
   let vnext = vend*ratio + lift*(vstart - vdip)
@@ -91,7 +75,7 @@ while pass < 4
   let amplast = amp
   let vpklast = vpk
   let amp = amp*ratio^(1/slope)
-  let tend = tsteady + tafter
+  let tend = tsteady
   alterparam amp = $&amp
   alterparam vout0 = $&vnext
   reset
