@@ -240,7 +240,7 @@ control-current and layout budgets and the load modulator (X1 to X7). The
 repairs of W1, W2, W3, W5, W6, W7 and X5 were built and drawn, but the drawn
 core that carried them missed ``vout_ratio_fast`` at ss_hot, so the core
 circuit and drawing are again those of commit 54d282b (note on the hand-placed
-core). Figures are from the sign-off run named in the README unless a row
+core). The shorter SLOW-change bench of W4 did not land either. Figures are from the sign-off run named in the README unless a row
 names another run.
 
 .. list-table::
@@ -285,18 +285,21 @@ names another run.
    * - W4
      - The SLOW-change rows were narrowed to tt and ss_cold.
      - medium
-     - The rows run at all four corners. The bench starts each pass with a
-       charged tank and changes SLOW inside every calibration pass after the
-       first (SLOW-change bench note).
-     - ``slow_change_dip``, ``slow_change_opens`` and ``slow_change_no_chatter``
-       at tt, ss_cold, ss_hot and ff_hot. SC_STATUS
+     - Tried: a bench that starts each pass with a charged tank and changes
+       SLOW inside every calibration pass after the first, met at all four
+       corners on the schematic (SLOW-change bench note). Its drawn-core runs
+       did not finish within this stage's CI time, so the rows still run at
+       tt and ss_cold with the bench of commit 54d282b.
+     - ``slow_change_dip``, ``slow_change_opens`` and ``slow_change_no_chatter``.
+       Open.
    * - W5
      - ``vout_ratio_fast`` at ss_hot had 0.005 of margin, which a start-up fix
        or a smaller output stage could spend.
      - medium
      - This is what stopped the hand drawing: it gave 0.844 to 0.8485 at
        ss_hot, so the core of commit 54d282b stays.
-     - ``vout_ratio_fast`` at ss_hot: VR_STATUS
+     - ``vout_ratio_fast`` at ss_hot: 0.855 on the core of commit 54d282b,
+       unchanged. Held.
    * - W6
      - ``driver_polarity`` patches the schematic only and is caught by LVS.
      - medium
@@ -338,9 +341,10 @@ names another run.
      - CPU time with four SLOW-change runs, the driver fault on a simulated
        row and the modulator benches.
      - medium
-     - A shorter SLOW-change bench. The driver fault stays on LVS (W6), and
-       the modulator is not built.
-     - the CPU note's per-bench table from the clean-clone run. CPU_STATUS
+     - A shorter SLOW-change bench (W4, not landed). The driver fault stays
+       on LVS (W6), and the modulator is not built, so the sign-off adds
+       nothing to the 165 CPU-min of the CPU note.
+     - the CPU note's per-bench table. Open with W4.
    * - X5
      - The slow unit's reference and sense devices share no finger width.
      - low

@@ -119,6 +119,13 @@ limit, and 107.3 uA on the schematic (12.7 uA of margin). The drawn wiring on
 the comparators' toggling nets accounts for the difference (design note on
 control current).
 
+A hand-placed drawing of the core, with start-up holds for the switch gates and
+sense outputs and a smaller driver and output stage, was built, DRC and LVS
+clean, and not kept. It drew 123.8 uA at tt and its start-up holds brought the
+forward bias to 0.50 V and 0.42 V at ss_cold, but its sense-node wiring slowed
+the comparator so that `vout_ratio_fast` fell to 0.8485 at ss_hot (note on the
+hand-placed core, which gives its runs).
+
 The whole `.ci/run` of commit 22f1ddb took 27 minutes on 8 cores (CPU note).
 
 ## Layout

@@ -1,22 +1,24 @@
 # The SLOW-change bench
 
-The SLOW-change rows run at all four corners. To keep four runs near the cost
-of the two that ran before, the bench no longer has a measured run of its own.
+The SLOW-change rows run at tt and ss_cold. To run them at all four corners
+for the cost of the two runs of today, we built a shorter bench. It did not
+land, because its runs on the drawn core could not be finished within this
+stage's CI time, so the bench of commit 54d282b stays.
 
-- Every calibration pass after the first runs 51 periods in fast mode, raises
-  SLOW at the end of its level window and runs 50 periods more in slow mode.
-  The last pass is the measured run, as in the other calibrated benches.
-- Each pass starts with the tank charged and skips the operating point (`uic`).
-  At t = 0 the EMF's phase puts RFN at its peak with no coil current, so the
-  deck sets the tuning capacitor to the target peak with RFN high, and VOUT,
-  VDDC, the switch gates and wells to their warm values.
-- The first pass runs 25 periods in fast mode only and gives the amplitude a
+- Every calibration pass after the first ran 51 periods in fast mode, raised
+  SLOW at the end of its level window and ran 50 periods more in slow mode.
+  The last pass was the measured run, as in the other calibrated benches.
+- Each pass started with the tank charged and skipped the operating point
+  (`uic`). At t = 0 the EMF's phase puts RFN at its peak with no coil current,
+  so the deck set the tuning capacitor to the target peak with RFN high, and
+  VOUT, VDDC, the switch gates and wells to their warm values.
+- The first pass ran 25 periods in fast mode only and gave the amplitude a
   first correction.
 
-A pass holds 101 periods where the bench held up to 270 before (two or three
+A pass held 101 periods where the bench holds up to 270 (two or three
 calibration passes of 40 and a measured run of 150). At tt the schematic run
-took 5.6 minutes against 8.75 minutes for the earlier bench on the same loaded
-machine.
+took 5.6 minutes against 8.75 minutes for the bench of commit 54d282b on the
+same loaded machine. The bench is in the history at commit 0896cc3.
 
 ## Failures on the way
 
@@ -31,4 +33,7 @@ machine.
 These are schematic runs at tt (`signoff sim signoff/abarect.toml slow_change
 --corner tt --schematic --samples 0`). The bench as built then gave a dip ratio
 of 1.011 at tt and 1.017 at ss_cold with two gate edges a period at both, on
-the cells of commit 8f517ce.
+the cells of commit 8f517ce, and 1.004, 1.012, 1.006 and 1.009 at tt, ss_cold,
+ss_hot and ff_hot on the schematic of the fourth-stage circuit. On the drawn
+core of commit 54d282b the four corners were started beside the CI run of
+commit 0896cc3 and had finished only their first pass when we stopped them.
