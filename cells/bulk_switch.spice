@@ -12,6 +12,7 @@ XMB2 WELL RF VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.
 * START-UP PATH
 * A native diode from RF lifts the well before RF clears VOUT by a PMOS threshold,
 * because the floating well would otherwise lag the terminal by 0.4 V or more.
-XMB3 RF RF WELL GND sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* 16 um holds the lag under 0.3 V in the first cycles at ss_cold.
+XMB3 RF RF WELL GND sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 nf=2 ad=2.32 as=3.48 pd=18.6 ps=26.4
 
 .ends bulk_switch

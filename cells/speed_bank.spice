@@ -1,4 +1,4 @@
-.subckt speed_bank SLOW VDDC GND RFP WELLP DONP DOFFP RFN WELLN DONN DOFFN
+.subckt speed_bank SLOW VDDC GND RFP WELLP DONP DOFFP RFN WELLN DONN DOFFN START
 
 * SLOW INPUT
 * Weak pull-down leaves an open pin in fast mode. The first inverter trips near 1 V
@@ -15,6 +15,20 @@ XMS3P FAST SLOWB VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=
 * FAST LEGS
 XLEGP RFP VDDC WELLP DONP DOFFP FAST GND speed_leg
 XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
+
+* START-UP SIGNAL
+* START follows the terminal peaks while VDDC is low and is released near 1.4 V
+* of VDDC at ss_cold. CHARGE holds the peak, so in steady state XMUS is off (CHARGE stays
+* below VDDC) and nothing flows. XMUS sits in its own n-well on CHARGE, because
+* a drain in a switch well would be left above the well when the terminal falls.
+XMUP RFP RFP CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUN RFN RFN CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUS START VDDC CHARGE CHARGE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMUD START VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* At ff and 85 C the charge diodes conduct backwards at zero bias, so CHARGE falls
+* with the terminal. A native diode lets START fall with it, ahead of XMUS's drain
+* junction, which had stood 0.6 V forward of its well.
+XMUC START START CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends speed_bank
 
@@ -34,12 +48,16 @@ XMSW NA FAST VDDC WELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 XMCA VDDC NA VDDC VDDC sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SENSE
-XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLA1 DON FAST LA GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMLA2 LA FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=12 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Every sense finger is 1.25 um like the reference's, as drawn. A wider finger has
+* a lower threshold, which moved Von and Voff by about 40 mV.
+XMPA DON NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=8 ad=2.9 as=2.9 pd=14.64 ps=14.64
+* Von near -38 mV at tt. A weaker load trips earlier, which bought VOUT ratio at
+* ss and 85 C for about 3 uA of control current.
+XMLA1 DON FAST LA GND sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=12 ad=0.42 as=0.42 pd=3.48 ps=3.48
+XMLA2 LA FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=12 ad=0.42 as=0.42 pd=3.48 ps=3.48
 * The turn-off sense runs at twice the turn-on current, because its delay sets the
-* reverse charge. Its load puts Voff near 85 mV.
-XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=5.5 ad=0.49 as=0.49 pd=3.9 ps=3.9
+* reverse charge. Its load puts Voff near 78 mV at tt.
+XMPB DOFF NA RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=16 ad=5.8 as=5.8 pd=29.28 ps=29.28
+XMLB DOFF FAST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=3.45 ad=0.49 as=0.49 pd=3.9 ps=3.9
 
 .ends speed_leg
