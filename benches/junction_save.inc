@@ -13,8 +13,10 @@
 .save v(xdut.xcore.donp)
 .save v(xdut.xcore.gaten)
 .save v(xdut.xcore.gatep)
+.save v(xdut.xcore.start)
 .save v(xdut.xcore.welln)
 .save v(xdut.xcore.wellp)
+.save v(xdut.xcore.xbank_charge)
 .save v(xdut.xcore.xbank_fast)
 .save v(xdut.xcore.xbank_fast0)
 .save v(xdut.xcore.xbank_pd1)
