@@ -6,15 +6,15 @@ CELLS := cells/abarect.spice cells/rect_core.spice cells/clamp.spice
 PIP := python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps run test signoff ci junctions layout layout_png datasheet crossings $(BENCHES)
+.PHONY: all deps run test signoff ci junctions layout netlist layout_png datasheet crossings $(BENCHES)
 
 all: test
 
 deps:
 	$(PIP) $(PACKAGES)
 
-# The benches simulate the drawn core, so they need its GDS
-run: deps build/rect_core.gds
+# The benches simulate the drawn core, so they need its folded netlist
+run: deps build/rect_core_folded.spice
 	$(SIM) fast --corner tt --samples 0
 
 test: deps
@@ -26,7 +26,7 @@ signoff: deps
 ci:
 	.ci/run
 
-$(BENCHES): deps build/rect_core.gds
+$(BENCHES): deps build/rect_core_folded.spice
 	$(SIM) $@ --corner tt --samples 0
 
 junctions:
@@ -40,6 +40,13 @@ layout:
 
 build/rect_core.gds: layout/rect_core.tcl
 	$(MAKE) layout
+
+# Extracted core with the fingers of each transistor folded into one instance
+netlist: build/rect_core_folded.spice
+
+build/rect_core_folded.spice: build/rect_core.gds $(wildcard cells/*.spice) layout/fold_fingers.py
+	signoff extract signoff/rect_core.toml
+	python3 layout/fold_fingers.py build/extracted/rect_core.spice $@
 
 layout_png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/rect_core.gds doc/rect_core_layout.png

@@ -20,7 +20,7 @@ XCORE RF RFN VOUT VDDC 0 SLOW rect_core
 VRFN RFN 0 0
 
 * TERMINAL STIMULUS
-* A slow sweep up and down gives the static thresholds. The terminal then swings
+* A slow sweep up and down gives the thresholds at 1 mV/ns. The terminal then swings
 * from ground as it does in the rectifier, crosses VDDC at 0.15 V/ns, stays
 * above it for 8 ns, about one fast-mode conduction, and the switch drop then
 * falls at 0.09 V/ns (13.56 times slower in slow mode). The turn-off delay grows
@@ -38,9 +38,10 @@ let tstep = 50p*ts
 tran $&tstep $&tend
 let vsw = vsupply/2
 
-* STATIC THRESHOLDS
-* Read where the switch gate passes half of VDDC, while the terminal moves
-* 1 mV in a nanosecond of fast-mode sweep
+* THRESHOLDS AT 1 mV/ns
+* Read where the switch gate passes half of VDDC. Each includes the decision
+* delay times the sweep rate: a ten times slower sweep reads Von about 17 mV
+* lower and Voff about 5.5 mV higher.
 meas tran t_on_static when v(xcore.gatep)=$&vsw fall=1
 meas tran t_off_static when v(xcore.gatep)=$&vsw rise=1
 meas tran vrf_on find v(rf) at=$&t_on_static

@@ -238,10 +238,11 @@ script, the extracted netlist and the waveforms of a clean-clone CI run (W1 to
 W7). Two more readers then took the revised plan for the start-up holds, the
 control-current and layout budgets and the load modulator (X1 to X7). The
 repairs of W1, W2, W3, W5, W6, W7 and X5 were built and drawn, but the drawn
-core that carried them missed ``vout_ratio_fast`` at ss_hot, so the core
-circuit and drawing are again those of commit 54d282b (note on the hand-placed
-core). The shorter SLOW-change bench of W4 did not land either. Figures are from the sign-off run named in the README unless a row
-names another run.
+core that carried them missed ``vout_ratio_fast`` at ss_hot and was not kept
+(note on the hand-placed core). They landed with the next drawing, which draws
+the comparator in row pairs (review of the fourth-stage attempt below). The
+shorter SLOW-change bench of W4 has not landed. Figures are from the sign-off
+run named in the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +262,8 @@ names another run.
        (90.3 uA on the schematic), and a hand drawing (123.8 uA with the cuts).
        The hand drawing carried 381 fF a side and turned off 1.83 ns late at
        ss_hot, so neither landed.
-     - ``control_current_fast`` at tt; control-current note and note on the
-       hand-placed core. Open, in ``signoff/pending``.
+     - ``control_current_fast`` at tt: W1_CC on the core redrawn in row
+       pairs with the fourth-stage cuts (control-current note). Done.
    * - W2
      - ``startup_fast`` at ss_cold: the sense outputs stay near a PMOS threshold
        while the well falls, 0.58 V forward.
@@ -270,18 +271,20 @@ names another run.
      - Tried: a start-up signal START from the terminal peaks, released near
        1.4 V of VDDC, holding DON and DOFF at ground, and native clamps from
        the sense outputs to VDDC. Best 0.448 V fast and 0.363 V slow on the
-       schematic at ss_cold; not landed with the hand drawing.
+       schematic at ss_cold, and built with the redrawn core.
      - ``forward_bias_fast`` and ``forward_bias_slow`` with their worst three
-       junctions in the post logs; start-up note, attempts 0 to 8. Open, in
-       ``signoff/pending``.
+       junctions in the post logs; start-up note, attempts 0 to 8 and the
+       holds on the redrawn core. The sense outputs now stand over their well
+       only with the well's own lag. Open, in ``signoff/pending``.
    * - W3
      - ``startup_fast`` at ss_cold: GATEN coupled 0.56 V below ground while
        VDDC is below a threshold.
      - high
      - Tried: while START is high a 6 um NMOS ties each switch gate to VDDC,
-       which kept the gates within 0.05 V of ground on the schematic. Not
-       landed with the hand drawing.
-     - the same rows and logs. Open, in ``signoff/pending``.
+       which kept the gates within 0.05 V of ground on the schematic. Built
+       with the redrawn core.
+     - the same rows and logs: no switch gate below ground among the worst
+       three at any corner. Done for the gate; the rows stay open (W2).
    * - W4
      - The SLOW-change rows were narrowed to tt and ss_cold.
      - medium
@@ -297,9 +300,9 @@ names another run.
        or a smaller output stage could spend.
      - medium
      - This is what stopped the hand drawing: it gave 0.844 to 0.8485 at
-       ss_hot, so the core of commit 54d282b stays.
-     - ``vout_ratio_fast`` at ss_hot: 0.855 on the core of commit 54d282b,
-       unchanged. Held.
+       ss_hot. The redrawn core keeps small sense nodes, MN at 250 um and an
+       earlier turn-on (Y9).
+     - ``vout_ratio_fast`` at ss_hot: W5_RATIO on the redrawn core. Done.
    * - W6
      - ``driver_polarity`` patches the schematic only and is caught by LVS.
      - medium
@@ -311,10 +314,11 @@ names another run.
    * - W7
      - The layout script is a 1,199-line general router, 216 by 188 um.
      - high
-     - A hand-placed script (941 lines, 20,410 um2, DRC and LVS clean) was
-       built but did not land, because its sense-node wiring slowed the
-       comparator (note on the hand-placed core).
-     - DRC and LVS of signoff/rect_core.toml; ``rect_core.area_um2``. Open.
+     - A hand-placed script with the comparator in row pairs: 817 lines,
+       over the 700 or so planned, and 12,556 um2 (note on the hand-placed
+       core).
+     - DRC and LVS of signoff/rect_core.toml; ``rect_core.area_um2``. Done,
+       with the script's length recorded as over its target.
    * - X1
      - A native start-up device conducts at zero gate voltage, so an unblocked
        clamp leaks into the switch gate or the sense outputs in steady state.
@@ -324,7 +328,10 @@ names another run.
        clamps and keepers together cost 0.72 uA at tt on the schematic, over
        the 0.5 uA allowed, and moved Von and Voff by under 0.5 mV.
      - comparator decks and the fast bench at tt before and after (start-up
-       note). Open with W2 and W3.
+       note). Built with the redrawn core. XMUC, added for Y8, is a native
+       with its gate at its source in steady state, but it passes only
+       CHARGE's leakage, which the terminals supply, into START's pull-down.
+       Open with W2.
    * - X2
      - ``mod_depth_slow`` at the ss corners with a 2 kOhm modulation resistor.
      - high
@@ -348,9 +355,10 @@ names another run.
    * - X5
      - The slow unit's reference and sense devices share no finger width.
      - low
-     - 2 and 7 fingers of 0.42 um with wider loads were built for the hand
-       drawing (slow-unit load note) and went with it.
-     - ``make comparator_slow``; ``voff_above_von_slow``. Open.
+     - 2 and 7 fingers of 0.42 um with wider loads (slow-unit load note),
+       built and drawn in one row.
+     - ``make comparator_slow``; ``voff_above_von_slow`` at every corner.
+       Done.
    * - X6
      - The binding fast rows never see the modulator.
      - medium
@@ -362,3 +370,107 @@ names another run.
      - References and inputs at 8.5 uA; the wiring restated per net.
      - the per-net wiring table of the control-current note, for the router
        drawing and the hand drawing. Done.
+
+Review of the fourth-stage attempt
+----------------------------------
+
+The fourth-stage circuit and its hand drawing were reviewed from the notes and
+from trial runs on scratch copies (Y1 to Y10), and one more reader worked cases
+by hand from the cells (Z1 to Z5). This table carries the rows that the
+redrawn core covers; Y6, Y7, Y11, Y12, Z1, Z2 and Z4 belong to the start-up
+junctions and the SLOW-change rows that follow. Figures are from the
+clean-clone sign-off run named in the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - Y1
+     - The hand drawing carried 381 fF of wiring a side on the toggling nets,
+       most of it one metal2 riser per terminal to metal3 and metal4 tracks.
+     - high
+     - The comparator redrawn in row pairs: shared vertical poly gates, li1
+       and metal1 local nets, metal1 tracks between the two parts, no metal3
+       or metal4. 85.7 fF a side, DON 6.1 fF and DOFF 10.8 fF.
+     - per-net table of the control-current note from ``signoff extract``;
+       ``control_current_fast`` at tt (Y1_CC). Done.
+   * - Y2
+     - The 50 fF budget on each switch gate cannot be met, because the
+       400 um switch and the pass stage alone hold about 42 fF.
+     - medium
+     - 55 fF on each gate, with the output stage at the gate bus and GATE on
+       one metal2 run to the MP gate bar: 53.3 fF, 42 fF of it in the pass
+       stage.
+     - the same table. Done.
+   * - Y3
+     - The schematic simulated one 10 um sense finger where the drawing has
+       1.25 um fingers, which moved both thresholds by about 44 mV.
+     - high
+     - Every matched device written with the drawn fingers (fast leg 1, 8 and
+       16 fingers of 1.25 um, slow unit 2 and 7 of 0.42 um), and the fast
+       leg's loads retuned on that schematic (DON load 1.45/12, DOFF load
+       1.68/3.45).
+     - comparator decks on the schematic and the drawn core side by side in
+       the comparator-threshold note; ``voff_above_von_fast`` and
+       ``voff_above_von_slow`` at every corner. Done.
+   * - Y4
+     - The decks' Von and Voff were called static, but a 1 mV/ns sweep
+       includes the decision delay.
+     - low
+     - They are called thresholds at 1 mV/ns in the README, the decks and
+       the threshold note.
+     - reading the decks and the README. Done.
+   * - Y5
+     - D1 and G3 went 0.45 V below ground at ss_cold, because the keepers
+       gated by B came too late.
+     - high
+     - XMKD1 and XMKG3 gated by DOFF.
+     - ``forward_bias_fast`` and ``forward_bias_slow`` with their worst three
+       junctions: neither node is among them at any corner (start-up note).
+       Done.
+   * - Y8
+     - The START generator's drain passed its own well, 0.61 V at ff_hot in
+       slow mode, because the charge diodes conduct backwards at zero bias.
+     - high
+     - The native diode XMUC from START to CHARGE lets START fall with
+       CHARGE (Z5). Both start-up benches run at all four corners.
+     - ``forward_bias_slow`` at ff_hot: 0.606 V before and 0.491 V after on
+       the schematic, START no longer among the worst three (start-up note).
+       Done; the slow row stays open on the well lag.
+   * - Y9
+     - The VOUT ratio at ss_hot had 0.005 of margin, almost all conduction
+       drop.
+     - medium
+     - MN1 and MN2 at 250 um (+0.0018 on the schematic), a weaker fast-leg
+       DON load for an earlier turn-on (+0.005), small sense nodes.
+     - ``vout_ratio_fast`` at ss_hot, Y9_RATIO on the drawn core against the
+       0.86 that the plan keeps. Done.
+   * - Y10
+     - The fourth stage built holds, cuts and a drawing at once and landed
+       nothing.
+     - medium
+     - This stage lands the circuit and its drawing with every met row held;
+       the fast bench ran at ss_hot and tt on the drawn core before anything
+       was built on it, and the final CI ran alone.
+     - the clean-clone CI run and its CPU note. Done.
+   * - Z3
+     - The DOFF-gated keepers sit 15 to 25 um from the sense cluster, and six
+       PMOS stack nodes need an inner contact for their pull-downs.
+     - medium
+     - Both keepers side by side at the logic part's lower edge on one DOFF
+       bar; every stack node that carries a pull-down or keeper is
+       contacted.
+     - DOFF 10.8 fF with its run to the keepers, against 18 fF. Done.
+   * - Z5
+     - START would be left out of this stage's drawing if it made any
+       start-up figure worse.
+     - medium
+     - XMUC keeps START's drain below its well, so START, its holds and the
+       keepers are drawn now.
+     - both start-up benches at four corners on the drawn core: Z5_FIGURES
+       against 0.579 V and 0.525 V for the shipped core. Done.

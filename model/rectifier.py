@@ -50,7 +50,7 @@ class Blocks:
     rp: float  # PMOS switch resistance (pass_stage)
     rn: float  # NMOS switch resistance (pass_stage)
     qg: float  # PMOS gate charge over VOUT (pass_stage)
-    von: float  # static turn-on threshold above VOUT (comparator)
+    von: float  # turn-on threshold above VOUT at 1 mV/ns (comparator)
     voff: float  # static turn-off threshold above VOUT (comparator)
     ton: float  # terminal crossing VDDC to switch gate at half swing (comparator)
     lateness: float  # drop crossing zero to switch gate at half swing (comparator)

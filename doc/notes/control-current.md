@@ -132,10 +132,73 @@ devices share diffusion and are joined on metal1 and poly, with the supplies
 taken from the guard rings instead of from tracks. The row stays in
 `signoff/pending` with its best figure.
 
-## Status
+## Status of the fourth stage
 
-The cuts and the hand drawing did not land. With the cuts the drawn core
-turned off 1.83 ns late at ss_hot (5.6% reverse charge) and its VOUT ratio
-fell to 0.844 there, and without them the hand drawing still missed the VOUT
-ratio at ss_hot (note on the hand-placed core). The core is again that of
-commit 54d282b, at 139.5 uA, and the row stays in `signoff/pending`.
+The cuts and the hand drawing did not land in the fourth stage. With the cuts
+the hand drawing turned off 1.83 ns late at ss_hot (5.6% reverse charge) and
+its VOUT ratio fell to 0.844 there, and without them it still missed the VOUT
+ratio at ss_hot (note on the hand-placed core).
+
+## Comparator drawn as standard cells
+
+The core keeps the floorplan of the hand drawing (comparators beside their
+switches, the pass stage between them, the bulk switches, SLOW input and
+start-up signal under it) and draws each comparator the way the kit's standard
+cells are drawn. The comparator is two parts placed one over the other:
+
+- Sense part (46.5 by 45.9 um): the slow unit's reference and sense PMOS in one
+  row of 0.42 um fingers over the fast leg's row of 1.25 um fingers, each row
+  with a dummy at each end and both in one n-well on the switch well. The DON
+  and DOFF drains line up across a 0.7 um gap and are joined there by li1
+  straps. The loads, holds and clamps hang below on two li1 spines, and the
+  squaring inverters form one row pair above. The long reference and load
+  chains and the bias capacitors are at the bottom.
+- Logic part (46.5 by 23.1 um): one row pair in signal-path order, closure
+  sense and arm latch, gate latch, driver, with the output stage at the edge
+  next to the switch. Each P/N pair shares a vertical poly gate, local nets run
+  on li1 and on metal1 in a 2.4 um gap, and every stack node carries its
+  keeper or pull-down.
+
+The squared outputs cross from one part to the other on six metal1 tracks, and
+the only metal above metal2 near a comparator is the supply and well spines
+beside it. The parts were drawn and extracted alone before they were joined,
+and the joined core was extracted before any simulation. Each side of
+`signoff extract signoff/rect_core.toml` on the committed script, summed over
+every extracted capacitor that touches a net:
+
+| Net | Router drawing (22f1ddb) | Hand drawing (549017a) | Standard-cell drawing |
+|---|---|---|---|
+| DOFF | 19 fF | 44.2 fF | 10.75 fF |
+| DON | 13 fF | 38.2 fF | 6.07 fF |
+| BB | 35 fF | 27.7 fF | 7.97 fF |
+| DRV | 23 fF | 18.2 fF | 6.40 fF |
+| GX | 19 fF | 25.1 fF | 5.88 fF |
+| ARM | 32 fF | 25.2 fF | 5.74 fF |
+| AB | 18 fF | 26.5 fF | 8.63 fF |
+| ARMB | 22 fF | 23.4 fF | 4.06 fF |
+| A | 13 fF | 22.8 fF | 6.56 fF |
+| G | 17 fF | 17.3 fF | 3.55 fF |
+| D2 | 18 fF | 11.8 fF | 2.29 fF |
+| CL | not listed | 16.8 fF | 1.30 fF |
+| AC | 22 fF | 15.0 fF | 4.89 fF |
+| B | not listed | 19.1 fF | 3.99 fF |
+| D1, G1 to G5, A1 to A3 | not listed | 46.1 fF | 7.61 fF |
+| all toggling nets | about 312 fF | 381 fF | 85.7 fF (budget 120 fF) |
+| GATEP, GATEN | 78 to 86 fF | 65.9 fF | 53.3 fF (budget 55 fF) |
+
+The router drawing's figures are those of the design review of the drawn core,
+which listed only its twelve largest nets. Of each switch gate, 42 fF lies in
+the pass stage itself (the part extracted alone). DON and DOFF stay well under
+their budgets of 15 and 18 fF, DOFF with its run to the two keepers.
+
+| Attempt on the drawn core | Control current at tt |
+|---|---|
+| router drawing of the shipped cells (clean-clone run of 22f1ddb) | 139.5 uA |
+| hand drawing of the fourth-stage cells (c1680c3) | 123.8 uA |
+| standard-cell drawing of the present cells (`signoff sim signoff/abarect.toml fast --corner tt,ss_hot --samples 0`) | 100.67 uA |
+| the same, clean-clone sign-off run named in the README | CC_TT_CI |
+
+The schematic of the present cells draws 91.1 uA at tt (comparator-threshold
+note), so the drawing adds about 9.6 uA. At 45 uA per pF the 85.7 fF a side
+and the 53.3 fF of each gate would cost 12.5 uA if every net swung fully once a
+period. `control_current_fast` is met and is gone from `signoff/pending`.

@@ -56,3 +56,34 @@ Voff, but turn-on was not, and the VOUT ratio at ss_hot fell below its row.
   guard rings, to bring the toggling nets under 120 fF a side.
 - The start-up holds and the control-current cuts then drawn again, and the
   ss_hot rows checked before the drawing is kept.
+
+## The redrawn comparator
+
+The floorplan, pass stage and placement of this drawing are kept, and the
+comparator is drawn again in row pairs as standard cells are drawn, with the
+bulk switches, SLOW input and start-up signal redrawn in the same style
+(control-current note). MN1 and MN2 grow to 250 um as 12 fingers. The core
+measures 163.0 um by 77.0 um (`rect_core.area_um2` 12,556 against 25,000),
+DRC clean with an LVS match in the clean-clone sign-off run named in the
+README.
+
+`layout/rect_core.tcl` is 817 lines, over the 700 or so that the plan allows.
+It was first 1,211 lines as drafted part by part, and was shortened with the
+drawing unchanged (a KLayout XOR of the two GDS files, every layer and label,
+found no difference). What remains is one table entry or one wire a line for
+about 220 devices; we did not find a further cut that keeps every wire readable.
+
+Faults met while drawing it:
+
+- KLayout's deck found two HV markers 0.22 um apart corner to corner (hvi.2a,
+  0.7 um), between the sense n-well and the marker of the fast leg's DOFF load
+  below it. Magic's own rules passed. The n-well now steps in below the fast
+  row and its well tap is shorter, which leaves 0.82 um.
+- The first joins of the parts put via1 on metal1 lines 0.2 and 0.3 um wide
+  (via.5a, 144 places). Every join via now has 0.36 um pads.
+- The pass stage's gate points kept a stack to metal4 that no wire used after
+  GATE moved to metal2 (met4.4a, minimum area). They are now via1 with a
+  metal2 pad.
+- In the parts' own checks, netgen kept the full dummy fingers as extra
+  devices, so they were first drawn as poly only. signoff's LVS drops shorted
+  dummies, and the core has full dummy fingers tied to the switch well.

@@ -39,3 +39,22 @@ The fourth-stage output stage (XMD4N at 16 um and XMD4P at 20 um, driver at
 On the hand drawing the same sizes gave 0.844 at ss_hot, and the hand drawing
 with the earlier sizes 0.845 to 0.8485, so neither landed (note on the
 hand-placed core). The drawing of commit 54d282b keeps 0.855.
+
+## Redrawn core
+
+The redrawn core keeps its sense nodes small (DON 6.1 fF and DOFF 10.8 fF,
+control-current note), so its turn-on follows the schematic's. Two changes
+bought margin on the schematic at ss_hot (`signoff sim signoff/abarect.toml
+fast --corner ss_hot --schematic --samples 0`):
+
+| Change | VOUT ratio, ss_hot |
+|---|---|
+| MN1 and MN2 at 200 um, DON load 2.0/12 | 0.8661 |
+| MN1 and MN2 at 250 um | 0.8680 |
+| fast leg's DON load 1.45/12 (Von -38.5 mV at tt) | 0.8733 |
+
+The first row is the present cells with MN set back to 200 um through `--at`,
+and the DON load's effect is in the comparator-threshold note. On the drawn
+core the ratio at ss_hot is 0.8664 (`signoff sim signoff/abarect.toml fast
+--corner tt,ss_hot --samples 0`) and RATIO_CI in the clean-clone sign-off run
+named in the README, above the 0.86 that the plan keeps.
