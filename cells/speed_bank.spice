@@ -24,7 +24,9 @@ XLEGN RFN VDDC WELLN DONN DOFFN FAST GND speed_leg
 XMUP RFP RFP CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMUN RFN RFN CHARGE GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMUS START VDDC CHARGE CHARGE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMUD START VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* XMUD pulls START down once XMUS turns off. At L 20 START lingered near 1.0 V
+* on the drawn core at ff_hot, half-holding the driver, and start-up stalled.
+XMUD START VDDC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * At ff and 85 C the charge diodes conduct backwards at zero bias, so CHARGE falls
 * with the terminal. A native diode lets START fall with it, ahead of XMUS's drain
 * junction, which had stood 0.6 V forward of its well.

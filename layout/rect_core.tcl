@@ -644,7 +644,7 @@ namespace eval bottom {
         # DEVICES
         foreach {name kind w l x y heads} {
             XMUP v 0.42 2 11.69 7.64 top  XMUC v 0.42 2 13.98 7.64 top  XMUN v 0.42 2 43.59 7.64 top
-            XMUS p 0.42 0.5 14.73 9.66 bottom  XMUD n 0.42 20 26.09 5.70 top  XMPD2 n 0.42 20 26.09 6.67 both
+            XMUS p 0.42 0.5 14.73 9.66 bottom  XMUD n 0.42 6 19.09 5.70 top  XMPD2 n 0.42 20 26.09 6.67 both
             XMPD n 0.42 20 26.09 7.64 bottom  XMS1N n 4 0.5 37.9 5.85 top  XMS1P p 0.42 4 36.15 9.66 none
             XMS2N n 0.42 0.5 39.6 7.64 top  XMS3N n 0.42 0.5 40.39 7.64 top
             XMS2P p 0.84 0.5 39.6 9.87 bottom  XMS3P p 0.84 0.5 40.39 9.87 bottom
@@ -670,7 +670,7 @@ namespace eval bottom {
         wire metal1 {15.905 8.985 16.195 10.88}
 
         # PULL-DOWN STACK AND VDDC RAIL
-        wire metal1 {15.83 6.46 16.06 7.85} {36.12 3.14 36.35 6.88} {19.855 0.12 20.145 10.88}
+        wire metal1 {15.83 6.46 16.06 7.85} {36.12 3.14 36.35 6.88} {22.12 3.14 22.35 5.85} {19.855 0.12 20.145 10.88}
         foreach y {6.185 7.155} {mcon 20 $y}
         vias 20 0.3
         wire nwell {33.35 9.12 41.8 11.3}

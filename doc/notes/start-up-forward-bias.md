@@ -75,7 +75,7 @@ were powered.
 | XMUP | speed_bank | RFP | RFP | CHARGE | GND | 0.42/2, native |
 | XMUN | speed_bank | RFN | RFN | CHARGE | GND | 0.42/2, native |
 | XMUS | speed_bank | START | VDDC | CHARGE | CHARGE | 0.42/0.5, PMOS |
-| XMUD | speed_bank | START | VDDC | GND | GND | 0.42/20 |
+| XMUD | speed_bank | START | VDDC | GND | GND | 0.42/6 (0.42/20 until the stall of the start-up-stall note) |
 | XMHA | gate_comparator | DON | START | GND | GND | 0.42/1 |
 | XMHB | gate_comparator | DOFF | START | GND | GND | 0.42/1 |
 | XMHG | gate_comparator | VDDC | START | GATE | GND | 6/0.5 |
