@@ -27,6 +27,20 @@ CELL_INCLUDE = re.compile(r"^\.include\s+\.\./cells/(rect_core|clamp)\.spice\s*$
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
+# The kit's models read W as the total width of nf fingers only with
+# ngbehavior=hsa. A .spiceinit in the run folder is read in place of the one
+# that signoff gives ngspice through SPICE_USERINIT_DIR, so each deck gets
+# signoff's lines, or these where there are none.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def spiceinit() -> str:
+    """The .spiceinit lines of each block deck: signoff's own, else SPICEINIT."""
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if os.environ.get("SPICE_USERINIT_DIR") and given.is_file():
+        return given.read_text()
+    return SPICEINIT
+
 
 def deck_text(name: str, header: Path, netlist: Path) -> str:
     """A bench deck with the corner's header, the configured cells and absolute includes."""
@@ -50,7 +64,7 @@ def run_deck(name: str, folder: Path, header: Path, netlist: Path) -> tuple[Path
     """Run one deck in its own folder, one thread, and return the folder and its figures."""
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
-    (where / ".spiceinit").write_text("set num_threads=1\n")
+    (where / ".spiceinit").write_text(spiceinit())
     deck = where / f"{name}.sp"
     deck.write_text(deck_text(name, header, netlist))
     with open(where / f"{name}.log", "w") as log:

@@ -124,3 +124,17 @@ def test_spice_numbers():
     assert blk.spice_number("2k") == pytest.approx(2e3)
     with pytest.raises(ModelError):
         blk.spice_number("{vdd}")
+
+
+def test_block_decks_take_signoffs_spiceinit(tmp_path, monkeypatch):
+    from model.bench import spiceinit
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert spiceinit() == (tmp_path / ".spiceinit").read_text()
+
+
+def test_block_decks_keep_nf_as_total_width_alone(monkeypatch):
+    from model.bench import spiceinit
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    lines = spiceinit().splitlines()
+    assert "set ngbehavior=hsa" in lines and "set num_threads=1" in lines
