@@ -262,7 +262,7 @@ run named in the README unless a row names another run.
        (90.3 uA on the schematic), and a hand drawing (123.8 uA with the cuts).
        The hand drawing carried 381 fF a side and turned off 1.83 ns late at
        ss_hot, so neither landed.
-     - ``control_current_fast`` at tt: W1_CC on the core redrawn in row
+     - ``control_current_fast`` at tt: 100.66 uA on the core redrawn in row
        pairs with the fourth-stage cuts (control-current note). Done.
    * - W2
      - ``startup_fast`` at ss_cold: the sense outputs stay near a PMOS threshold
@@ -302,7 +302,8 @@ run named in the README unless a row names another run.
      - This is what stopped the hand drawing: it gave 0.844 to 0.8485 at
        ss_hot. The redrawn core keeps small sense nodes, MN at 250 um and an
        earlier turn-on (Y9).
-     - ``vout_ratio_fast`` at ss_hot: W5_RATIO on the redrawn core. Done.
+     - ``vout_ratio_fast`` at ss_hot: 0.8674 on the redrawn core, 0.8760 at
+       worst over the mismatch samples. Done.
    * - W6
      - ``driver_polarity`` patches the schematic only and is caught by LVS.
      - medium
@@ -379,7 +380,7 @@ from trial runs on scratch copies (Y1 to Y10), and one more reader worked cases
 by hand from the cells (Z1 to Z5). This table carries the rows that the
 redrawn core covers; Y6, Y7, Y11, Y12, Z1, Z2 and Z4 belong to the start-up
 junctions and the SLOW-change rows that follow. Figures are from the
-clean-clone sign-off run named in the README unless a row names another run.
+clean-clone sign-off run of commit a5cf141 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +399,7 @@ clean-clone sign-off run named in the README unless a row names another run.
        and metal1 local nets, metal1 tracks between the two parts, no metal3
        or metal4. 85.7 fF a side, DON 6.1 fF and DOFF 10.8 fF.
      - per-net table of the control-current note from ``signoff extract``;
-       ``control_current_fast`` at tt (Y1_CC). Done.
+       ``control_current_fast`` at tt (100.66 uA). Done.
    * - Y2
      - The 50 fF budget on each switch gate cannot be met, because the
        400 um switch and the pass stage alone hold about 42 fF.
@@ -448,7 +449,7 @@ clean-clone sign-off run named in the README unless a row names another run.
      - medium
      - MN1 and MN2 at 250 um (+0.0018 on the schematic), a weaker fast-leg
        DON load for an earlier turn-on (+0.005), small sense nodes.
-     - ``vout_ratio_fast`` at ss_hot, Y9_RATIO on the drawn core against the
+     - ``vout_ratio_fast`` at ss_hot, 0.8674 on the drawn core against the
        0.86 that the plan keeps. Done.
    * - Y10
      - The fourth stage built holds, cuts and a drawing at once and landed
@@ -472,5 +473,9 @@ clean-clone sign-off run named in the README unless a row names another run.
      - medium
      - XMUC keeps START's drain below its well, so START, its holds and the
        keepers are drawn now.
-     - both start-up benches at four corners on the drawn core: Z5_FIGURES
-       against 0.579 V and 0.525 V for the shipped core. Done.
+     - both start-up benches at four corners on the drawn core: fast 0.337
+       to 0.468 V, slow 0.337 to 0.482 V, against 0.579 V and 0.525 V for the
+       shipped core (start-up note). START's pull-down XMUD went from
+       0.42/20 to 0.42/6 um, because START lingered near 1.0 V on the drawn
+       core at ff_hot and the fast start-up stalled at VOUT 1.18 V
+       (start-up-stall note); ``startup_fast`` at ff_hot, 3.21 us. Done.

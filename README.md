@@ -45,10 +45,12 @@ Liu, Electronics Letters, 2007), Fig. 2.
 Each gate comparator senses its terminal against VDDC through PMOS of matched
 threshold: a diode-connected reference sets NA, and two sense devices with
 their sources on the terminal drive triode NMOS loads. The turn-on sense (DON)
-trips at a static Von of -24.5 mV in fast mode and -33.5 mV in slow mode, and
-the turn-off sense (DOFF) at a static Voff of 65.6 mV and 69.3 mV (extracted
-core at tt, block benches below). Squaring inverters make
-A (terminal above Von) and B (drop above Voff).
+trips at a Von of -36.4 mV in fast mode and -34.9 mV in slow mode, and the
+turn-off sense (DOFF) at a Voff of 75.7 mV and 66.2 mV (extracted core at tt,
+block benches below). These are thresholds read on a sweep of 1 mV/ns
+(0.07 mV/ns in slow mode), so they include the decision delay. Every matched
+device is written in the schematic with the fingers that the drawing has.
+Squaring inverters make A (terminal above Von) and B (drop above Voff).
 
 - The gate latch sets on A while the comparator is not armed, and resets when
   the terminal falls below Von, or on BB (drop below Voff) once armed.
@@ -66,67 +68,80 @@ thirteen times the slow unit's. The thresholds stay the same in both modes and
 only the delay scales. Junction nodes of the logic's PMOS stacks are held by
 small NMOS while their stack is off.
 
+From 0 V the speed bank's START signal is high while VDDC is still well below
+the terminal peaks. It holds each switch gate at VDDC and the sense outputs at
+ground, so the switches start as diodes, and falls between 1.1 and 1.4 V of
+VDDC, where the comparators take over.
+
 ## Results
 
-The extracted column comes from `.ci/run` on a clean clone of commit 22f1ddb
+The extracted column comes from `.ci/run` on a clean clone of commit a5cf141
 with an empty HOME (`signoff run signoff/abarect.toml`, which simulates the
-drawn core from its extracted netlist with the clamp as a schematic). The
-schematic column for the fast bench comes from `signoff sim
-signoff/abarect.toml fast --corner CORNER --samples 0 --schematic` on the same
-cells. Each cell gives the value at typical (tt), then the worst over the four
-corners (tt, ss_cold, ss_hot, ff_hot), the twelve mismatch samples or the five
-model amplitudes, with where it occurred. Rows that are not met stand in
-`signoff/pending` with their reasons.
+drawn core from its extracted netlist, folded by `make netlist`, with the
+clamp as a schematic). The schematic column for the fast bench comes from
+`signoff sim signoff/abarect.toml fast --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 --schematic` on the same commit. Each cell gives the value at
+typical (tt), then the worst over the four corners (tt, ss_cold, ss_hot,
+ff_hot), the twelve mismatch samples or the five model amplitudes, with where
+it occurred. Rows that are not met stand in `signoff/pending` with their
+reasons.
 
 | Row | Limit | Schematic: tt, worst | Extracted: tt, worst | Status |
 |---|---|---|---|---|
-| function_typ | at least 65% | 83.8% | 81.5% | met |
-| pce_fast | at least 65% | 83.8%, 82.6% (ff_hot) | 81.5%, 80.1% (ff_hot) | met |
-| pce_fast_mismatch | at least 65% | not run | 81.4% (tt sample 4) | met |
-| vout_ratio_fast | at least 0.85 | 0.888, 0.874 (ss_hot) | 0.871, 0.855 (ss_hot) | met |
-| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.868 (tt sample 4) | met |
-| reverse_charge_fast | at most 3% | 0.655%, 0.680% (ff_hot) | 0.879%, 0.892% (ff_hot) | met |
-| control_current_fast | at most 120 uA | 107.3 uA | 139.5 uA | missed |
-| pce_slow | at least 70% | not run | 91.2%, 89.6% (ff_hot) | met |
-| startup_fast | at most 8 us | not run | 3.17 us, 3.50 us (ss_cold) | met |
-| startup_slow | at most 40 us | not run | 6.51 us, 7.00 us (ff_hot) | met |
-| forward_bias_fast | at most 0.3 V | not run | 0.542 V, 0.579 V (ss_cold) | missed |
-| forward_bias_slow | at most 0.3 V | not run | 0.396 V, 0.525 V (ss_cold) | missed |
+| function_typ | at least 65% | 84.1% | 83.4% | met |
+| pce_fast | at least 65% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met |
+| pce_fast_mismatch | at least 65% | not run | 83.2% (tt sample 8) | met |
+| vout_ratio_fast | at least 0.85 | 0.888, 0.873 (ss_hot) | 0.882, 0.867 (ss_hot) | met |
+| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.876 (tt sample 3) | met |
+| reverse_charge_fast | at most 3% | 0.686%, 0.841% (ff_hot) | 0.963%, 1.111% (ff_hot) | met |
+| control_current_fast | at most 120 uA | 91.0 uA | 100.7 uA | met |
+| pce_slow | at least 70% | not run | 92.6%, 90.9% (ff_hot) | met |
+| startup_fast | at most 8 us | not run | 3.28 us, 3.39 us (ss_hot) | met |
+| startup_slow | at most 40 us | not run | 6.51 us, 7.02 us (ff_hot) | met |
+| forward_bias_fast | at most 0.3 V | not run | 0.407 V, 0.468 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not run | 0.384 V, 0.482 V (ff_hot) | missed |
 | clamp_stability | at least 45 deg | not run | 71.1 deg, 67.9 deg (ss_cold) | met |
-| model_agreement | at most 3 pp | not run | 0.58 pp at 3.6 V, 0.80 pp (3.3 V) | met |
-| pce_fast_stretch | at least 75% | 83.8%, 82.6% (ff_hot) | 81.5%, 80.1% (ff_hot) | met (stretch) |
-| clamp_hold | at most 4.6 V | not run | 4.57 V, 4.59 V (ss_cold vdd=5.0) | met (stretch) |
+| model_agreement | at most 3 pp | not run | 1.86 pp at 3.6 V, 2.04 pp (3.3 V) | met |
+| pce_fast_stretch | at least 75% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met (stretch) |
+| clamp_hold | at most 4.6 V | not run | 4.62 V, 4.62 V (tt vdd=5.0) | missed (stretch) |
 | fast_mode_1mhz_opens | at least 2 | not run | 2 at every corner | met |
 | fast_mode_1mhz_no_chatter | at most 2 | not run | 2 at every corner | met |
 | slow_mode_opens | at least 2 | not run | 2 at every corner | met |
 | slow_mode_no_chatter | at most 2 | not run | 2 at every corner | met |
-| slow_change_dip | at least 0.9 | not run | 1.006 (tt), 1.012 (ss_cold) | met |
+| slow_change_dip | at least 0.9 | not run | 1.008 (tt), 1.025 (ss_cold) | met |
 | slow_change_opens | at least 2 | not run | 2 at tt and ss_cold | met |
 | slow_change_no_chatter | at most 2 | not run | 2 at tt and ss_cold | met |
-| voff_above_von_fast | at least 0 mV | not run | 90.1 mV, 78.7 mV (ss_hot) | met |
-| voff_above_von_slow | at least 0 mV | not run | 102.8 mV, 94.6 mV (ss_cold) | met |
+| voff_above_von_fast | at least 0 mV | not run | 112.1 mV, 103.8 mV (ss_hot) | met |
+| voff_above_von_slow | at least 0 mV | not run | 101.1 mV, 99.4 mV (ff_hot) | met |
 | slow_mode_no_chatter_5v0 | at most 2 | not run | 2 (ss_cold vdd=5.0) | met |
 
-The two stretch rows are printed and gate nothing. The binding rows that are
-met keep these margins at their worst corner: 15.1 points of fast-mode PCE,
-0.0047 of VOUT ratio (ss_hot), 2.11 points of reverse charge, 19.6 points of
-slow-mode PCE, 4.5 us and 33.0 us of start-up time, 22.9 deg of clamp phase
-margin and 2.2 points of model agreement. The SLOW-change rows run at tt and
-ss_cold; ss_hot and ff_hot met them in the clean-clone run of commit d111df9.
+The two stretch rows are printed and gate nothing. `clamp_hold` was met in
+the run of commit 22f1ddb (4.59 V at worst) and is now missed: VOUT at 5.0 V
+peak is 4.61 to 4.62 V at tt, ss_cold and ff_hot. The clamp was not changed;
+the rectifier's VOUT ratio rose from 0.871 to 0.882 at tt, and the cause was
+not examined further. The binding rows that are met keep these
+margins at their worst corner: 17.3 points of fast-mode PCE, 0.0174 of VOUT
+ratio (ss_hot), 1.89 points of reverse charge, 20.9 points of slow-mode PCE,
+4.6 us and 33.0 us of start-up time, 19.3 uA of control current at tt, 22.9 deg
+of clamp phase margin and 0.96 points of model agreement. The SLOW-change rows
+run at tt and ss_cold; ss_hot and ff_hot met them in the clean-clone run of
+commit d111df9.
 
-The control current at tt is 139.5 uA on the extracted core against the 120 uA
-limit, and 107.3 uA on the schematic (12.7 uA of margin). The drawn wiring on
-the comparators' toggling nets accounts for the difference (design note on
-control current).
+The control current at tt is 100.7 uA on the extracted core, against 139.5 uA
+on the router drawing of commit 22f1ddb, and 91.0 uA on the schematic. The
+comparator is now drawn in row pairs as standard cells are, with 85.7 fF of
+wiring a side on its toggling nets against about 312 fF (design note on control
+current).
 
-A hand-placed drawing of the core, with start-up holds for the switch gates and
-sense outputs and a smaller driver and output stage, was built, DRC and LVS
-clean, and not kept. It drew 123.8 uA at tt and its start-up holds brought the
-forward bias to 0.50 V and 0.42 V at ss_cold, but its sense-node wiring slowed
-the comparator so that `vout_ratio_fast` fell to 0.8485 at ss_hot (note on the
-hand-placed core, which gives its runs).
+The forward bias rows stay open: the switch well lags its terminal near the
+handover and, in slow mode at ff_hot, VOUT at 2 us. Every corner is below the
+0.579 V and 0.525 V of the core of commit 54d282b (start-up note). On the
+drawn core START's pull-down had to be shortened, because at ff_hot START
+lingered near 1.0 V and the fast start-up stalled at 1.18 V of VOUT
+(start-up-stall note).
 
-The whole `.ci/run` of commit 22f1ddb took 27 minutes on 8 cores (CPU note).
+The whole `.ci/run` of commit a5cf141 took 18 minutes 52 seconds and 115.5 CPU
+minutes on 8 cores (CPU note).
 
 ## Layout
 
@@ -134,26 +149,45 @@ The core (`rect_core`: pass stage, two gate comparators, speed bank and two
 bulk switches) is drawn by `layout/rect_core.tcl` with the PDK's device
 generators and explicit wires. `make layout` writes build/rect_core.gds, and
 `signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
-and the core's own row on its extracted netlist. The core measures 216.4 um by
-188.1 um (40,701 um2, the `rect_core.area_um2` figure of the clean-clone run of
-commit 22f1ddb). Each comparator's reference and sense PMOS are
-interdigitated with dummies, and each fast leg is common-centroid. The switch
-current paths run on 6 um of metal3 for a 30 mA peak.
+and the core's own row on its extracted netlist. The core measures 163.0 um by
+77.0 um (12,556 um2, the `rect_core.area_um2` figure of the clean-clone run of
+commit a5cf141), against 40,701 um2 for the router drawing of commit 22f1ddb.
+
+Each comparator is one cell, placed beside MP1 and again, mirrored, beside MP2,
+and is drawn as standard cells are: row pairs of one PMOS row over one NMOS
+row, a vertical poly gate shared by each P/N pair, shared diffusion, li1 and
+metal1 for local nets, metal2 only between row pairs, and no metal3 or metal4
+inside. The sense part holds the slow unit's reference and sense PMOS in one
+row of 0.42 um fingers over the fast leg's row of 1.25 um fingers, each row
+with a dummy at each end, in one n-well on the switch well; matching is by
+rows with end dummies, not common-centroid. The loads, holds, clamps and the
+squaring inverters sit within a few um of the sense devices. The extraction
+gives no capacitance between DON and DOFF, and 0.7 fF and 1.2 fF from each to
+its terminal. The logic part is one row pair in signal-path order. The switch
+current paths run on 6 um of metal3 for a 30 mA peak. The pass stage, bulk
+switches and floorplan are those of the hand drawing of commit 549017a. The
+script has 817 lines, over the 700 or so that the plan allows: one table entry
+or one wire a line for about 220 devices (note on the hand-placed core).
+
+The extracted netlist has one transistor a finger (391). `make netlist` folds
+the parallel fingers of each transistor into one instance with `nf` (223),
+which the benches simulate: the fast bench at tt gives the same PCE within
+0.002 points and runs 2.6 times faster (CPU note).
 
 Three planted faults stand in the configurations, each a patch applied to a
 copy. In signoff/rect_core.toml, `low_gate_via` leaves out the via on the
 low-side gate drops of the layout script, and `driver_polarity` feeds the
 comparator's output stage from the latch instead of the driver stage in the
 schematic; LVS catches both. In signoff/abarect.toml, `leg_load_copied` gives
-the fast leg's turn-off load the size of a turn-on load in the schematic and the
-drawing alike, which moves the model's Voff and turn-off delay; the row
-`voff_above_von_fast` catches it at every corner.
+the fast leg's turn-off load the size of a turn-on load (1.45/12 um in place
+of 1.68/3.45 um) in the schematic and the drawing alike, which moves Voff
+below Von; the row `voff_above_von_fast` catches it at every corner.
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (signoff/rect_core.toml, extracted, clean-clone run of 22f1ddb) | Limit | tt | Worst |
+| Core row (signoff/rect_core.toml, extracted, clean-clone run of a5cf141) | Limit | tt | Worst |
 |---|---|---|---|
-| core_pce_fast | at least 65% | 81.5% | 80.1% (ff_hot) |
+| core_pce_fast | at least 65% | 83.4% | 82.3% (ff_hot) |
 
 ## Block benches and the model
 
@@ -163,17 +197,22 @@ deck runs at 3.3 V. Figures at tt from the same `.ci/run`:
 
 | Figure | Fast mode | Slow mode |
 |---|---|---|
-| Static turn-on threshold Von (sweep at 1 mV/ns, slow mode 0.07 mV/ns) | -24.5 mV | -33.5 mV |
-| Static turn-off threshold Voff | 65.6 mV | 69.3 mV |
-| Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 3.35 ns | 20.7 ns |
-| Turn-off lateness, drop falling at 0.09 V/ns after an 8 ns hold (slow mode likewise) | 1.60 ns | 24.0 ns |
+| Turn-on threshold Von at 1 mV/ns (slow mode 0.07 mV/ns) | -36.4 mV | -34.9 mV |
+| Turn-off threshold Voff at the same sweep | 75.7 mV | 66.2 mV |
+| Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.95 ns | 15.1 ns |
+| Turn-off lateness, drop falling at 0.09 V/ns after an 8 ns hold (slow mode likewise) | 1.06 ns | 13.9 ns |
 | Idle current, both comparators and the bank | 3.5 uA | 1.7 uA |
-| Charge of one switching cycle beyond the idle current | 5.57 pC | 14.1 pC |
-| Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 10.0 Ohm, 1.77 pC | |
+| Charge of one switching cycle beyond the idle current | 4.35 pC | 9.63 pC |
+| Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 8.1 Ohm, 1.77 pC | |
 
-The comparator decks time their delays from the source of the terminal, so
-their lateness reads higher than the fast bench's, which takes it from the
-current zero (0.15 ns at tt).
+The thresholds include the decision delay times the sweep rate; the deck takes
+its operating point with the terminal 0.3 V below VDDC, so that every latch
+starts reset (note on two bench faults found with the folded netlist). The
+comparator decks time their delays from the source of the terminal, so their
+lateness reads higher than the fast bench's, which takes it from the current
+zero (-0.09 ns at tt, an early turn-off). The pass stage figures come from the
+model bench's pass_stage runs in the same sign-off run; the pass_stage bench
+itself is not run in CI, as no row uses it.
 
 The Python model (`model/`) solves one half period of the rectifier in steady
 state from these block figures and the benches' coil, tuning and load. The
@@ -194,17 +233,19 @@ The tests, and the fast bench at typical (the main job while designing):
     make run
 
 Both install the Python packages that they use before they run, and `make run`
-draws the core first when build/rect_core.gds is missing, because the benches
-simulate the drawn core. `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
+draws and extracts the core first when its folded netlist is missing or older
+than the script and cells, because the benches simulate the drawn core. `make BENCH` runs any one bench at tt (fast, slow, slow_fast_mode,
 slow_change, startup_fast, startup_slow, overdrive, clamp_loop, clamp_dc,
 comparator, comparator_slow, pass_stage, model). `make layout` draws the core into
-build/rect_core.gds and `make layout_png` redraws the picture above.
+build/rect_core.gds, `make netlist` extracts it and folds its fingers into
+build/rect_core_folded.spice, which the benches simulate, and `make
+layout_png` redraws the picture above.
 `make datasheet` redraws the datasheet's plots from build/signoff/abarect,
 running the whole sign-off first when that folder holds none.
 `make junctions` writes the start-up benches' junction list again from the
 netlist, and `make crossings` runs each block's bench at the crossings of the
 specification's ranges (outside CI, about 40 CPU-minutes in the range-crossings note's run). CI runs `.ci/run`,
-which runs `make test`, `make layout` and then `signoff run` on every
+which runs `make test`, `make layout netlist` and then `signoff run` on every
 configuration in `signoff/`.
 
 ## Tools
@@ -224,7 +265,7 @@ with its reason. `.ci/run` installs what it uses, apt packages too.
 | benches/ | ngspice decks, one a bench, the shared calibration and comparator bodies, and the range-crossing configuration |
 | measure/ | waveform measurement, run as each deck's post script |
 | model/ | the behavioural model and its command bench |
-| layout/ | the Magic script that draws the core |
+| layout/ | the Magic script that draws the core, and the script that folds the extracted fingers of each transistor |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | the datasheet and its plot script, the design review table, the design notes, the layout picture and its script |

@@ -10,16 +10,17 @@ supply of its own and runs from its output.
 
 ## Features
 
-- 81.5% power conversion efficiency at 13.56 MHz and 3.6 V peak (typical,
-  extracted core), 80.1% at the worst corner
-- 91.2% at 1 MHz in slow mode (typical), 89.6% at the worst corner
+- 83.4% power conversion efficiency at 13.56 MHz and 3.6 V peak (typical,
+  extracted core), 82.3% at the worst corner
+- 92.6% at 1 MHz in slow mode (typical), 90.9% at the worst corner
+- 100.7 uA of control current from VOUT in fast mode (typical)
 - SLOW pin selects a fast comparator bias for 13.56 MHz or a low-current bias
   for 1 MHz; an open pin selects fast mode, which also works at 1 MHz
 - Dynamic bulk switches tie each switch well to the higher of its terminal and
   VOUT
-- Shunt clamp holds VOUT near 4.6 V at 5.0 V peak input
-- Starts from 0 V in 3.5 us (fast) and 7.0 us (slow) at the worst corner
-- 5 V devices only (g5v0d10v5), core area 40,701 um2
+- Shunt clamp holds VOUT at 4.62 V or less at 5.0 V peak input
+- Starts from 0 V in 3.4 us (fast) and 7.0 us (slow) at the worst corner
+- 5 V devices only (g5v0d10v5), core area 12,556 um2
 
 ## Block diagram
 
@@ -64,46 +65,46 @@ Conditions unless stated: 3.6 V peak input, 2 kOhm with 1 nF load, the benches'
 coil (1 uH and 4.26 Ohm at 13.56 MHz, 10 uH and 3.14 Ohm at 1 MHz) tuned with
 3 pF allowed for the rectifier's input. Minimum and maximum are over the corners
 tt (27 C), ss at -20 C and 85 C and ff at 85 C; typical is tt. Every figure
-comes from the clean-clone `.ci/run` of commit 22f1ddb
-(`signoff run signoff/abarect.toml`), which simulates the extracted core with
-the clamp as a schematic, unless the source column says otherwise.
+comes from the clean-clone `.ci/run` of commit a5cf141
+(`signoff run signoff/abarect.toml`), which simulates the extracted core
+(its fingers folded by `make netlist`) with the clamp as a schematic, unless the source column says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| PCE, fast mode | 13.56 MHz, SLOW low | 80.1 | 81.5 | 82.2 | % | extracted |
-| PCE, fast mode, 12 mismatch samples | tt | 81.4 | | 81.6 | % | extracted |
-| VOUT over input peak, fast mode | 13.56 MHz | 0.855 | 0.871 | 0.873 | | extracted |
-| Reverse charge, fast mode | share of forward charge | 0.86 | 0.88 | 0.89 | % | extracted |
-| Control current from VOUT, fast mode | tt only | | 139.5 | | uA | extracted |
-| PCE, slow mode | 1 MHz, SLOW high | 89.6 | 91.2 | 92.1 | % | extracted |
-| PCE, 1 MHz carrier in fast mode | SLOW low | 89.7 | 90.3 | 90.3 | % | extracted |
-| Start-up to 90% of VOUT, fast mode | from 0 V | 3.06 | 3.17 | 3.50 | us | extracted |
-| Start-up to 90% of VOUT, slow mode | from 0 V | 6.50 | 6.51 | 7.00 | us | extracted |
-| Junction forward bias, fast start-up | from 0 V | 0.49 | 0.54 | 0.58 | V | extracted |
-| Junction forward bias, slow start-up | from 0 V | 0.40 | 0.40 | 0.53 | V | extracted |
-| VOUT at 5.0 V peak, clamp holding | 13.56 MHz | 4.49 | 4.57 | 4.59 | V | extracted |
+| PCE, fast mode | 13.56 MHz, SLOW low | 82.3 | 83.4 | 83.8 | % | extracted |
+| PCE, fast mode, 12 mismatch samples | tt | 83.2 | | 83.6 | % | extracted |
+| VOUT over input peak, fast mode | 13.56 MHz | 0.867 | 0.882 | 0.882 | | extracted |
+| Reverse charge, fast mode | share of forward charge | 0.94 | 0.96 | 1.11 | % | extracted |
+| Control current from VOUT, fast mode | tt only | | 100.7 | | uA | extracted |
+| PCE, slow mode | 1 MHz, SLOW high | 90.9 | 92.6 | 93.3 | % | extracted |
+| PCE, 1 MHz carrier in fast mode | SLOW low | 89.0 | 90.3 | 90.3 | % | extracted |
+| Start-up to 90% of VOUT, fast mode | from 0 V | 3.21 | 3.28 | 3.39 | us | extracted |
+| Start-up to 90% of VOUT, slow mode | from 0 V | 6.01 | 6.51 | 7.02 | us | extracted |
+| Junction forward bias, fast start-up | from 0 V | 0.34 | 0.41 | 0.47 | V | extracted |
+| Junction forward bias, slow start-up | from 0 V | 0.34 | 0.38 | 0.48 | V | extracted |
+| VOUT at 5.0 V peak, clamp holding | 13.56 MHz | 4.54 | 4.62 | 4.62 | V | extracted |
 | Clamp loop phase margin | 2 kOhm with 1 nF | 67.9 | 71.1 | 74.6 | deg | schematic clamp |
-| Static Voff minus Von, fast mode | comparator deck | 78.7 | 90.1 | 90.1 | mV | extracted |
-| Static Voff minus Von, slow mode | comparator deck | 94.6 | 102.8 | 102.8 | mV | extracted |
+| Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.8 | 112.1 | 116.3 | mV | extracted |
+| Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.4 | 101.1 | 102.0 | mV | extracted |
 | Gate edges per switch and period | every 1 MHz case | 2 | 2 | 2 | | extracted |
-| Model PCE error against transistors | tt, 3.3 to 4.5 V peak | 0.15 | 0.58 | 0.80 | pp | model and extracted |
+| Model PCE error against transistors | tt, 3.3 to 4.5 V peak | 1.47 | 1.86 | 2.04 | pp | model and extracted |
 
 The block figures behind the model, at tt from the same run:
 
 | Figure | Fast mode | Slow mode | Unit |
 |---|---|---|---|
-| Static turn-on threshold Von, above VOUT | -24.5 | -33.5 | mV |
-| Static turn-off threshold Voff, above VOUT | 65.6 | 69.3 | mV |
-| Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 3.35 | 20.7 | ns |
-| Turn-off lateness, drop falling at 0.09 V/ns (likewise) | 1.60 | 24.0 | ns |
+| Turn-on threshold Von above VOUT, at 1 mV/ns (slow mode 0.07 mV/ns) | -36.4 | -34.9 | mV |
+| Turn-off threshold Voff above VOUT, at the same sweep | 75.7 | 66.2 | mV |
+| Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.95 | 15.1 | ns |
+| Turn-off lateness, drop falling at 0.09 V/ns (likewise) | 1.06 | 13.9 | ns |
 | Idle current, both comparators and the bank | 3.5 | 1.7 | uA |
-| Rp, Rn of the switches | 16.6, 10.0 | | Ohm |
+| Rp, Rn of the switches | 16.6, 8.1 | | Ohm |
 | Gate charge of one PMOS switch over 3.3 V | 1.77 | | pC |
 
 ## Curves
 
 The three plots are written by `doc/datasheet.py` (`make datasheet`), here from
-the build folder of the clean-clone `.ci/run` of commit 22f1ddb. It fits the
+the build folder of the clean-clone `.ci/run` of commit a5cf141. It fits the
 model to the block runs of the model bench at each amplitude and reads the
 transistor points from the same sign-off run. Past 4.5 V, the highest amplitude
 with block runs, the fast curve holds the 4.5 V blocks and is dashed. The slow
@@ -119,8 +120,9 @@ model has no clamp, so above about 4.5 V of VOUT it reads high.
 ## Layout
 
 The core (pass stage, two gate comparators, speed bank and two bulk switches)
-measures 216.4 um by 188.1 um (40,701 um2). It is drawn by
-`layout/rect_core.tcl`, has zero DRC errors and matches its schematic in LVS.
+measures 163.0 um by 77.0 um (12,556 um2). It is drawn by
+`layout/rect_core.tcl`, has zero DRC errors and matches its schematic in LVS,
+with each comparator drawn in row pairs as standard cells are.
 The clamp is supplied as a schematic.
 
 ![rect_core layout](rect_core_layout.png)
@@ -138,26 +140,27 @@ time, so VOUT sits about 13% below the input peak at 13.56 MHz and 10% below at
 pull-down inside, so an unpowered controller leaves the rectifier in fast mode.
 Fast mode also rectifies a 1 MHz carrier (90.3% at tt). SLOW may change while the rectifier runs: raised
 during a 1 MHz run, VOUT stays above its settled value (lowest one-period mean
-1.006 of it at tt) and each switch settles to two gate edges a period.
+1.008 of it at tt) and each switch settles to two gate edges a period.
 
 **The clamp.** The clamp is a diode-stack shunt from VOUT to GND. At 5.0 V peak
-it holds VOUT at 4.57 V at tt and 4.59 V at ss and -20 C. Its leakage at 4.5 V
+it holds VOUT at 4.62 V at tt and 4.61 V at ss and -20 C, above the
+specification's 4.6 V stretch goal (design note on the clamp hold). Its leakage at 4.5 V
 and ff, 85 C is 3.0 uA in the clamp_dc bench (design note on the clamp hold).
 
-**Start-up.** From 0 V, each idle switch gate is held at VDDC, so the switches
-start as diodes into VOUT, and the comparators take over between 0.6 and 1.3 V
-of VOUT over the corners.
+**Start-up.** From 0 V, the START signal holds each switch gate at VDDC and
+the sense outputs at ground, so the switches start as diodes into VOUT. START
+falls and the comparators take over between 1.12 and 1.41 V of VOUT over the
+corners and both modes.
 
 ## Rows not met
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Control current from VOUT, fast mode | at most 120 uA | 139.5 uA on the extracted core (138 uA before the faster AB inverter, 107.3 uA on the schematic) | tt |
-| Junction forward bias, fast start-up | at most 0.3 V | 0.58 V (best 0.56 V before the faster AB inverter) | ss at -20 C |
-| Junction forward bias, slow start-up | at most 0.3 V | 0.53 V (best 0.51 V before the faster AB inverter) | ss at -20 C |
+| Junction forward bias, fast start-up | at most 0.3 V | 0.47 V on the extracted core (the terminal over its switch well at 1.2 to 1.3 us) | ss at -20 C |
+| Junction forward bias, slow start-up | at most 0.3 V | 0.48 V on the extracted core (VOUT over the switch well at 2.0 us) | ff at 85 C |
+| VOUT held by the clamp at 5.0 V (stretch goal, gates nothing) | at most 4.6 V | 4.62 V | tt |
 
-The control current misses because the comparators' drawn logic wiring switches
-about 330 fF a side every period. The forward bias falls in the first
-microsecond of start-up, while VDDC is below a threshold and nothing drives the
-switch gates and sense outputs. Each row has at least three recorded attempts
-in the design notes on control current and on start-up forward bias.
+The forward bias comes from the switch well lagging its terminal near the
+handover, and in slow mode at ff and 85 C lagging VOUT. Each row has at least
+three recorded attempts in the design note on start-up forward bias, and the
+control current, which missed before, is now met.

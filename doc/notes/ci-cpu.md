@@ -1,33 +1,45 @@
 # CPU time of the sign-off run
 
-Measured on `.ci/run` of commit 22f1ddb on a clean clone with an empty HOME,
-on 8 cores. Each run is one ngspice thread, and its time is taken from the run
-folder's first and last file times, so it includes the post script and any
-wait for a core.
+Measured on `.ci/run` of commit a5cf141 on a clean clone with an empty HOME,
+on 8 cores, with nothing else running. Each run is one ngspice thread, and its
+time is taken from the run folder's first and last file times, so it includes
+the post script and any wait for a core.
 
 | Bench | Runs | Seconds a run | CPU seconds |
 |---|---|---|---|
-| fast (4 corners, 12 mismatch samples) | 16 | 138 | 2202 |
-| startup_slow | 4 | 333 | 1332 |
-| model (5 amplitudes at tt) | 5 | 206 | 1030 |
-| startup_fast | 4 | 248 | 993 |
-| slow (4 corners, and 5.0 V at ss_cold) | 5 | 194 | 970 |
-| overdrive (5.0 V) | 4 | 234 | 936 |
-| slow_change (tt, ss_cold) | 2 | 429 | 858 |
-| slow_fast_mode | 4 | 198 | 792 |
-| comparator_slow | 4 | 51 | 204 |
-| comparator | 4 | 48 | 192 |
+| fast (4 corners, 12 mismatch samples) | 16 | 102 | 1635 |
+| startup_slow | 4 | 202 | 810 |
+| overdrive (5.0 V) | 4 | 174 | 695 |
+| startup_fast | 4 | 165 | 658 |
+| model (5 amplitudes at tt) | 5 | 127 | 637 |
+| slow (4 corners, and 5.0 V at ss_cold) | 5 | 122 | 611 |
+| slow_change (tt, ss_cold) | 2 | 275 | 550 |
+| slow_fast_mode | 4 | 125 | 500 |
+| comparator_slow | 4 | 29 | 117 |
+| comparator | 4 | 27 | 108 |
 | clamp_loop | 4 | 0 | 1 |
-| core_fast (signoff/rect_core.toml) | 4 | 104 | 414 |
-| Total | | | 9924 (165 CPU-min) |
+| core_fast (signoff/rect_core.toml) | 4 | 135 | 540 |
+| Total | | | 6862 (114 CPU-min) |
 
-The planted fault of signoff/abarect.toml (four comparator runs, 48 s of wall
-time) and the two of signoff/rect_core.toml (LVS) are not in the table.
+The planted fault of signoff/abarect.toml (its layout and netlist build, then
+four comparator runs, 34 s of wall time) and the two of signoff/rect_core.toml
+(LVS, 4 s) are not in the table.
 
-The whole `.ci/run` took 27 minutes of wall time: 23.5 minutes for the spec of
-signoff/abarect.toml, under a minute for its planted fault and about 2.5
-minutes for signoff/rect_core.toml. On 2 cores the same CPU time would take
-about 85 minutes, inside the 120 minutes that CI allows.
+The whole `.ci/run` took 18 minutes 52 seconds of wall time and 115.5 CPU
+minutes (user and system time of `/usr/bin/time -v` over the whole script,
+which also counts `make test`, the drawing and the extraction): 15.4 minutes
+for the spec of signoff/abarect.toml and 2.4 minutes for the spec of
+signoff/rect_core.toml.
+
+The run before the core was redrawn in row pairs took 27 minutes (commit
+22f1ddb). The redrawn core's extracted netlist has one transistor a finger,
+391 against the schematic's 296, and the first clean-clone run on it (commit
+43b3481) took 41 minutes and 257 CPU minutes. `make netlist` folds the
+parallel fingers of each transistor into one instance with `nf`
+(layout/fold_fingers.py, 223 instances), which simulates the same devices:
+the fast bench at tt gave 83.441% against 83.443% of PCE and the same control
+current and thresholds (start-up-stall and folded-netlist notes for the two
+differences that it brought out). The fast bench at tt takes 78 s against 205 s.
 
 The stage-2 run (commit d111df9) took 310 CPU-min and 54 minutes. Three
 changes brought it down:

@@ -16,3 +16,14 @@ A fix needs more loop gain, a gain stage between the stack and the shunt or a
 reference-based detector. Note that at 5 mA VOUT reaches 5.6 to 6.6 V, above the
 5.5 V gate rating, so the largest input that the clamp must survive also needs
 to be settled.
+
+## On the redrawn core
+
+The stretch row `clamp_hold` is missed in the clean-clone sign-off run of
+commit a5cf141: VOUT at 5.0 V peak is 4.619 V at tt, 4.609 V at ss_cold,
+4.606 V at ff_hot and 4.537 V at ss_hot (overdrive bench), against 4.59 V at
+worst in the run of commit 22f1ddb. The clamp's cells did not change. The
+rectifier in front of it now delivers more: its VOUT ratio at 3.6 V rose from
+0.871 to 0.882 at tt. No run separated the two; the row is a stretch row and
+gates nothing, and the clamp's binding row, `clamp_stability`, is met
+(67.9 deg at ss_cold).

@@ -52,23 +52,29 @@ were already tuned for its 0.42 um fingers.
 
 Schematic: `signoff sim signoff/abarect.toml comparator comparator_slow
 --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0` on the committed
-cells. Drawn core: the same decks in the clean-clone sign-off run named in the
-README.
+cells. Drawn core: the same decks in the clean-clone sign-off run of commit
+a5cf141, on the folded extracted netlist.
 
 | Fast mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Von, schematic | -38.5 mV | -27.0 mV | -36.0 mV | -53.7 mV |
-| Von, drawn core | DRAWN_VON_FAST |
-| Voff, schematic | 78.2 mV | 91.9 mV | 72.9 mV | 65.9 mV |
-| Voff, drawn core | DRAWN_VOFF_FAST |
+| Von, schematic | -38.0 mV | -26.9 mV | -34.3 mV | -51.9 mV |
+| Von, drawn core | -36.4 mV | -25.3 mV | -32.3 mV | -50.4 mV |
+| Voff, schematic | 78.2 mV | 91.9 mV | 72.2 mV | 66.5 mV |
+| Voff, drawn core | 75.7 mV | 90.6 mV | 71.5 mV | 65.9 mV |
 | Turn-on time, schematic | 2.73 ns | 2.71 ns | 3.18 ns | 2.75 ns |
-| Turn-on time, drawn core | DRAWN_TON_FAST |
+| Turn-on time, drawn core | 2.95 ns | 2.92 ns | 3.45 ns | 2.99 ns |
 
 | Slow mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Von, schematic | -35.8 mV | -30.9 mV | -39.5 mV | -44.0 mV |
-| Von, drawn core | DRAWN_VON_SLOW |
-| Voff, schematic | 66.1 mV | 70.6 mV | 63.7 mV | 63.9 mV |
-| Voff, drawn core | DRAWN_VOFF_SLOW |
+| Von, schematic | -35.6 mV | -31.0 mV | -39.3 mV | -43.3 mV |
+| Von, drawn core | -34.9 mV | -30.4 mV | -38.2 mV | -42.6 mV |
+| Voff, schematic | 66.2 mV | 70.3 mV | 63.7 mV | 63.1 mV |
+| Voff, drawn core | 66.2 mV | 70.5 mV | 63.7 mV | 56.8 mV |
 
-DRAWN_SUMMARY
+The drawn core's thresholds follow the schematic's within 2.5 mV at every
+corner in fast mode. In slow mode they agree within 1.1 mV but for Voff at
+ff_hot, 56.8 mV against 63.1 mV. The drawn turn-on is 0.2 to 0.3 ns longer,
+the wiring of the squaring inverters and latches. Both columns come from the
+comparator deck that takes its operating point 0.3 V below VDDC (note on two
+bench faults found with the folded netlist); the tuning table above was run
+before that change, which moved the schematic's thresholds by at most 1.8 mV.

@@ -195,10 +195,11 @@ their budgets of 15 and 18 fF, DOFF with its run to the two keepers.
 |---|---|
 | router drawing of the shipped cells (clean-clone run of 22f1ddb) | 139.5 uA |
 | hand drawing of the fourth-stage cells (c1680c3) | 123.8 uA |
-| standard-cell drawing of the present cells (`signoff sim signoff/abarect.toml fast --corner tt,ss_hot --samples 0`) | 100.67 uA |
-| the same, clean-clone sign-off run named in the README | CC_TT_CI |
+| standard-cell drawing of the present cells, unfolded extracted netlist (`signoff sim signoff/abarect.toml fast --corner tt,ss_hot --samples 0`) | 100.67 uA |
+| the same, folded netlist, clean-clone sign-off run of commit a5cf141 | 100.66 uA |
 
-The schematic of the present cells draws 91.1 uA at tt (comparator-threshold
-note), so the drawing adds about 9.6 uA. At 45 uA per pF the 85.7 fF a side
+The schematic of the present cells draws 91.0 uA at tt (`signoff sim
+signoff/abarect.toml fast --corner tt,ss_cold,ss_hot,ff_hot --schematic
+--samples 0` on commit a5cf141), so the drawing adds about 9.7 uA. At 45 uA per pF the 85.7 fF a side
 and the 53.3 fF of each gate would cost 12.5 uA if every net swung fully once a
 period. `control_current_fast` is met and is gone from `signoff/pending`.

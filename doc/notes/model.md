@@ -19,22 +19,25 @@ tuning and load are read from `benches/fast.sp` and `benches/slow.sp`.
 ## Agreement
 
 The model bench (`make model`, five amplitudes at tt) gave these figures on
-the drawn core, in the sign-off run that the README's results name:
+the drawn core, in the clean-clone sign-off run of commit a5cf141, on the core
+redrawn in row pairs and its folded extracted netlist:
 
 | Peak (V) | Model PCE (%) | Transistor PCE (%) | Error (pp) |
 |---|---|---|---|
-| 3.3 | 82.17 | 81.37 | 0.80 |
-| 3.6 | 82.09 | 81.51 | 0.58 |
-| 3.9 | 81.87 | 81.45 | 0.42 |
-| 4.2 | 81.51 | 81.21 | 0.30 |
-| 4.5 | 81.03 | 80.88 | 0.15 |
+| 3.3 | 85.41 | 83.37 | 2.04 |
+| 3.6 | 85.30 | 83.44 | 1.86 |
+| 3.9 | 85.11 | 83.37 | 1.74 |
+| 4.2 | 84.79 | 83.20 | 1.60 |
+| 4.5 | 84.35 | 82.88 | 1.47 |
 
-The parts agree less well than the sum. At 3.6 V the model's control current is
-161 uA against 139.5 uA in the transistor run, because the comparator deck's
-switching cycle draws more charge than the rectifier's, and its reverse charge
-is 2.05% against 0.88%, because the deck's turn-off delay (1.60 ns lateness at
-0.09 V/ns) is longer than the switch's in the rectifier. The two errors pull
-PCE in opposite directions.
+On the router drawing of commit 22f1ddb the model read 0.15 to 0.80 points
+high; on the redrawn core it reads 1.47 to 2.04 points high, within the 3
+points of `model_agreement`. The parts still disagree more than the sum. At
+3.6 V the model's control current is 118.3 uA against 100.66 uA in the
+transistor run, because the comparator deck's switching cycle draws more charge
+than the rectifier's, and its reverse charge is 0.25% against 0.96%, and its
+VOUT ratio 0.892 against 0.882. Why the redrawn core moved the model's error
+from the first figure to the second was not examined.
 
 ## Failures on the way
 

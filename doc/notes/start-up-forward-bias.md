@@ -263,29 +263,36 @@ The slow start-up at ff_hot on the schematic, before and after XMUC
 | with XMUC | 0.491 V | VOUT over WELLP at 1.97 us |
 
 Both start-up benches at every corner, on the schematic (same command with
-`--corner tt,ss_cold,ss_hot,ff_hot`) and on the drawn core (the clean-clone
-sign-off run named in the README):
+`--corner tt,ss_cold,ss_hot,ff_hot`, before XMUD was shortened) and on the
+drawn core (the clean-clone sign-off run of commit a5cf141, with XMUD at
+0.42/6, start-up-stall note):
 
 | Bench, corner | Schematic: forward_bias_v, handover_v | Drawn core: forward_bias_v, handover_v | Worst three on the drawn core |
 |---|---|---|---|
-| startup_fast, tt | 0.309 V, 1.44 V | FB_FAST_TT |
-| startup_fast, ss_cold | 0.356 V, 1.44 V | FB_FAST_SS_COLD |
-| startup_fast, ss_hot | 0.297 V, 1.35 V | FB_FAST_SS_HOT |
-| startup_fast, ff_hot | 0.269 V, 1.31 V | FB_FAST_FF_HOT |
-| startup_slow, tt | 0.329 V, 1.07 V | FB_SLOW_TT |
-| startup_slow, ss_cold | 0.311 V, 1.52 V | FB_SLOW_SS_COLD |
-| startup_slow, ss_hot | 0.264 V, 1.31 V | FB_SLOW_SS_HOT |
-| startup_slow, ff_hot | 0.491 V, 1.26 V | FB_SLOW_FF_HOT |
+| startup_fast, tt | 0.309 V, 1.44 V | 0.407 V, 1.30 V | RFP over WELLP 0.407 V at 1.21 us, RFN over WELLN 0.401 V at 1.25 us, DONP over WELLP 0.375 V at 1.44 us |
+| startup_fast, ss_cold | 0.356 V, 1.44 V | 0.468 V, 1.34 V | RFN over WELLN 0.468 V at 1.32 us, RFP over WELLP 0.468 V at 1.21 us, DONP over WELLP 0.428 V at 1.51 us |
+| startup_fast, ss_hot | 0.297 V, 1.35 V | 0.376 V, 1.35 V | RFN over WELLN 0.376 V at 1.25 us, RFP over WELLP 0.375 V at 1.28 us, ARM of the N side over VOUT 0.345 V at 0.14 us |
+| startup_fast, ff_hot | 0.269 V, 1.31 V | 0.337 V, 1.23 V | RFP over WELLP 0.337 V at 0.99 us, RFN over WELLN 0.334 V at 1.03 us, DONP over WELLP 0.319 V at 1.36 us |
+| startup_slow, tt | 0.329 V, 1.07 V | 0.384 V, 1.32 V | RFN over WELLN 0.385 V at 57.1 us, RFP over WELLP 0.384 V at 54.6 us, DONN over WELLN 0.377 V at 3.89 us |
+| startup_slow, ss_cold | 0.311 V, 1.52 V | 0.455 V, 1.41 V | RFN over WELLN 0.455 V at 4.91 us, RFP over WELLP 0.397 V at 4.35 us, DONN over WELLN 0.356 V at 5.00 us |
+| startup_slow, ss_hot | 0.264 V, 1.31 V | 0.337 V, 1.12 V | RFP over WELLP 0.338 V at 4.43 us, RFN over WELLN 0.302 V at 3.88 us, DONN over WELLN 0.284 V at 3.89 us |
+| startup_slow, ff_hot | 0.491 V, 1.26 V | 0.482 V, 1.16 V | VOUT over WELLP 0.482 V at 1.98 us, GATEP over WELLP 0.465 V at 1.99 us, VOUT over WELLN 0.420 V at 1.58 us |
 
 The shipped core of commit 54d282b gave 0.579 V (fast) and 0.525 V (slow) at
 its worst corner, ss_cold. Every corner of the redrawn core is below both, so
-the holds are kept. The handover stays at or below 1.5 V on the drawn core. On
-the schematic the slow handover at ss_cold is 1.52 V.
+the holds are kept. The handover stays at or below 1.5 V on the drawn core
+(1.12 to 1.41 V). On the schematic the slow handover at ss_cold is 1.52 V.
+
+At tt in slow mode the two worst junctions come after the start-up, at 54.6
+and 57.1 us: each terminal stands 0.38 V over its switch well in steady state
+there. The bulk switch lets the well trail the terminal at 1 MHz; this is one
+of the junctions of the next stage, and it was not examined here.
 
 What is left is the switch well lagging its terminal (and VOUT, in slow mode
 at ff_hot), which the drawing makes worse than the schematic: the n-well's own
 capacitance to the substrate is not in the schematic, and the drawn fast
-start-up at ss_cold reads 0.46 V against 0.36 V. The ARM node over VDDC (Y12)
-and G below ground stay under 0.34 V. These belong to the next stage, which
+start-up at ss_cold reads 0.47 V against 0.36 V. The ARM node over VDDC (Y12)
+reaches 0.345 V at ss_hot in the fast start-up, at 0.14 us, and G below ground
+is not among the worst three at any corner. These belong to the next stage, which
 holds the remaining junctions. `forward_bias_fast` and `forward_bias_slow` stay
 in `signoff/pending` with the drawn core's best figures.

@@ -55,6 +55,7 @@ fast --corner ss_hot --schematic --samples 0`):
 
 The first row is the present cells with MN set back to 200 um through `--at`,
 and the DON load's effect is in the comparator-threshold note. On the drawn
-core the ratio at ss_hot is 0.8664 (`signoff sim signoff/abarect.toml fast
---corner tt,ss_hot --samples 0`) and RATIO_CI in the clean-clone sign-off run
-named in the README, above the 0.86 that the plan keeps.
+core the ratio at ss_hot was 0.8664 on the unfolded extracted netlist (`signoff sim signoff/abarect.toml fast
+--corner tt,ss_hot --samples 0`) and 0.8674 in the clean-clone sign-off run
+of commit a5cf141 on the folded extracted netlist, above the 0.86 that the
+plan keeps. The mismatch samples at tt give 0.8760 at worst.
