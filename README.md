@@ -117,13 +117,15 @@ reasons.
 
 The two stretch rows are printed and gate nothing. `clamp_hold` was met in
 the run of commit 22f1ddb (4.59 V at worst) and is now missed: VOUT at 5.0 V
-peak is 4.61 to 4.62 V at tt, ss_cold and ff_hot. The clamp was not changed;
-the rectifier's VOUT ratio rose from 0.871 to 0.882 at tt, and the cause was
-not examined further. The binding rows that are met keep these
-margins at their worst corner: 17.3 points of fast-mode PCE, 0.0174 of VOUT
-ratio (ss_hot), 1.89 points of reverse charge, 20.9 points of slow-mode PCE,
-4.6 us and 33.0 us of start-up time, 19.3 uA of control current at tt, 22.9 deg
-of clamp phase margin and 0.96 points of model agreement. The SLOW-change rows
+peak is 4.61 to 4.62 V at tt, ss_cold and ff_hot. The clamp hardly conducts
+there, and three shorter sense stacks left VOUT within 6 mV: VOUT is what the
+rectifier delivers, and the redrawn core's higher VOUT ratio (0.882 against
+0.871 at tt) lifted it past 4.6 V. A clamp that holds it needs a gain stage
+within its leakage budget (design note on the clamp hold). The binding rows
+that are met keep these margins at their worst corner: 17.3 points of
+fast-mode PCE, 0.0174 of VOUT ratio (ss_hot), 1.89 points of reverse charge,
+20.9 points of slow-mode PCE, 4.6 us and 33.0 us of start-up time, 19.3 uA of
+control current at tt, 22.9 deg of clamp phase margin and 0.96 points of model agreement. The SLOW-change rows
 run at tt and ss_cold; ss_hot and ff_hot met them in the clean-clone run of
 commit d111df9.
 

@@ -22,8 +22,27 @@ to be settled.
 The stretch row `clamp_hold` is missed in the clean-clone sign-off run of
 commit a5cf141: VOUT at 5.0 V peak is 4.619 V at tt, 4.609 V at ss_cold,
 4.606 V at ff_hot and 4.537 V at ss_hot (overdrive bench), against 4.59 V at
-worst in the run of commit 22f1ddb. The clamp's cells did not change. The
-rectifier in front of it now delivers more: its VOUT ratio at 3.6 V rose from
-0.871 to 0.882 at tt. No run separated the two; the row is a stretch row and
-gates nothing, and the clamp's binding row, `clamp_stability`, is met
-(67.9 deg at ss_cold).
+worst in the run of commit 22f1ddb. The clamp's cells did not change.
+
+Three shorter sense stacks, each PMOS diode at L 2.7, 2.5 and 2.2 um in place
+of 3 um (`signoff sim signoff/abarect.toml overdrive --corner
+tt,ss_cold,ff_hot --samples 0 --at vdd=5.0` and `clamp_dc clamp_loop --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0` on scratch copies of commit 0f59e84):
+
+| Stack L | Leakage at 4.5 V, ff_hot | Phase margin, ss_cold | VOUT at 5.0 V: tt, ss_cold, ff_hot |
+|---|---|---|---|
+| 3 um (as built) | 2.98 uA | 67.9 deg | 4.619, 4.609, 4.606 V |
+| 2.7 um | 4.07 uA | 67.4 deg | 4.619, 4.609, 4.604 V |
+| 2.5 um | 5.20 uA | 67.0 deg | 4.618, 4.610, 4.603 V |
+| 2.2 um | 8.12 uA | 66.4 deg | 4.619, 4.610, 4.600 V |
+
+VOUT at 5.0 V peak does not move with the stack: the clamp hardly conducts
+there, and VOUT is what the rectifier delivers, 0.92 of the input peak. The
+redrawn core's higher VOUT ratio (0.882 against 0.871 at 3.6 V and tt) is
+what lifted it past 4.6 V. A clamp that holds 4.6 V at tt would have to sink
+milliamps below 4.6 V while leaking under 5 uA at 4.5 V and ff_hot, which the
+diode stack cannot do (above); it needs the gain stage or reference named
+above. The rectifier is not made worse to meet the row. It is a stretch row
+and gates nothing, and the clamp's binding row, `clamp_stability`, is met
+(67.9 deg at ss_cold). The leakage of the last two trials is over the 5 uA
+budget, so none was kept.
