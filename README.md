@@ -143,7 +143,9 @@ lingered near 1.0 V and the fast start-up stalled at 1.18 V of VOUT
 (start-up-stall note).
 
 The whole `.ci/run` of commit a5cf141 took 18 minutes 52 seconds and 115.5 CPU
-minutes on 8 cores (CPU note).
+minutes on 8 cores. The run of commit 949d46a, which changes only documents,
+printed the same figures in 24 minutes 36 seconds and 150.8 CPU minutes on the
+machine as it stood after a restart (CPU note).
 
 ## Layout
 

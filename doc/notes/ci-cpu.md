@@ -1,25 +1,28 @@
 # CPU time of the sign-off run
 
-Measured on `.ci/run` of commit a5cf141 on a clean clone with an empty HOME,
-on 8 cores, with nothing else running. Each run is one ngspice thread, and its
+Measured on `.ci/run` of commit a5cf141, and again of commit 949d46a (which
+changes only documents), each on a clean clone with an empty HOME, on 8 cores,
+with nothing else running. The two runs printed the same figures; the second,
+on the machine as it stood after a restart, took about 30% longer in every
+bench. Each run is one ngspice thread, and its
 time is taken from the run folder's first and last file times, so it includes
 the post script and any wait for a core.
 
-| Bench | Runs | Seconds a run | CPU seconds |
-|---|---|---|---|
-| fast (4 corners, 12 mismatch samples) | 16 | 102 | 1635 |
-| startup_slow | 4 | 202 | 810 |
-| overdrive (5.0 V) | 4 | 174 | 695 |
-| startup_fast | 4 | 165 | 658 |
-| model (5 amplitudes at tt) | 5 | 127 | 637 |
-| slow (4 corners, and 5.0 V at ss_cold) | 5 | 122 | 611 |
-| slow_change (tt, ss_cold) | 2 | 275 | 550 |
-| slow_fast_mode | 4 | 125 | 500 |
-| comparator_slow | 4 | 29 | 117 |
-| comparator | 4 | 27 | 108 |
-| clamp_loop | 4 | 0 | 1 |
-| core_fast (signoff/rect_core.toml) | 4 | 135 | 540 |
-| Total | | | 6862 (114 CPU-min) |
+| Bench | Runs | Seconds a run, a5cf141 | CPU seconds, a5cf141 | Seconds a run, 949d46a | CPU seconds, 949d46a |
+|---|---|---|---|---|---|
+| fast (4 corners, 12 mismatch samples) | 16 | 102 | 1635 | 140 | 2238 |
+| startup_slow | 4 | 202 | 810 | 237 | 949 |
+| overdrive (5.0 V) | 4 | 174 | 695 | 222 | 888 |
+| startup_fast | 4 | 165 | 658 | 214 | 856 |
+| model (5 amplitudes at tt) | 5 | 127 | 637 | 142 | 710 |
+| slow (4 corners, and 5.0 V at ss_cold) | 5 | 122 | 611 | 163 | 813 |
+| slow_change (tt, ss_cold) | 2 | 275 | 550 | 366 | 731 |
+| slow_fast_mode | 4 | 125 | 500 | 169 | 674 |
+| comparator_slow | 4 | 29 | 117 | 34 | 137 |
+| comparator | 4 | 27 | 108 | 36 | 145 |
+| clamp_loop | 4 | 0 | 1 | 0 | 1 |
+| core_fast (signoff/rect_core.toml) | 4 | 135 | 540 | 172 | 687 |
+| Total | | | 6862 (114 CPU-min) | | 8829 (147 CPU-min) |
 
 The planted fault of signoff/abarect.toml (its layout and netlist build, then
 four comparator runs, 34 s of wall time) and the two of signoff/rect_core.toml
@@ -29,7 +32,10 @@ The whole `.ci/run` took 18 minutes 52 seconds of wall time and 115.5 CPU
 minutes (user and system time of `/usr/bin/time -v` over the whole script,
 which also counts `make test`, the drawing and the extraction): 15.4 minutes
 for the spec of signoff/abarect.toml and 2.4 minutes for the spec of
-signoff/rect_core.toml.
+signoff/rect_core.toml. The run of commit 949d46a took 24 minutes 36 seconds
+of wall time and 150.8 CPU minutes (user and system time of `time` over the
+whole script), within the 30 minutes and 180 CPU minutes of the sign-off
+budget, with 29 CPU minutes to spare on that machine.
 
 The run before the core was redrawn in row pairs took 27 minutes (commit
 22f1ddb). The redrawn core's extracted netlist has one transistor a finger,
