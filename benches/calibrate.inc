@@ -4,22 +4,27 @@
 *   target   terminal peak to reach (either polarity, as the post script reads it)
 *   emf0     first guess of the EMF amplitude over target
 *   tcal     length of the first pass, which starts from the deck's vout0
-*   tsteady  length of every later pass, each starting from the VOUT that the
-*            last one reached
+*   tsteady  length of every later pass up to the end of its level window,
+*            each pass starting from the VOUT that the last one reached
+*   tafter   time that every later pass runs on past tsteady, outside the level
+*            window (0 but in a deck that changes a pin at tsteady)
+*   charged  1 where the deck's .ic gives the tank its charge and every other
+*            node its state, so that each pass skips the operating point
+*            (uic); 0 elsewhere
 *   lift     1 where the empty tank builds up within a few periods while the
 *            load drains the 1 nF (13.56 MHz): VOUT dips by about 0.35 V and then
 *            recovers with the output time constant of about 27 periods, so the
 *            next pass starts higher by the dip seen in this one. 0 at 1 MHz,
 *            where the tank takes microseconds to build, VOUT falls far and
 *            settles again within 35 periods on its own.
-* Passes scale the EMF until the terminal peak over the last 20 periods is
-* within 0.4% of target. From the third pass on, the step uses the slope of
-* peak against EMF (log scale) between the last two passes of tsteady, because
-* the rectifier makes that slope far from one. The first pass is shorter and
-* less settled, so it gives no slope.
+* Passes scale the EMF until the terminal peak over the 20 periods that end
+* the level window is within 0.4% of target. From the third pass on, the step
+* uses the slope of peak against EMF (log scale) between the last two passes of
+* tsteady, because the rectifier makes that slope far from one. The first pass
+* is shorter and less settled, so it gives no slope.
 * The loop ends on a later pass (never on the first, which starts from a
 * guessed VOUT) that is within 0.4%, so the vectors in memory are that pass's
-* settled run of tsteady, and the deck writes its steady record from them.
+* settled run, and the deck writes its record from them.
 * After four passes the last one stands, and the post script's own level and
 * settling checks judge it.
 * Keep every pass at period/100 or finer, because gear on a coarser step damps
@@ -45,12 +50,26 @@ let vpklast = 0
 let slope = 1
 while pass < 4
   let pass = pass + 1
-  tran $&calstep $&tend 0 $&tmax
-  let window = time ge (tend - 20*period)
+  if charged
+    tran $&calstep $&tend 0 $&tmax uic
+  else
+    tran $&calstep $&tend 0 $&tmax
+  end
+  let tlevel = tend
+  if pass gt 1
+    let tlevel = tend - tafter
+  end
+  let window = (time ge (tlevel - 20*period))*(time le tlevel)
   let vpk = vecmax(abs(v(rfp) - v(rfn))*window)
   let ratio = target/vpk
   let vstart = v(vout)[0]
   let vend = v(vout)[length(time) - 1]
+  * A charged pass starts from the window's mean VOUT, not from its last
+  * sample, which at 1 MHz sits on the ripple top about 0.2 V higher and makes
+  * the tank overshoot for longer.
+  if charged
+    let vend = mean(v(vout)*window)/mean(window)
+  end
   let early = time le (10*period)
   let vdip = vecmin(v(vout)*early + 100*(1 - early))
   let vnext = vend*ratio + lift*(vstart - vdip)
@@ -75,7 +94,7 @@ while pass < 4
   let amplast = amp
   let vpklast = vpk
   let amp = amp*ratio^(1/slope)
-  let tend = tsteady
+  let tend = tsteady + tafter
   alterparam amp = $&amp
   alterparam vout0 = $&vnext
   reset

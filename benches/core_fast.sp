@@ -42,6 +42,8 @@ let period = 1/freq
 let emf0 = 0.129
 let tcal = 50*period
 let tsteady = 80*period
+let tafter = 0
+let charged = 0
 let lift = 1
 
 * CALIBRATION

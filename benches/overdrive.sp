@@ -37,6 +37,8 @@ let period = 1/freq
 let emf0 = 0.136
 let tcal = 50*period
 let tsteady = 140*period
+let tafter = 0
+let charged = 0
 * No lift, because a start above the clamp would set the record's VOUT maximum.
 * VOUT then rises into the clamp slowly, so the steady pass is longer.
 let lift = 0

@@ -11,7 +11,7 @@
 * EMF amplitude, set by the calibration before every run
 .param amp = 0
 .param vout0 = {vdd*0.89}
-.param tchange = {70/freq}
+.param tchange = {56/freq}
 .csparam target = {vdd}
 .csparam freq = {freq}
 .csparam tchange = {tchange}
@@ -25,8 +25,8 @@ VIP TP RFP 0
 VIN TN RFN 0
 
 * RECTIFIER
-* SLOW starts low, as an unpowered controller leaves it, and rises in 5 ns
-* after the calibration passes have ended.
+* SLOW starts low, as an unpowered controller leaves it, and rises in 5 ns at
+* the end of each calibration pass's level window.
 XCORE RFP RFN VCORE VDDC 0 SLOW rect_core
 VICORE VCORE VOUT 0
 VIDDC VOUT VDDC 0
@@ -39,27 +39,35 @@ VILOAD VOUT LOAD 0
 RLOAD LOAD 0 2k
 CLOAD LOAD 0 1n
 .ic v(load)={vout0} v(vout)={vout0}
+* Each pass starts with the tank charged and skips the operating point,
+* because an empty tank lets VOUT sag to about 1.3 V while it builds up. At
+* t = 0 the EMF's phase puts RFN at its peak with no coil current. The other
+* inner nodes start at 0 V, and VOUT takes some fifteen periods to recover from
+* that start. The change comes 56 periods into the pass, after that recovery
+* and the 40 settled periods that the post script reads before the change.
+.ic v(rfn)={vdd} v(tn)={vdd} v(coile)={vdd} v(l1)={vdd} v(rfp)=0 v(tp)=0
+.ic v(vcore)={vout0} v(vddc)={vout0} v(xcore.gatep)={vout0} v(xcore.gaten)={vout0}
+.ic v(xcore.wellp)={vout0} v(xcore.welln)={vdd}
 
 .save v(rfp) v(rfn) v(vout) v(slow) v(xcore.gatep) v(xcore.gaten)
 
 .control
 let period = 1/freq
-let tstep = period/200
 let emf0 = 0.107
-let tcal = 40*period
-let tsteady = 40*period
+let tcal = 25*period
+let tsteady = 56*period
+let tafter = 50*period
+let charged = 1
 let lift = 0
-let tstop = 150*period
 
 * CALIBRATION
-* In fast mode, since every pass ends before SLOW rises.
+* The first pass stays in fast mode. Every later pass runs on 50 periods past
+* the change, which lies at the end of its level window, so the last pass is
+* the measured run.
 .include calibrate.inc
 
 * MEASURED RUN
-* 70 periods in fast mode, then 80 in slow mode for VOUT to settle again.
-alterparam vout0 = $&vnext
-reset
-tran $&tstep $&tstop 0 $&tmax
+let tstop = tsteady + tafter
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let vout = v(vout)

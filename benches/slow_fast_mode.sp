@@ -44,6 +44,8 @@ let period = 1/freq
 let emf0 = 0.107
 let tcal = 40*period
 let tsteady = 60*period
+let tafter = 0
+let charged = 0
 let lift = 0
 
 * CALIBRATION

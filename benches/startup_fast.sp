@@ -38,6 +38,8 @@ let tstep = period/200
 let emf0 = 0.131
 let tcal = 50*period
 let tsteady = 80*period
+let tafter = 0
+let charged = 0
 let lift = 1
 let tstop = 120*period
 

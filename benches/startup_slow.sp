@@ -38,6 +38,8 @@ let tstep = period/200
 let emf0 = 0.107
 let tcal = 40*period
 let tsteady = 60*period
+let tafter = 0
+let charged = 0
 let lift = 0
 let tstop = 60*period
 

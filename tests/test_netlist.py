@@ -61,7 +61,8 @@ def test_fault_patches_apply(tmp_path):
         assert patch.read_text().lower().startswith("deliberate test bug")
 
 
-CALIBRATED = ["fast", "slow", "slow_fast_mode", "startup_fast", "startup_slow", "overdrive"]
+CALIBRATED = ["fast", "core_fast", "slow", "slow_fast_mode", "slow_change", "startup_fast",
+              "startup_slow", "overdrive"]
 
 
 def control_lines(text):

@@ -1,12 +1,14 @@
 """SLOW raised during a 1 MHz run: the dip of VOUT and the gate edges after it."""
 
+import re
+
 import numpy as np
 import pytest
 
 import make_cases
-from conftest import rec_of
+from conftest import ROOT, rec_of
 from measure import MeasureError, measure_bench
-from measure.figures import Window, running_mean, vout_dip_ratio
+from measure.figures import NCYC, Window, running_mean, vout_dip_ratio
 from measure.wave import average
 
 T = 1.0 / make_cases.F_SLOW
@@ -22,6 +24,14 @@ def test_known_dip_and_edges(uniform, write):
     got = measure(make_cases.slow_change_case(uniform=uniform), write)
     assert got["vout_dip_ratio"] == pytest.approx(3.0 / 3.2, rel=1e-5)
     assert (got["gate_edges"], got["gate_edges_min"]) == (2.0, 2.0)
+
+
+def test_record_of_a_uic_run_starts_after_zero(write):
+    case = make_cases.slow_change_case()
+    keep = case.columns["time"] >= 50e-12
+    case.columns = {name: values[keep] for name, values in case.columns.items()}
+    got = measure(case, write)
+    assert got["vout_dip_ratio"] == pytest.approx(3.0 / 3.2, rel=1e-5)
 
 
 def test_doubled_dip_is_caught(write):
@@ -110,7 +120,7 @@ def test_level_off_target_before_the_change_fails(write):
 
 
 def test_change_too_late_for_a_settled_window(write):
-    case = make_cases.slow_change_case(change_at=115)
+    case = make_cases.slow_change_case(change_at=71)
     with pytest.raises(MeasureError, match="ends 35.0 periods after the change"):
         measure(case, write)
 
@@ -143,3 +153,21 @@ def test_broken_files_fail(damage, reason, write):
         dat.write_text("".join(lines))
     with pytest.raises(MeasureError, match=reason):
         measure_bench("slow_change", folder)
+
+
+def deck_periods(text, name):
+    match = re.search(rf"^let {name} = (\d+)\*period$", text, re.M)
+    assert match, name
+    return int(match.group(1))
+
+
+def test_deck_passes_hold_both_settled_windows():
+    text = (ROOT / "benches" / "slow_change.sp").read_text()
+    change = int(re.search(r"^\.param tchange = \{(\d+)/freq\}$", text, re.M).group(1))
+    first, level, after = (deck_periods(text, name) for name in ("tcal", "tsteady", "tafter"))
+    # SLOW rises where each later pass's level window ends, and never in the first pass
+    assert change == level
+    assert first < change
+    # ten periods or more to recover ahead of each settled window and its reference
+    assert level >= 2 * NCYC + 10
+    assert after >= 2 * NCYC + 10

@@ -200,8 +200,8 @@ def ringing_case(column: str = "icore", amplitude: float = 2.7e-3, flips: int | 
     return case
 
 
-CHANGE_AT = 70  # period where SLOW rises in a slow_change record
-CHANGE_TOTAL = 150
+CHANGE_AT = 56  # period where SLOW rises in a slow_change record
+CHANGE_TOTAL = 106
 
 
 def gate_wave(u: np.ndarray, level: np.ndarray, close: float, open_: float,
