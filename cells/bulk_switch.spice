@@ -2,7 +2,7 @@
 * needs it declared global to join it to the core's GND.
 .global GND
 
-.subckt bulk_switch RF VOUT WELL GATE
+.subckt bulk_switch RF VOUT WELL
 
 * CROSS-GATED WELL SELECT
 * 20 um charges the 400 um switch well within a few ns of either side taking over
@@ -15,14 +15,11 @@ XMB2 WELL RF VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.
 * 16 um holds the lag under 0.3 V in the first cycles at ss_cold.
 XMB3 RF RF WELL GND sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 nf=2 ad=2.32 as=3.48 pd=18.6 ps=26.4
 
-* WELL TIES
-* The driver's falling edge couples the floating well 0.3 V below VOUT while
-* the switch conducts. XMB4 ties the well to the terminal whenever the switch
-* gate is low, and the terminal is then above VOUT anyway.
-XMB4 WELL GATE RF WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* WELL DIODE
 * Below a PMOS threshold of VOUT nothing holds the well up to VOUT, and at
-* ff_hot XMB3 leaks it 0.48 V below VOUT in slow-mode start-up. XMB5 passes
-* nothing in steady state, where the well is never below VOUT.
+* ff_hot XMB3's leakage into the low terminal took it 0.48 V below VOUT in the
+* slow start-up. In steady state the well is never below VOUT, so XMB5 carries
+* only leakage from the well into VOUT.
 XMB5 VOUT VOUT WELL GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bulk_switch

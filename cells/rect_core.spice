@@ -8,6 +8,6 @@ XPASS RFP RFN VOUT GATEP GATEN WELLP WELLN GND pass_stage
 XCMPP RFP VDDC WELLP GATEP DONP DOFFP GND START gate_comparator
 XCMPN RFN VDDC WELLN GATEN DONN DOFFN GND START gate_comparator
 XBANK SLOW VDDC GND RFP WELLP DONP DOFFP RFN WELLN DONN DOFFN START speed_bank
-XBULKP RFP VOUT WELLP GATEP bulk_switch
-XBULKN RFN VOUT WELLN GATEN bulk_switch
+XBULKP RFP VOUT WELLP bulk_switch
+XBULKN RFN VOUT WELLN bulk_switch
 .ends rect_core

@@ -229,41 +229,23 @@ foreach {gate_x well_x} [list $gatep_x $wellp_x [mirror $gatep_x] [mirror $wellp
     stack_m1_m4 $well_x $wellp_y vertical
 }
 
-# WELL TIES
-# Above each MP, XMB4 in an n-well joined to the switch's and XMB5 beside the
-# VOUT bus. Both take the well from the ring's side bars, raised past the ring.
-# The drains of the two XMB5 face each other across the axis on one VOUT bar.
-device XMB4 sky130_fd_pr__pfet_g5v0d10v5 1 0.5 1 {guard 0 viagate 0 topc 0 botc 1}
+# WELL DIODES
+# XMB5 sits above each MP beside the VOUT bus and takes the well from the
+# ring's side bar, raised past the ring. The drains of the two face each other
+# across the axis on one VOUT bar.
 device XMB5 sky130_fd_pr__nfet_05v0_nvt 2 2 1 {guard 0 viagate 0 topc 1 botc 0}
-set ring_left [expr {16.6 - [ring_x 0.5 20]}]
 set ring_right [expr {16.6 + [ring_x 0.5 20]}]
 set ring_top [expr {$pass_mp_y + [ring_y pfet 20]}]
-proc tie_x {x} { expr {$::tie_side ? 2.0 * $::axis - $x : $x} }
-proc tie_rect {layer x1 y1 x2 y2} { rect $layer [tie_x $x1] $y1 [tie_x $x2] $y2 }
-foreach tie_side {0 1} {
-    foreach x [list $ring_left $ring_right] {
-        tie_rect m1 [expr {$x - 0.115}] [expr {$ring_top - 0.2}] [expr {$x + 0.115}] 51.83
-    }
-
-    # XMB4: drain to the ring, source to the terminal bus, gate to MP's gate bar
-    place dev_XMB4 [tie_x 11.0] 52.6
-    tie_rect nwell 9.6 51.3 12.4 53.8
-    centred viali [tie_x 11.0] 51.96 0.17 0.17
-    tie_rect m1 10.885 50.305 11.115 52.105
-    tie_rect m1 [expr {$ring_left - 0.115}] 51.6 10.72 51.83
-    tie_rect m1 10.49 51.6 10.72 52.5
-    tie_rect m1 11.28 53.0 11.51 53.83
-    tie_rect m1 4.8 53.6 11.51 53.83
-    squares [tie_x 5.0] 53.715 {via1 0.26 m1 0.36 m2 0.4 via2 0.28 m3 0.5}
-    tie_rect m3 0 51.5 $bus_width 54.1
-
-    # XMB5: source to the ring, gate and drain to VOUT
-    place dev_XMB5 [tie_x 28.4] 53.6
-    tie_rect m1 [expr {$ring_right - 0.115}] 51.6 27.37 51.83
-    tie_rect m1 27.14 51.6 27.37 52.6
-    centred viali [tie_x 28.4] 54.72 0.17 0.17
-    tie_rect m1 28.225 54.575 29.66 54.865
-    tie_rect m1 29.43 52.9 29.66 54.865
+proc diode_x {x} { expr {$::diode_side ? 2.0 * $::axis - $x : $x} }
+proc diode_rect {layer x1 y1 x2 y2} { rect $layer [diode_x $x1] $y1 [diode_x $x2] $y2 }
+foreach diode_side {0 1} {
+    place dev_XMB5 [diode_x 28.4] 53.6
+    diode_rect m1 [expr {$ring_right - 0.115}] [expr {$ring_top - 0.2}] [expr {$ring_right + 0.115}] 51.83
+    diode_rect m1 [expr {$ring_right - 0.115}] 51.6 27.37 51.83
+    diode_rect m1 27.14 51.6 27.37 52.6
+    centred viali [diode_x 28.4] 54.72 0.17 0.17
+    diode_rect m1 28.225 54.575 29.66 54.865
+    diode_rect m1 29.43 52.9 29.66 54.865
 }
 rect m1 29.43 52.9 [mirror 29.43] 53.13
 squares $axis 53.015 {via1 0.26 m1 0.36 m2 0.4 via2 0.28 m3 0.5}
