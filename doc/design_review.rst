@@ -377,9 +377,8 @@ Review of the fourth-stage attempt
 
 The fourth-stage circuit and its hand drawing were reviewed from the notes and
 from trial runs on scratch copies (Y1 to Y10), and one more reader worked cases
-by hand from the cells (Z1 to Z5). This table carries the rows that the
-redrawn core covers; Y6, Y7, Y11, Y12, Z1, Z2 and Z4 belong to the start-up
-junctions and the SLOW-change rows that follow. Figures are from the
+by hand from the cells (Z1 to Z5), and a fourth investigation tried the
+well-lag candidates (Y11, Y12). Figures are from the
 clean-clone sign-off run of commit a5cf141 unless a row names another run.
 
 .. list-table::
@@ -459,6 +458,68 @@ clean-clone sign-off run of commit a5cf141 unless a row names another run.
        the fast bench ran at ss_hot and tt on the drawn core before anything
        was built on it, and the final CI ran alone.
      - the clean-clone CI run and its CPU note. Done.
+   * - Y6
+     - G went 0.34 V below ground at ss_cold in steady state on the schematic,
+       because its three pull-downs turn off at once at turn-on.
+     - high
+     - Nothing was changed for it. On the drawn core G goes at most 0.236 V
+       below ground at any corner in either mode.
+     - ``forward_bias_fast`` and ``forward_bias_slow`` runs read by junction
+       (start-up note, the drawn core's junctions read by window). Done on the
+       drawn core.
+   * - Y7
+     - The switch well lags its terminal at start-up, 0.36 V in the first
+       cycles and 0.31 to 0.37 V near the handover at ss_cold on the
+       schematic.
+     - high
+     - Tried on the extracted core: XMB3 at 150/2 um (0.404 V near the
+       handover at ss_cold, not drawn), a PMOS tie gated by the switch gate
+       (drawn, then left out, because it moves the turn-off threshold and the
+       comparator deck then read the turn-on reset as Voff), and a native
+       diode from VOUT to the well, XMB5, which is built (start-up note).
+     - ``forward_bias_fast`` and ``forward_bias_slow`` with the first cycles
+       and the rest of the run read apart. Open: the handover lag is the
+       worst junction of both rows, in ``signoff/pending``.
+   * - Y11
+     - The first-cycle lag is a capacitive divider with no path around it at
+       an acceptable cost.
+     - high
+     - The analysis and the candidates' costs are in the start-up note. No new
+       candidate came with an acceptable steady-state cost at ff_hot, so none
+       was run.
+     - the first-cycle window of the start-up runs: 0.385 V at ss_cold on the
+       drawn core. Open, out of reach with today's devices.
+   * - Y12
+     - ARM stands 0.32 to 0.35 V over VDDC at 0.11 to 0.14 us at ss_cold.
+     - medium
+     - Tried on the extracted core: native diodes from ARM (1/4 um) and G
+       (0.42/4 um) to VDDC give 0.271 and 0.275 V at ss_cold (start-up note,
+       trial 5). A hold gated by START comes too late, because START is
+       0.06 V at 0.10 us. Not drawn yet.
+     - the first-cycle window of ``startup_fast``: ARM 0.394 V and G 0.339 V
+       at ss_cold on the drawn core. Open.
+   * - Z1
+     - A PMOS from the terminal to its well gated by the opposite terminal
+       conducts from VOUT into the terminal in every cycle.
+     - high
+     - Struck and not built. The tie that was drawn instead is gated by its
+       own switch gate, which is low only while the switch conducts.
+     - reading the cells; the tie's runs in the start-up note.
+   * - Z2
+     - A switch gate held at the well while START is high stops start-up.
+     - high
+     - Struck and not built.
+     - reading the cells.
+   * - Z4
+     - The SLOW-change rows at four corners and the modulator benches press
+       the 180 CPU-min budget.
+     - medium
+     - The shorter SLOW-change bench (charged tank, the change 56 periods
+       into each pass): 192 to 231 s a run on the drawn core against 366 s,
+       so four corners cost about 80 s more than two did (SLOW-change bench
+       note). The modulator's benches are not built yet.
+     - the CPU note's per-bench table of the sign-off run named in the
+       README. Done for the SLOW-change rows.
    * - Z3
      - The DOFF-gated keepers sit 15 to 25 um from the sense cluster, and six
        PMOS stack nodes need an inner contact for their pull-downs.
@@ -478,4 +539,7 @@ clean-clone sign-off run of commit a5cf141 unless a row names another run.
        shipped core (start-up note). START's pull-down XMUD went from
        0.42/20 to 0.42/6 um, because START lingered near 1.0 V on the drawn
        core at ff_hot and the fast start-up stalled at VOUT 1.18 V
-       (start-up-stall note); ``startup_fast`` at ff_hot, 3.21 us. Done.
+       (start-up-stall note); ``startup_fast`` at ff_hot, 3.21 us. After the
+       well diode XMB5 was added, the wiring table and the fast bench at
+       ss_hot ran again on the drawn core: 53.3 fF on each switch gate and a
+       VOUT ratio of 0.8674. Done.

@@ -296,3 +296,151 @@ reaches 0.345 V at ss_hot in the fast start-up, at 0.14 us, and G below ground
 is not among the worst three at any corner. These belong to the next stage, which
 holds the remaining junctions. `forward_bias_fast` and `forward_bias_slow` stay
 in `signoff/pending` with the drawn core's best figures.
+
+## The drawn core's junctions, read by window
+
+We read every junction pair of the eight start-up runs of the clean-clone
+sign-off run of commit a5cf141 in two windows, the first cycles (before
+0.5 us) and the rest of the run. Over 0.3 V there are four kinds:
+
+| Window | Junction | Worst on the drawn core | Run |
+|---|---|---|---|
+| first cycles | terminal over its own well | 0.385 V at 0.10 us | fast, ss_cold |
+| first cycles | ARM and G over VDDC | 0.394 and 0.338 V at 0.18 us | fast, ss_cold |
+| rest | terminal over its own well near the handover, and DON and DOFF over the well with it | 0.468 V at 1.32 us | fast, ss_cold |
+| rest | VOUT and the idle switch gate over the well | 0.482 V at 1.98 us | slow, ff_hot |
+| rest | terminal, VOUT, NA, DRV and D2 over the well, in steady state | 0.384 V at 54.6 us | slow, tt |
+
+Three junctions that the review of the fourth-stage attempt named are within
+0.3 V on the drawn core already. G goes at most 0.236 V below ground at any corner (steady
+state at ss_cold, Y6), START stands at most 0.062 V over CHARGE (Y8), and the
+low terminal at most 0.299 V below the substrate (fast, ss_hot, 1.40 us).
+
+### Mechanisms
+
+- VOUT over the well at ff_hot in slow mode. While VOUT is below a PMOS
+  threshold, XMB2 cannot hold the well at VOUT, and at ff_hot the well leaks
+  down through each 500 ns half period, most likely through XMB3 into the low
+  terminal. At 1.98 us the well
+  is 0.48 V below VOUT (0.56 V).
+- The well in steady state in slow mode. The slow turn-off decision lets DRV
+  and D2 fall over about 40 ns while the switch still conducts. Their drains
+  sit in the switch well, and the output stage's gate couples into it, so the
+  floating well falls 0.27 V (3.43 to 3.16 V at tt), below VOUT and the
+  terminal, until the switch gate rises.
+- The handover. While START holds the switch as a diode, the terminal rises
+  about a PMOS threshold over VOUT before the switch conducts, and only XMB3
+  and the terminal's junction lift the well, so the lag grows with VOUT. The
+  table below reads it per carrier period (extracted core with the trial
+  devices of trial 1 below, fast start-up at ss_cold). After START is released
+  near 1.2 us the comparators run but close the switch late until VDDC is near
+  2 V, and the lag stays near 0.46 V.
+
+| Period | VOUT | START | Lag |
+|---|---|---|---|
+| 6 | 0.66 V | 1.82 V | 0.21 V |
+| 9 | 0.97 V | 2.04 V | 0.32 V |
+| 11 | 1.17 V | 1.88 V | 0.37 V |
+| 14 | 1.42 V | 0.71 V | 0.46 V |
+| 17 | 1.52 V | 0.02 V | 0.47 V |
+| 20 | 1.80 V | 0.02 V | 0.39 V |
+| 24 | 2.07 V | 0.00 V | 0.29 V |
+| 30 | 2.38 V | 0.00 V | 0.19 V |
+
+  XMB3 has its source on the well, so near the handover it works with about
+  1.5 V of body bias. To follow a terminal that slews at 0.3 V/ns, about
+  0.7 pF of well needs 0.2 mA, which below one PMOS threshold only the
+  terminal's own junction supplies (hand arithmetic).
+- The first cycles. At the first peak (RF 1.09 V, VOUT 0 V at ss_cold on the
+  schematic) the well's capacitance divides between the terminal and the
+  nodes that stay low, and below one PMOS threshold of swing only native
+  devices and junctions conduct. The review of the fourth-stage attempt ran
+  the candidates (Y11, Z1, Z2): a 300 um native diode reached 0.289 V for
+  7.4 points of PCE at ff_hot, a 0.57 pF capacitor from terminal to well
+  0.254 V for 2 to 2.9 points with the well dragged below VOUT in every
+  cycle, a native gated by START is shut because START is 0.13 V in that half
+  cycle, a PMOS gated by the opposite terminal conducts from VOUT into the
+  terminal in every cycle, and a switch gate held at the well stops the
+  start-up. We found no candidate without a steady-state cost at ff_hot, so
+  none was run here. On the drawn core the n-well's own capacitance adds to
+  the divider, and the first-cycle figure is 0.385 V at ss_cold.
+- ARM and G over VDDC. Both are coupled up while VDDC is near 0 V and START
+  is still below 1 V (0.06 V at 0.10 us, 1.05 V at 0.18 us), so a hold gated
+  by START would come too late.
+
+### Trials on the extracted core
+
+Each trial added the devices to the schematic and, undrawn, to the folded
+extracted netlist of the drawn core, and ran `signoff sim
+signoff/abarect.toml BENCH --corner CORNER --samples 0` on a scratch copy.
+The first row is the clean-clone run of commit a5cf141.
+
+| Trial | Devices | startup_fast, ss_cold | startup_slow, tt | startup_slow, ff_hot | startup_slow, ss_cold | fast at tt: PCE, control current |
+|---|---|---|---|---|---|---|
+| 0 | none | 0.468 V | 0.384 V | 0.482 V | 0.455 V | 83.44%, 100.66 uA |
+| 1 | XMB4, a 4/0.5 PMOS from each terminal to its well gated by the switch gate; XMB5, a 2/2 native diode from VOUT to each well | 0.466 V | 0.339 V | 0.285 V | not run | 83.21%, 101.48 uA |
+| 1a | XMB4 alone | not run | not run | not run | not run | 83.21%, 100.67 uA |
+| 1b | XMB5 alone | not run | not run | not run | not run | 83.44%, 100.68 uA |
+| 2 | trial 1 with XMB3 at 150/2 in place of 16/0.9 | 0.404 V | not run | not run | 0.389 V | not run |
+| 3 | trial 1 with native diodes from ARM and G to VDDC, 0.42/4 | 0.467 V | not run | not run | 0.408 V | not run |
+| 5 | XMB4 at 1/0.5, XMB5, the diode on ARM at 1/4 and on G at 0.42/4 | 0.463 V | 0.377 V | not run | not run | 83.33%, 100.92 uA |
+| 6 | trial 5 without XMB4 | 0.464 V | 0.384 V | 0.357 V | not run | not run |
+
+- XMB5 takes ff_hot's slow start-up from 0.482 to 0.285 V with XMB4 and to
+  0.357 V alone, with no cost in the fast bench. In steady state the well is
+  never below VOUT, so it carries only leakage from the well into VOUT.
+- XMB4 removes the slow-mode steady-state junctions at tt (trial 1 against
+  trial 6). At 4 um it cost 0.23 point of PCE and 0.0016 of VOUT ratio at tt
+  with no change of control current, and at 1 um 0.11 point. Tied to its
+  terminal while it conducts, the switch most likely loses the forward body
+  bias that the lagging well gave it; this was not examined further.
+- The 150 um XMB3 brings the handover to 0.404 V on the extracted core,
+  against 0.25 to 0.30 V on the schematic in the review. It stays over
+  0.3 V, so it was not drawn.
+- The diodes on ARM and G bring them to 0.271 and 0.275 V at ss_cold in the
+  fast start-up (trial 5). They are not drawn yet.
+- In trial 2 the fast start-up at tt gave 0.355 V.
+
+### The tie drawn, and taken out
+
+XMB4 at 1/0.5 um and XMB5 were drawn above each MP, DRC and LVS clean, with
+53.9 fF of wiring on each switch gate (53.3 fF before). On that drawn core
+(`signoff sim signoff/abarect.toml BENCH --corner CORNER --samples 0`):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| startup_fast, forward_bias_v | 0.407 V | 0.464 V | 0.376 V | 0.337 V |
+| startup_slow, forward_bias_v | 0.360 V | 0.429 V | 0.328 V | 0.290 V |
+| fast: PCE, VOUT ratio, control current | 83.34%, 0.8815, 100.04 uA | not run | 82.71%, 0.8672, 94.50 uA | 82.19%, 0.8814, 113.26 uA |
+| slow_change: dip ratio, gate edges | 1.0198, 2 | 1.0311, 2 | 1.0113, 2 | 1.0087, 2 |
+
+The comparator deck in fast mode at tt then read Voff as -9.0 mV, against
+75.7 mV before. The deck takes its operating point with the terminal 0.3 V
+below VDDC, where the floating well settles 0.3 V below the terminal. When
+the switch closes, XMB4 lifts the well to the terminal, the sense devices lose
+their forward body bias, DON falls back and AB resets the latch 17 ns after
+turn-on, which the deck reads as turn-off. Started from 0 V instead, so that
+XMB2 first sets the well at VOUT as in the rectifier, the same deck read Von
+-36.6 mV and Voff 86.2 mV (ngspice on a copy of the run deck). The deck's
+thresholds thus depend on where the floating well starts, and XMB4 moves the
+turn-off threshold by about 10 mV. XMB4 is left out until the decks set the
+well as the rectifier does and its threshold shift is measured in both modes.
+
+### XMB5 as built
+
+XMB5 alone is built and drawn (DRC and LVS clean). On the drawn core:
+
+| Bench, corner | Before (clean-clone run of commit a5cf141) | With XMB5 |
+|---|---|---|
+| startup_fast, ss_cold | 0.468 V | 0.471 V |
+| startup_slow, tt | 0.384 V | 0.385 V |
+| startup_slow, ss_cold | 0.455 V | 0.455 V |
+| startup_slow, ff_hot | 0.482 V | 0.358 V |
+| fast, tt: PCE, VOUT ratio, control current | 83.44%, 0.8825, 100.66 uA | 83.44%, 0.8825, 100.66 uA |
+| fast, ss_hot: PCE, VOUT ratio, control current | 82.75%, 0.8674, 94.26 uA | 82.76%, 0.8674, 94.27 uA |
+| comparator, tt: Von, Voff | -36.42, 75.72 mV | -36.42, 75.72 mV |
+| comparator_slow, tt: Von, Voff | -34.88, 66.22 mV | -34.88, 66.16 mV |
+
+The fast start-up at ss_cold is 3 mV worse, most likely the well capacitance
+that XMB5 adds at the handover. The other corners are in the sign-off run that
+the README names.
