@@ -20,8 +20,9 @@
 * The loop ends on a later pass (never on the first, which starts from a
 * guessed VOUT) that is within 0.4%, so the vectors in memory are that pass's
 * settled run of tsteady, and the deck writes its steady record from them.
-* After four passes the last one stands, and the post script's own level and
-* settling checks judge it.
+* After eight passes the last one stands, and the post script's own level and
+* settling checks judge it. A core with a broken driver needs 6.7 to 8.0 times
+* the first guess of the EMF and reaches its level on the sixth pass.
 * Keep every pass at period/100 or finer, because gear on a coarser step damps
 * and detunes the tank, and the run would then miss the 1% level check.
 let calstep = period/200
@@ -43,7 +44,7 @@ let tend = tcal
 let amplast = 0
 let vpklast = 0
 let slope = 1
-while pass < 4
+while pass < 8
   let pass = pass + 1
   tran $&calstep $&tend 0 $&tmax
   let window = time ge (tend - 20*period)
