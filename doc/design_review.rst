@@ -241,7 +241,7 @@ repairs of W1, W2, W3, W5, W6, W7 and X5 were built and drawn, but the drawn
 core that carried them missed ``vout_ratio_fast`` at ss_hot and was not kept
 (note on the hand-placed core). They landed with the next drawing, which draws
 the comparator in row pairs (review of the fourth-stage attempt below). The
-shorter SLOW-change bench of W4 has not landed. Figures are from the sign-off
+shorter SLOW-change bench of W4 landed later. Figures are from the sign-off
 run named in the README unless a row names another run.
 
 .. list-table::
@@ -288,13 +288,12 @@ run named in the README unless a row names another run.
    * - W4
      - The SLOW-change rows were narrowed to tt and ss_cold.
      - medium
-     - Tried: a bench that starts each pass with a charged tank and changes
-       SLOW inside every calibration pass after the first, met at all four
-       corners on the schematic (SLOW-change bench note). Its drawn-core runs
-       did not finish within this stage's CI time, so the rows still run at
-       tt and ss_cold with the bench of commit 54d282b.
-     - ``slow_change_dip``, ``slow_change_opens`` and ``slow_change_no_chatter``.
-       Open.
+     - A shorter bench: each pass after the first starts with a charged tank
+       under ``uic``, raises SLOW 56 periods in and runs 50 periods more, and
+       the last pass is the measured run (SLOW-change bench note).
+     - ``slow_change_dip``, ``slow_change_opens`` and
+       ``slow_change_no_chatter`` at tt, ss_cold, ss_hot and ff_hot on the
+       drawn core. Done.
    * - W5
      - ``vout_ratio_fast`` at ss_hot had 0.005 of margin, which a start-up fix
        or a smaller output stage could spend.
@@ -307,10 +306,11 @@ run named in the README unless a row names another run.
    * - W6
      - ``driver_polarity`` patches the schematic only and is caught by LVS.
      - medium
-     - Built for the hand drawing (the patch changed the schematic and the
-       script alike and ``core_pce_fast`` caught it in the sign-off run of
-       commit cfac5b4). It went with the drawing, so the fault is again the
-       schematic slip that LVS catches.
+     - Drawn as a slip of the schematic and the script alike: LVS matches and
+       ``core_pce_fast`` catches it at 2.7 to 3.3%, but only with eight
+       calibration passes, about 1,480 CPU seconds at four corners (note on
+       the driver-polarity fault, commit 5f507b7 in the history). It is not
+       applied, because the sign-off would then pass 30 minutes.
      - the fault's entry in signoff/rect_core.toml. Open.
    * - W7
      - The layout script is a 1,199-line general router, 216 by 188 um.
