@@ -71,11 +71,13 @@ small NMOS while their stack is off.
 From 0 V the speed bank's START signal is high while VDDC is still well below
 the terminal peaks. It holds each switch gate at VDDC and the sense outputs at
 ground, so the switches start as diodes, and falls between 1.1 and 1.4 V of
-VDDC, where the comparators take over.
+VDDC, where the comparators take over. While VOUT is still below a PMOS
+threshold the bulk switch cannot hold a well up to VOUT, so a native diode
+from VOUT to each well (XMB5) does.
 
 ## Results
 
-The extracted column comes from `.ci/run` on a clean clone of commit a5cf141
+The extracted column comes from `.ci/run` on a clean clone of commit b206a55
 with an empty HOME (`signoff run signoff/abarect.toml`, which simulates the
 drawn core from its extracted netlist, folded by `make netlist`, with the
 clamp as a schematic). The schematic column for the fast bench comes from
@@ -90,16 +92,16 @@ reasons.
 |---|---|---|---|---|
 | function_typ | at least 65% | 84.1% | 83.4% | met |
 | pce_fast | at least 65% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met |
-| pce_fast_mismatch | at least 65% | not run | 83.2% (tt sample 8) | met |
+| pce_fast_mismatch | at least 65% | not run | 83.2% (tt sample 11) | met |
 | vout_ratio_fast | at least 0.85 | 0.888, 0.873 (ss_hot) | 0.882, 0.867 (ss_hot) | met |
-| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.876 (tt sample 3) | met |
-| reverse_charge_fast | at most 3% | 0.686%, 0.841% (ff_hot) | 0.963%, 1.111% (ff_hot) | met |
-| control_current_fast | at most 120 uA | 91.0 uA | 100.7 uA | met |
+| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.877 (tt sample 3) | met |
+| reverse_charge_fast | at most 3% | 0.687%, 0.842% (ff_hot) | 0.965%, 1.109% (ff_hot) | met |
+| control_current_fast | at most 120 uA | 90.5 uA | 100.7 uA | met |
 | pce_slow | at least 70% | not run | 92.6%, 90.9% (ff_hot) | met |
 | startup_fast | at most 8 us | not run | 3.28 us, 3.39 us (ss_hot) | met |
 | startup_slow | at most 40 us | not run | 6.51 us, 7.02 us (ff_hot) | met |
-| forward_bias_fast | at most 0.3 V | not run | 0.407 V, 0.468 V (ss_cold) | missed |
-| forward_bias_slow | at most 0.3 V | not run | 0.384 V, 0.482 V (ff_hot) | missed |
+| forward_bias_fast | at most 0.3 V | not run | 0.408 V, 0.471 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not run | 0.385 V, 0.455 V (ss_cold) | missed |
 | clamp_stability | at least 45 deg | not run | 71.1 deg, 67.9 deg (ss_cold) | met |
 | model_agreement | at most 3 pp | not run | 1.86 pp at 3.6 V, 2.04 pp (3.3 V) | met |
 | pce_fast_stretch | at least 75% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met (stretch) |
@@ -108,11 +110,11 @@ reasons.
 | fast_mode_1mhz_no_chatter | at most 2 | not run | 2 at every corner | met |
 | slow_mode_opens | at least 2 | not run | 2 at every corner | met |
 | slow_mode_no_chatter | at most 2 | not run | 2 at every corner | met |
-| slow_change_dip | at least 0.9 | not run | 1.008 (tt), 1.025 (ss_cold) | met |
-| slow_change_opens | at least 2 | not run | 2 at tt and ss_cold | met |
-| slow_change_no_chatter | at most 2 | not run | 2 at tt and ss_cold | met |
+| slow_change_dip | at least 0.9 | not run | 1.009, 1.007 (ss_hot) | met |
+| slow_change_opens | at least 2 | not run | 2 at every corner | met |
+| slow_change_no_chatter | at most 2 | not run | 2 at every corner | met |
 | voff_above_von_fast | at least 0 mV | not run | 112.1 mV, 103.8 mV (ss_hot) | met |
-| voff_above_von_slow | at least 0 mV | not run | 101.1 mV, 99.4 mV (ff_hot) | met |
+| voff_above_von_slow | at least 0 mV | not run | 101.0 mV, 99.3 mV (ff_hot) | met |
 | slow_mode_no_chatter_5v0 | at most 2 | not run | 2 (ss_cold vdd=5.0) | met |
 
 The two stretch rows are printed and gate nothing. `clamp_hold` was met in
@@ -125,27 +127,29 @@ within its leakage budget (design note on the clamp hold). The binding rows
 that are met keep these margins at their worst corner: 17.3 points of
 fast-mode PCE, 0.0174 of VOUT ratio (ss_hot), 1.89 points of reverse charge,
 20.9 points of slow-mode PCE, 4.6 us and 33.0 us of start-up time, 19.3 uA of
-control current at tt, 22.9 deg of clamp phase margin and 0.96 points of model agreement. The SLOW-change rows
-run at tt and ss_cold; ss_hot and ff_hot met them in the clean-clone run of
-commit d111df9.
+control current at tt, 22.9 deg of clamp phase margin and 0.96 points of
+model agreement. The SLOW-change rows run at all four corners on a shorter
+bench that starts each pass with the tank charged (SLOW-change bench note).
 
 The control current at tt is 100.7 uA on the extracted core, against 139.5 uA
-on the router drawing of commit 22f1ddb, and 91.0 uA on the schematic. The
+on the router drawing of commit 22f1ddb, and 90.5 uA on the schematic. The
 comparator is now drawn in row pairs as standard cells are, with 85.7 fF of
 wiring a side on its toggling nets against about 312 fF (design note on control
 current).
 
 The forward bias rows stay open: the switch well lags its terminal near the
-handover and, in slow mode at ff_hot, VOUT at 2 us. Every corner is below the
-0.579 V and 0.525 V of the core of commit 54d282b (start-up note). On the
+handover at every corner, in the first cycles and, in slow mode, in steady
+state at tt, where the falling driver drags the floating well below the
+terminal. ARM and G stand up to 0.39 V over VDDC in the first cycles. The well
+diode XMB5 took the slow start-up at ff_hot from 0.482 to 0.358 V, and every
+corner is below the 0.579 V and 0.525 V of the core of commit 54d282b
+(start-up note). On the
 drawn core START's pull-down had to be shortened, because at ff_hot START
 lingered near 1.0 V and the fast start-up stalled at 1.18 V of VOUT
 (start-up-stall note).
 
-The whole `.ci/run` of commit a5cf141 took 18 minutes 52 seconds and 115.5 CPU
-minutes on 8 cores. The run of commit 949d46a, which changes only documents,
-printed the same figures in 24 minutes 36 seconds and 150.8 CPU minutes on the
-machine as it stood after a restart (CPU note).
+The whole `.ci/run` of commit b206a55 took 23 minutes 40 seconds and 153.4 CPU
+minutes on 8 cores (CPU note).
 
 ## Layout
 
@@ -155,7 +159,7 @@ generators and explicit wires. `make layout` writes build/rect_core.gds, and
 `signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
 and the core's own row on its extracted netlist. The core measures 163.0 um by
 77.0 um (12,556 um2, the `rect_core.area_um2` figure of the clean-clone run of
-commit a5cf141), against 40,701 um2 for the router drawing of commit 22f1ddb.
+commit b206a55), against 40,701 um2 for the router drawing of commit 22f1ddb.
 
 Each comparator is one cell, placed beside MP1 and again, mirrored, beside MP2,
 and is drawn as standard cells are: row pairs of one PMOS row over one NMOS
@@ -169,12 +173,12 @@ squaring inverters sit within a few um of the sense devices. The extraction
 gives no capacitance between DON and DOFF, and 0.7 fF and 1.2 fF from each to
 its terminal. The logic part is one row pair in signal-path order. The switch
 current paths run on 6 um of metal3 for a 30 mA peak. The pass stage, bulk
-switches and floorplan are those of the hand drawing of commit 549017a. The
-script has 817 lines, over the 700 or so that the plan allows: one table entry
-or one wire a line for about 220 devices (note on the hand-placed core).
+switches and floorplan are those of the hand drawing of commit 549017a, with
+the well diodes XMB5 above the switches. The script has 842 lines, over the 700 or so that the plan allows: one table entry
+or one wire a line for about 225 devices (note on the hand-placed core).
 
-The extracted netlist has one transistor a finger (391). `make netlist` folds
-the parallel fingers of each transistor into one instance with `nf` (223),
+The extracted netlist has one transistor a finger (393). `make netlist` folds
+the parallel fingers of each transistor into one instance with `nf` (225),
 which the benches simulate: the fast bench at tt gives the same PCE within
 0.002 points and runs 2.6 times faster (CPU note).
 
@@ -182,14 +186,17 @@ Three planted faults stand in the configurations, each a patch applied to a
 copy. In signoff/rect_core.toml, `low_gate_via` leaves out the via on the
 low-side gate drops of the layout script, and `driver_polarity` feeds the
 comparator's output stage from the latch instead of the driver stage in the
-schematic; LVS catches both. In signoff/abarect.toml, `leg_load_copied` gives
+schematic; LVS catches both. A drawn version of `driver_polarity` that
+`core_pce_fast` catches is in the history, not applied, because it needs six
+calibration passes at every corner and the sign-off would then pass
+30 minutes (note on the driver-polarity fault). In signoff/abarect.toml, `leg_load_copied` gives
 the fast leg's turn-off load the size of a turn-on load (1.45/12 um in place
 of 1.68/3.45 um) in the schematic and the drawing alike, which moves Voff
 below Von; the row `voff_above_von_fast` catches it at every corner.
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (signoff/rect_core.toml, extracted, clean-clone run of a5cf141) | Limit | tt | Worst |
+| Core row (signoff/rect_core.toml, extracted, clean-clone run of b206a55) | Limit | tt | Worst |
 |---|---|---|---|
 | core_pce_fast | at least 65% | 83.4% | 82.3% (ff_hot) |
 

@@ -65,7 +65,7 @@ Conditions unless stated: 3.6 V peak input, 2 kOhm with 1 nF load, the benches'
 coil (1 uH and 4.26 Ohm at 13.56 MHz, 10 uH and 3.14 Ohm at 1 MHz) tuned with
 3 pF allowed for the rectifier's input. Minimum and maximum are over the corners
 tt (27 C), ss at -20 C and 85 C and ff at 85 C; typical is tt. Every figure
-comes from the clean-clone `.ci/run` of commit a5cf141
+comes from the clean-clone `.ci/run` of commit b206a55
 (`signoff run signoff/abarect.toml`), which simulates the extracted core
 (its fingers folded by `make netlist`) with the clamp as a schematic, unless the source column says otherwise.
 
@@ -81,11 +81,11 @@ comes from the clean-clone `.ci/run` of commit a5cf141
 | Start-up to 90% of VOUT, fast mode | from 0 V | 3.21 | 3.28 | 3.39 | us | extracted |
 | Start-up to 90% of VOUT, slow mode | from 0 V | 6.01 | 6.51 | 7.02 | us | extracted |
 | Junction forward bias, fast start-up | from 0 V | 0.34 | 0.41 | 0.47 | V | extracted |
-| Junction forward bias, slow start-up | from 0 V | 0.34 | 0.38 | 0.48 | V | extracted |
+| Junction forward bias, slow start-up | from 0 V | 0.34 | 0.38 | 0.45 | V | extracted |
 | VOUT at 5.0 V peak, clamp holding | 13.56 MHz | 4.54 | 4.62 | 4.62 | V | extracted |
 | Clamp loop phase margin | 2 kOhm with 1 nF | 67.9 | 71.1 | 74.6 | deg | schematic clamp |
-| Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.8 | 112.1 | 116.3 | mV | extracted |
-| Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.4 | 101.1 | 102.0 | mV | extracted |
+| Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.8 | 112.1 | 116.4 | mV | extracted |
+| Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.3 | 101.0 | 102.1 | mV | extracted |
 | Gate edges per switch and period | every 1 MHz case | 2 | 2 | 2 | | extracted |
 | Model PCE error against transistors | tt, 3.3 to 4.5 V peak | 1.47 | 1.86 | 2.04 | pp | model and extracted |
 
@@ -104,7 +104,7 @@ The block figures behind the model, at tt from the same run:
 ## Curves
 
 The three plots are written by `doc/datasheet.py` (`make datasheet`), here from
-the build folder of the clean-clone `.ci/run` of commit a5cf141. It fits the
+the build folder of the clean-clone `.ci/run` of commit b206a55. It fits the
 model to the block runs of the model bench at each amplitude and reads the
 transistor points from the same sign-off run. Past 4.5 V, the highest amplitude
 with block runs, the fast curve holds the 4.5 V blocks and is dashed. The slow
@@ -157,10 +157,11 @@ corners and both modes.
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Junction forward bias, fast start-up | at most 0.3 V | 0.47 V on the extracted core (the terminal over its switch well at 1.2 to 1.3 us) | ss at -20 C |
-| Junction forward bias, slow start-up | at most 0.3 V | 0.48 V on the extracted core (VOUT over the switch well at 2.0 us) | ff at 85 C |
+| Junction forward bias, slow start-up | at most 0.3 V | 0.45 V on the extracted core (the terminal over its switch well at 4.3 to 4.9 us) | ss at -20 C |
 | VOUT held by the clamp at 5.0 V (stretch goal, gates nothing) | at most 4.6 V | 4.62 V | tt |
 
 The forward bias comes from the switch well lagging its terminal near the
-handover, and in slow mode at ff and 85 C lagging VOUT. Each row has at least
+handover, and in slow mode at tt also in steady state, where the falling driver
+drags the floating well below the terminal. Each row has at least
 three recorded attempts in the design note on start-up forward bias, and the
 control current, which missed before, is now met.

@@ -285,16 +285,16 @@ the holds are kept. The handover stays at or below 1.5 V on the drawn core
 
 At tt in slow mode the two worst junctions come after the start-up, at 54.6
 and 57.1 us: each terminal stands 0.38 V over its switch well in steady state
-there. The bulk switch lets the well trail the terminal at 1 MHz; this is one
-of the junctions of the next stage, and it was not examined here.
+there. It was not examined in that run; the next section reads it as the
+driver's drag on the floating well.
 
 What is left is the switch well lagging its terminal (and VOUT, in slow mode
 at ff_hot), which the drawing makes worse than the schematic: the n-well's own
 capacitance to the substrate is not in the schematic, and the drawn fast
 start-up at ss_cold reads 0.47 V against 0.36 V. The ARM node over VDDC (Y12)
 reaches 0.345 V at ss_hot in the fast start-up, at 0.14 us, and G below ground
-is not among the worst three at any corner. These belong to the next stage, which
-holds the remaining junctions. `forward_bias_fast` and `forward_bias_slow` stay
+is not among the worst three at any corner. The next section takes these up.
+`forward_bias_fast` and `forward_bias_slow` stay
 in `signoff/pending` with the drawn core's best figures.
 
 ## The drawn core's junctions, read by window
@@ -311,10 +311,14 @@ sign-off run of commit a5cf141 in two windows, the first cycles (before
 | rest | VOUT and the idle switch gate over the well | 0.482 V at 1.98 us | slow, ff_hot |
 | rest | terminal, VOUT, NA, DRV and D2 over the well, in steady state | 0.384 V at 54.6 us | slow, tt |
 
-Three junctions that the review of the fourth-stage attempt named are within
-0.3 V on the drawn core already. G goes at most 0.236 V below ground at any corner (steady
-state at ss_cold, Y6), START stands at most 0.062 V over CHARGE (Y8), and the
-low terminal at most 0.299 V below the substrate (fast, ss_hot, 1.40 us).
+In the clean-clone sign-off run of commit b206a55, with XMB5 below, two
+junctions that the review of the fourth-stage attempt named are within 0.3 V
+on the drawn core. G goes at most 0.239 V below ground at any corner and mode
+(steady state at ss_cold, Y6), and START stands at most 0.062 V over CHARGE
+(Y8). The low terminal reaches 0.301 V below the substrate (fast, ss_hot,
+1.40 us).
+
+
 
 ### Mechanisms
 
@@ -441,6 +445,24 @@ XMB5 alone is built and drawn (DRC and LVS clean). On the drawn core:
 | comparator, tt: Von, Voff | -36.42, 75.72 mV | -36.42, 75.72 mV |
 | comparator_slow, tt: Von, Voff | -34.88, 66.22 mV | -34.88, 66.16 mV |
 
-The fast start-up at ss_cold is 3 mV worse, most likely the well capacitance
-that XMB5 adds at the handover. The other corners are in the sign-off run that
-the README names.
+The fast start-up at ss_cold is 3 mV worse. A 1/1 um XMB5 in place of 2/2 on
+the extracted core gave the same figures within 1 mV, so its size is not the
+cause; the cause was not found. The clean-clone sign-off run of commit b206a55
+gives, on the drawn core with XMB5:
+
+| Bench, corner | forward_bias_v | Before (a5cf141) | Worst three |
+|---|---|---|---|
+| startup_fast, tt | 0.408 V | 0.407 V | RFP over WELLP at 1.21 us, RFN over WELLN at 1.25 us (0.403 V), DONN over WELLN at 1.40 us (0.375 V) |
+| startup_fast, ss_cold | 0.471 V | 0.468 V | RFN over WELLN at 1.32 us, RFP over WELLP at 1.21 us (0.469 V), DONP over WELLP at 1.51 us (0.426 V) |
+| startup_fast, ss_hot | 0.379 V | 0.376 V | RFN over WELLN at 1.24 us, RFP over WELLP at 1.28 us (0.377 V), ARM of the N side over VDDC at 0.14 us (0.345 V) |
+| startup_fast, ff_hot | 0.338 V | 0.337 V | RFP over WELLP at 0.99 us, RFN over WELLN at 1.03 us (0.335 V), DONP over WELLP at 1.36 us (0.319 V) |
+| startup_slow, tt | 0.385 V | 0.384 V | RFN over WELLN at 53.05 us, DONN over WELLN at 3.89 us (0.385 V), RFP over WELLP at 53.55 us (0.377 V) |
+| startup_slow, ss_cold | 0.455 V | 0.455 V | RFN over WELLN at 4.91 us, RFP over WELLP at 4.35 us (0.398 V), DONN over WELLN at 5.00 us (0.354 V) |
+| startup_slow, ss_hot | 0.338 V | 0.337 V | RFP over WELLP at 4.43 us, RFN over WELLN at 3.88 us (0.304 V), DONN over WELLN at 3.89 us (0.285 V) |
+| startup_slow, ff_hot | 0.358 V | 0.482 V | RFP over WELLP at 4.50 us, DONP over WELLP at 4.50 us (0.350 V), DOFFP over WELLP at 4.50 us (0.324 V) |
+
+In the first 0.5 us the worst are ARM over VDDC (0.394 V at ss_cold), the
+terminal over its well (0.385 V at ss_cold) and G over VDDC (0.338 V). What
+stays is the handover lag at every corner, the first cycles, ARM and G, and
+in slow mode the driver's drag of the well, which XMB4 held (0.385 V at tt in
+steady state, and at ff_hot the 0.358 V at 4.50 us).
