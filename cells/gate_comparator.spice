@@ -143,6 +143,13 @@ XMHL G2 START GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 XMCN DON DON VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCF DOFF DOFF VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
+* LOGIC CLAMPS
+* ARM and G are coupled 0.3 to 0.4 V over VDDC in the first cycles, while VDDC
+* is near 0 V and START is still too low to hold them. Long channels keep the
+* zero-bias leak into them far below a uA.
+XMCLA ARM ARM VDDC GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLG G G VDDC GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
 * STACK KEEPERS
 * The inner node of each NMOS stack is held at ground while the upper device is
 * off. Left floating, it takes the channel charge of the lower device as that

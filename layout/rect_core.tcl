@@ -586,6 +586,27 @@ namespace eval logic {
         rect metal2 27.845 5.565 31.725 5.705
         via 27.915 5.635
         m1_horizontal 38.965 40.9 1.565 0.23
+
+        # ARM AND G CLAMPS
+        # Left of the rows, with sources on one VDDC riser. ARM runs out on
+        # track 5, and G on track 4, which it reaches from track 1 over a
+        # metal2 hop beside the gate at 25.735.
+        foreach {cell w y} {clampa 1 12.6  clampg 0.42 8.0} {
+            device $cell sky130_fd_pr__nfet_05v0_nvt $w 4 1 {guard 0 viagate 0 topc 0 botc 1}
+            place dev_$cell 11.0 $y
+        }
+        m1_vertical 8.855 7.945 21.5 0.23
+        foreach {head top} {11.98 12.3  7.67 7.9} {
+            mcon 11.0 $head
+            rect metal1 10.885 [expr {$head - 0.145}] 13.26 [expr {$head + 0.085}]
+            rect metal1 13.03 [expr {$head - 0.145}] 13.26 $top
+        }
+        rect metal1 13.03 10.78 13.26 12.3
+        m1_horizontal 13.03 20.605 $track(5)
+        rect metal1 13.03 7.9 13.26 10.49
+        m1_horizontal 13.03 26.43 $track(4)
+        foreach t {4 1} {via 26.3 $track($t)}
+        rect metal2 26.17 $track(1) 26.43 $track(4)
     }
 }
 
