@@ -379,7 +379,7 @@ The fourth-stage circuit and its hand drawing were reviewed from the notes and
 from trial runs on scratch copies (Y1 to Y10), and one more reader worked cases
 by hand from the cells (Z1 to Z5), and a fourth investigation tried the
 well-lag candidates (Y11, Y12). Figures are from the
-clean-clone sign-off run of commit b206a55 unless a row names another run;
+clean-clone sign-off run of commit c6cb43d unless a row names another run;
 the rows that the redrawn core covered first (Y1 to Y5, Y8 to Y10, Z3 and Z5)
 keep the figures of the run of commit a5cf141, which this run repeats within
 0.2% outside the start-up junctions.
@@ -465,7 +465,7 @@ keep the figures of the run of commit a5cf141, which this run repeats within
      - G went 0.34 V below ground at ss_cold in steady state on the schematic,
        because its three pull-downs turn off at once at turn-on.
      - high
-     - Nothing was changed for it. On the drawn core G goes at most 0.239 V
+     - Nothing was changed for it. On the drawn core G goes at most 0.193 V
        below ground at any corner in either mode.
      - ``forward_bias_fast`` and ``forward_bias_slow`` runs read by junction
        (start-up note, the drawn core's junctions read by window). Done on the
@@ -495,12 +495,12 @@ keep the figures of the run of commit a5cf141, which this run repeats within
    * - Y12
      - ARM stands 0.32 to 0.35 V over VDDC at 0.11 to 0.14 us at ss_cold.
      - medium
-     - Tried on the extracted core: native diodes from ARM (1/4 um) and G
-       (0.42/4 um) to VDDC give 0.271 and 0.275 V at ss_cold (start-up note,
-       trial 5). A hold gated by START comes too late, because START is
-       0.06 V at 0.10 us. Not drawn yet.
+     - Native diodes from ARM (1/4 um) and G (0.42/4 um) to VDDC, drawn left
+       of the logic rows. A hold gated by START would come too late, because
+       START is 0.06 V at 0.10 us (start-up note, logic clamps).
      - the first-cycle window of ``startup_fast``: ARM 0.394 V and G 0.338 V
-       at ss_cold on the drawn core. Open.
+       at ss_cold before, 0.267 and 0.250 V with the clamps on the drawn core.
+       Done for ARM and G; the rows stay open on the well lag.
    * - Z1
      - A PMOS from the terminal to its well gated by the opposite terminal
        conducts from VOUT into the terminal in every cycle.

@@ -46,7 +46,7 @@ Each gate comparator senses its terminal against VDDC through PMOS of matched
 threshold: a diode-connected reference sets NA, and two sense devices with
 their sources on the terminal drive triode NMOS loads. The turn-on sense (DON)
 trips at a Von of -36.4 mV in fast mode and -34.9 mV in slow mode, and the
-turn-off sense (DOFF) at a Voff of 75.7 mV and 66.2 mV (extracted core at tt,
+turn-off sense (DOFF) at a Voff of 75.6 mV and 66.2 mV (extracted core at tt,
 block benches below). These are thresholds read on a sweep of 1 mV/ns
 (0.07 mV/ns in slow mode), so they include the decision delay. Every matched
 device is written in the schematic with the fingers that the drawing has.
@@ -73,11 +73,12 @@ the terminal peaks. It holds each switch gate at VDDC and the sense outputs at
 ground, so the switches start as diodes, and falls between 1.1 and 1.4 V of
 VDDC, where the comparators take over. While VOUT is still below a PMOS
 threshold the bulk switch cannot hold a well up to VOUT, so a native diode
-from VOUT to each well (XMB5) does.
+from VOUT to each well (XMB5) does, and native diodes from ARM and G to VDDC
+keep those two logic nodes from being coupled over VDDC before START rises.
 
 ## Results
 
-The extracted column comes from `.ci/run` on a clean clone of commit b206a55
+The extracted column comes from `.ci/run` on a clean clone of commit c6cb43d
 with an empty HOME (`signoff run signoff/abarect.toml`, which simulates the
 drawn core from its extracted netlist, folded by `make netlist`, with the
 clamp as a schematic). The schematic column for the fast bench comes from
@@ -91,30 +92,30 @@ reasons.
 | Row | Limit | Schematic: tt, worst | Extracted: tt, worst | Status |
 |---|---|---|---|---|
 | function_typ | at least 65% | 84.1% | 83.4% | met |
-| pce_fast | at least 65% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met |
+| pce_fast | at least 65% | 84.1%, 82.9% (ff_hot) | 83.4%, 82.2% (ff_hot) | met |
 | pce_fast_mismatch | at least 65% | not run | 83.2% (tt sample 11) | met |
 | vout_ratio_fast | at least 0.85 | 0.888, 0.873 (ss_hot) | 0.882, 0.867 (ss_hot) | met |
-| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.877 (tt sample 3) | met |
-| reverse_charge_fast | at most 3% | 0.687%, 0.842% (ff_hot) | 0.965%, 1.109% (ff_hot) | met |
-| control_current_fast | at most 120 uA | 90.5 uA | 100.7 uA | met |
-| pce_slow | at least 70% | not run | 92.6%, 90.9% (ff_hot) | met |
-| startup_fast | at most 8 us | not run | 3.28 us, 3.39 us (ss_hot) | met |
-| startup_slow | at most 40 us | not run | 6.51 us, 7.02 us (ff_hot) | met |
-| forward_bias_fast | at most 0.3 V | not run | 0.408 V, 0.471 V (ss_cold) | missed |
-| forward_bias_slow | at most 0.3 V | not run | 0.385 V, 0.455 V (ss_cold) | missed |
+| vout_ratio_fast_mismatch | at least 0.85 | not run | 0.879 (tt sample 1) | met |
+| reverse_charge_fast | at most 3% | 0.687%, 0.842% (ff_hot) | 0.963%, 1.105% (ff_hot) | met |
+| control_current_fast | at most 120 uA | 91.2 uA | 101.2 uA | met |
+| pce_slow | at least 70% | not run | 92.5%, 90.9% (ff_hot) | met |
+| startup_fast | at most 8 us | not run | 3.36 us, 3.39 us (ss_hot) | met |
+| startup_slow | at most 40 us | not run | 6.52 us, 7.02 us (ff_hot) | met |
+| forward_bias_fast | at most 0.3 V | not run | 0.409 V, 0.464 V (ss_cold) | missed |
+| forward_bias_slow | at most 0.3 V | not run | 0.387 V, 0.455 V (ss_cold) | missed |
 | clamp_stability | at least 45 deg | not run | 71.1 deg, 67.9 deg (ss_cold) | met |
-| model_agreement | at most 3 pp | not run | 1.86 pp at 3.6 V, 2.04 pp (3.3 V) | met |
-| pce_fast_stretch | at least 75% | 84.1%, 83.0% (ff_hot) | 83.4%, 82.3% (ff_hot) | met (stretch) |
+| model_agreement | at most 3 pp | not run | 1.86 pp at 3.6 V, 2.03 pp (3.3 V) | met |
+| pce_fast_stretch | at least 75% | 84.1%, 82.9% (ff_hot) | 83.4%, 82.2% (ff_hot) | met (stretch) |
 | clamp_hold | at most 4.6 V | not run | 4.62 V, 4.62 V (tt vdd=5.0) | missed (stretch) |
 | fast_mode_1mhz_opens | at least 2 | not run | 2 at every corner | met |
 | fast_mode_1mhz_no_chatter | at most 2 | not run | 2 at every corner | met |
 | slow_mode_opens | at least 2 | not run | 2 at every corner | met |
 | slow_mode_no_chatter | at most 2 | not run | 2 at every corner | met |
-| slow_change_dip | at least 0.9 | not run | 1.009, 1.007 (ss_hot) | met |
+| slow_change_dip | at least 0.9 | not run | 1.008, 1.007 (ss_hot) | met |
 | slow_change_opens | at least 2 | not run | 2 at every corner | met |
 | slow_change_no_chatter | at most 2 | not run | 2 at every corner | met |
-| voff_above_von_fast | at least 0 mV | not run | 112.1 mV, 103.8 mV (ss_hot) | met |
-| voff_above_von_slow | at least 0 mV | not run | 101.0 mV, 99.3 mV (ff_hot) | met |
+| voff_above_von_fast | at least 0 mV | not run | 112.0 mV, 103.7 mV (ss_hot) | met |
+| voff_above_von_slow | at least 0 mV | not run | 101.1 mV, 99.3 mV (ff_hot) | met |
 | slow_mode_no_chatter_5v0 | at most 2 | not run | 2 (ss_cold vdd=5.0) | met |
 
 The two stretch rows are printed and gate nothing. `clamp_hold` was met in
@@ -124,31 +125,31 @@ there, and three shorter sense stacks left VOUT within 6 mV: VOUT is what the
 rectifier delivers, and the redrawn core's higher VOUT ratio (0.882 against
 0.871 at tt) lifted it past 4.6 V. A clamp that holds it needs a gain stage
 within its leakage budget (design note on the clamp hold). The binding rows
-that are met keep these margins at their worst corner: 17.3 points of
-fast-mode PCE, 0.0174 of VOUT ratio (ss_hot), 1.89 points of reverse charge,
-20.9 points of slow-mode PCE, 4.6 us and 33.0 us of start-up time, 19.3 uA of
-control current at tt, 22.9 deg of clamp phase margin and 0.96 points of
+that are met keep these margins at their worst corner: 17.2 points of
+fast-mode PCE, 0.0173 of VOUT ratio (ss_hot), 1.90 points of reverse charge,
+20.9 points of slow-mode PCE, 4.6 us and 33.0 us of start-up time, 18.8 uA of
+control current at tt, 22.9 deg of clamp phase margin and 0.97 points of
 model agreement. The SLOW-change rows run at all four corners on a shorter
 bench that starts each pass with the tank charged (SLOW-change bench note).
 
-The control current at tt is 100.7 uA on the extracted core, against 139.5 uA
-on the router drawing of commit 22f1ddb, and 90.5 uA on the schematic. The
-comparator is now drawn in row pairs as standard cells are, with 85.7 fF of
+The control current at tt is 101.2 uA on the extracted core, against 139.5 uA
+on the router drawing of commit 22f1ddb, and 91.2 uA on the schematic. The
+comparator is now drawn in row pairs as standard cells are, with 92.7 fF of
 wiring a side on its toggling nets against about 312 fF (design note on control
 current).
 
 The forward bias rows stay open: the switch well lags its terminal near the
 handover at every corner, in the first cycles and, in slow mode, in steady
 state at tt, where the falling driver drags the floating well below the
-terminal. ARM and G stand up to 0.39 V over VDDC in the first cycles. The well
-diode XMB5 took the slow start-up at ff_hot from 0.482 to 0.358 V, and every
-corner is below the 0.579 V and 0.525 V of the core of commit 54d282b
-(start-up note). On the
-drawn core START's pull-down had to be shortened, because at ff_hot START
+terminal. The well diode XMB5 took the slow start-up at ff_hot from 0.482 to
+0.359 V, the clamps on ARM and G hold both within 0.27 V of VDDC in the first
+cycles (0.394 V before), and every corner is below the 0.579 V and 0.525 V of
+the core of commit 54d282b (start-up note). On the drawn core START's
+pull-down had to be shortened, because at ff_hot START
 lingered near 1.0 V and the fast start-up stalled at 1.18 V of VOUT
 (start-up-stall note).
 
-The whole `.ci/run` of commit b206a55 took 23 minutes 40 seconds and 153.4 CPU
+The whole `.ci/run` of commit c6cb43d took 21 minutes 15 seconds and 137.3 CPU
 minutes on 8 cores (CPU note).
 
 ## Layout
@@ -159,7 +160,7 @@ generators and explicit wires. `make layout` writes build/rect_core.gds, and
 `signoff run signoff/rect_core.toml` checks it: zero DRC errors, an LVS match,
 and the core's own row on its extracted netlist. The core measures 163.0 um by
 77.0 um (12,556 um2, the `rect_core.area_um2` figure of the clean-clone run of
-commit b206a55), against 40,701 um2 for the router drawing of commit 22f1ddb.
+commit c6cb43d), against 40,701 um2 for the router drawing of commit 22f1ddb.
 
 Each comparator is one cell, placed beside MP1 and again, mirrored, beside MP2,
 and is drawn as standard cells are: row pairs of one PMOS row over one NMOS
@@ -174,11 +175,12 @@ gives no capacitance between DON and DOFF, and 0.7 fF and 1.2 fF from each to
 its terminal. The logic part is one row pair in signal-path order. The switch
 current paths run on 6 um of metal3 for a 30 mA peak. The pass stage, bulk
 switches and floorplan are those of the hand drawing of commit 549017a, with
-the well diodes XMB5 above the switches. The script has 842 lines, over the 700 or so that the plan allows: one table entry
-or one wire a line for about 225 devices (note on the hand-placed core).
+the well diodes XMB5 above the switches and the ARM and G clamps left of the
+logic rows. The script has 863 lines, over the 700 or so that the plan allows: one table entry
+or one wire a line for about 230 devices (note on the hand-placed core).
 
-The extracted netlist has one transistor a finger (393). `make netlist` folds
-the parallel fingers of each transistor into one instance with `nf` (225),
+The extracted netlist has one transistor a finger (397). `make netlist` folds
+the parallel fingers of each transistor into one instance with `nf` (229),
 which the benches simulate: the fast bench at tt gives the same PCE within
 0.002 points and runs 2.6 times faster (CPU note).
 
@@ -196,7 +198,7 @@ below Von; the row `voff_above_von_fast` catches it at every corner.
 
 ![rect_core layout](doc/rect_core_layout.png)
 
-| Core row (signoff/rect_core.toml, extracted, clean-clone run of b206a55) | Limit | tt | Worst |
+| Core row (signoff/rect_core.toml, extracted, clean-clone run of c6cb43d) | Limit | tt | Worst |
 |---|---|---|---|
 | core_pce_fast | at least 65% | 83.4% | 82.3% (ff_hot) |
 
@@ -209,11 +211,11 @@ deck runs at 3.3 V. Figures at tt from the same `.ci/run`:
 | Figure | Fast mode | Slow mode |
 |---|---|---|
 | Turn-on threshold Von at 1 mV/ns (slow mode 0.07 mV/ns) | -36.4 mV | -34.9 mV |
-| Turn-off threshold Voff at the same sweep | 75.7 mV | 66.2 mV |
+| Turn-off threshold Voff at the same sweep | 75.6 mV | 66.2 mV |
 | Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.95 ns | 15.1 ns |
 | Turn-off lateness, drop falling at 0.09 V/ns after an 8 ns hold (slow mode likewise) | 1.06 ns | 13.9 ns |
 | Idle current, both comparators and the bank | 3.5 uA | 1.7 uA |
-| Charge of one switching cycle beyond the idle current | 4.35 pC | 9.63 pC |
+| Charge of one switching cycle beyond the idle current | 4.37 pC | 9.66 pC |
 | Rp, Rn, gate charge of one switch over 3.3 V | 16.6 Ohm, 8.1 Ohm, 1.77 pC | |
 
 The thresholds include the decision delay times the sweep rate; the deck takes

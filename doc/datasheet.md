@@ -65,36 +65,36 @@ Conditions unless stated: 3.6 V peak input, 2 kOhm with 1 nF load, the benches'
 coil (1 uH and 4.26 Ohm at 13.56 MHz, 10 uH and 3.14 Ohm at 1 MHz) tuned with
 3 pF allowed for the rectifier's input. Minimum and maximum are over the corners
 tt (27 C), ss at -20 C and 85 C and ff at 85 C; typical is tt. Every figure
-comes from the clean-clone `.ci/run` of commit b206a55
+comes from the clean-clone `.ci/run` of commit c6cb43d
 (`signoff run signoff/abarect.toml`), which simulates the extracted core
 (its fingers folded by `make netlist`) with the clamp as a schematic, unless the source column says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| PCE, fast mode | 13.56 MHz, SLOW low | 82.3 | 83.4 | 83.8 | % | extracted |
+| PCE, fast mode | 13.56 MHz, SLOW low | 82.2 | 83.4 | 83.8 | % | extracted |
 | PCE, fast mode, 12 mismatch samples | tt | 83.2 | | 83.6 | % | extracted |
 | VOUT over input peak, fast mode | 13.56 MHz | 0.867 | 0.882 | 0.882 | | extracted |
-| Reverse charge, fast mode | share of forward charge | 0.94 | 0.96 | 1.11 | % | extracted |
-| Control current from VOUT, fast mode | tt only | | 100.7 | | uA | extracted |
-| PCE, slow mode | 1 MHz, SLOW high | 90.9 | 92.6 | 93.3 | % | extracted |
+| Reverse charge, fast mode | share of forward charge | 0.94 | 0.96 | 1.10 | % | extracted |
+| Control current from VOUT, fast mode | tt only | | 101.2 | | uA | extracted |
+| PCE, slow mode | 1 MHz, SLOW high | 90.9 | 92.5 | 93.3 | % | extracted |
 | PCE, 1 MHz carrier in fast mode | SLOW low | 89.0 | 90.3 | 90.3 | % | extracted |
-| Start-up to 90% of VOUT, fast mode | from 0 V | 3.21 | 3.28 | 3.39 | us | extracted |
-| Start-up to 90% of VOUT, slow mode | from 0 V | 6.01 | 6.51 | 7.02 | us | extracted |
-| Junction forward bias, fast start-up | from 0 V | 0.34 | 0.41 | 0.47 | V | extracted |
-| Junction forward bias, slow start-up | from 0 V | 0.34 | 0.38 | 0.45 | V | extracted |
+| Start-up to 90% of VOUT, fast mode | from 0 V | 3.21 | 3.36 | 3.39 | us | extracted |
+| Start-up to 90% of VOUT, slow mode | from 0 V | 6.02 | 6.52 | 7.02 | us | extracted |
+| Junction forward bias, fast start-up | from 0 V | 0.34 | 0.41 | 0.46 | V | extracted |
+| Junction forward bias, slow start-up | from 0 V | 0.34 | 0.39 | 0.45 | V | extracted |
 | VOUT at 5.0 V peak, clamp holding | 13.56 MHz | 4.54 | 4.62 | 4.62 | V | extracted |
 | Clamp loop phase margin | 2 kOhm with 1 nF | 67.9 | 71.1 | 74.6 | deg | schematic clamp |
-| Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.8 | 112.1 | 116.4 | mV | extracted |
-| Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.3 | 101.0 | 102.1 | mV | extracted |
+| Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.7 | 112.0 | 116.2 | mV | extracted |
+| Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.3 | 101.1 | 102.0 | mV | extracted |
 | Gate edges per switch and period | every 1 MHz case | 2 | 2 | 2 | | extracted |
-| Model PCE error against transistors | tt, 3.3 to 4.5 V peak | 1.47 | 1.86 | 2.04 | pp | model and extracted |
+| Model PCE error against transistors | tt, 3.3 to 4.5 V peak | 1.46 | 1.86 | 2.03 | pp | model and extracted |
 
 The block figures behind the model, at tt from the same run:
 
 | Figure | Fast mode | Slow mode | Unit |
 |---|---|---|---|
 | Turn-on threshold Von above VOUT, at 1 mV/ns (slow mode 0.07 mV/ns) | -36.4 | -34.9 | mV |
-| Turn-off threshold Voff above VOUT, at the same sweep | 75.7 | 66.2 | mV |
+| Turn-off threshold Voff above VOUT, at the same sweep | 75.6 | 66.2 | mV |
 | Turn-on time, terminal at 0.15 V/ns (slow mode 13.56 times slower) | 2.95 | 15.1 | ns |
 | Turn-off lateness, drop falling at 0.09 V/ns (likewise) | 1.06 | 13.9 | ns |
 | Idle current, both comparators and the bank | 3.5 | 1.7 | uA |
@@ -104,7 +104,7 @@ The block figures behind the model, at tt from the same run:
 ## Curves
 
 The three plots are written by `doc/datasheet.py` (`make datasheet`), here from
-the build folder of the clean-clone `.ci/run` of commit b206a55. It fits the
+the build folder of the clean-clone `.ci/run` of commit c6cb43d. It fits the
 model to the block runs of the model bench at each amplitude and reads the
 transistor points from the same sign-off run. Past 4.5 V, the highest amplitude
 with block runs, the fast curve holds the 4.5 V blocks and is dashed. The slow
@@ -149,14 +149,14 @@ and ff, 85 C is 3.0 uA in the clamp_dc bench (design note on the clamp hold).
 
 **Start-up.** From 0 V, the START signal holds each switch gate at VDDC and
 the sense outputs at ground, so the switches start as diodes into VOUT. START
-falls and the comparators take over between 1.12 and 1.41 V of VOUT over the
+falls and the comparators take over between 1.12 and 1.43 V of VOUT over the
 corners and both modes.
 
 ## Rows not met
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Junction forward bias, fast start-up | at most 0.3 V | 0.47 V on the extracted core (the terminal over its switch well at 1.2 to 1.3 us) | ss at -20 C |
+| Junction forward bias, fast start-up | at most 0.3 V | 0.46 V on the extracted core (the terminal over its switch well at 1.4 us) | ss at -20 C |
 | Junction forward bias, slow start-up | at most 0.3 V | 0.45 V on the extracted core (the terminal over its switch well at 4.3 to 4.9 us) | ss at -20 C |
 | VOUT held by the clamp at 5.0 V (stretch goal, gates nothing) | at most 4.6 V | 4.62 V | tt |
 

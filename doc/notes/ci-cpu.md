@@ -1,42 +1,43 @@
 # CPU time of the sign-off run
 
-Measured on `.ci/run` of commit b206a55 on a clean clone with an empty HOME,
+Measured on `.ci/run` of commit c6cb43d on a clean clone with an empty HOME,
 on 8 cores, with nothing else running. Each run is one ngspice thread, and its
 time is taken from the run folder's first and last file times, so it includes
 the post script and any wait for a core.
 
 | Bench | Runs | Seconds a run | CPU seconds |
 |---|---|---|---|
-| fast (4 corners, 12 mismatch samples) | 16 | 143 | 2293 |
-| startup_slow | 4 | 258 | 1030 |
-| startup_fast | 4 | 225 | 899 |
-| overdrive (5.0 V) | 4 | 215 | 860 |
-| slow (4 corners, and 5.0 V at ss_cold) | 5 | 162 | 811 |
-| slow_change (4 corners) | 4 | 193 | 771 |
-| model (5 amplitudes at tt) | 5 | 154 | 768 |
-| slow_fast_mode | 4 | 150 | 602 |
-| comparator_slow | 4 | 34 | 137 |
-| comparator | 4 | 32 | 129 |
-| clamp_loop | 4 | 0 | 2 |
-| core_fast (signoff/rect_core.toml) | 4 | 177 | 710 |
-| Total | | | 9012 (150 CPU-min) |
+| fast (4 corners, 12 mismatch samples) | 16 | 109 | 1740 |
+| startup_slow | 4 | 230 | 921 |
+| overdrive (5.0 V) | 4 | 217 | 869 |
+| slow_change (4 corners) | 4 | 208 | 832 |
+| startup_fast | 4 | 183 | 731 |
+| model (5 amplitudes at tt) | 5 | 144 | 721 |
+| slow (4 corners, and 5.0 V at ss_cold) | 5 | 142 | 708 |
+| slow_fast_mode | 4 | 164 | 657 |
+| comparator | 4 | 36 | 144 |
+| comparator_slow | 4 | 32 | 127 |
+| clamp_loop | 4 | 0 | 1 |
+| core_fast (signoff/rect_core.toml) | 4 | 154 | 616 |
+| Total | | | 8067 (134 CPU-min) |
 
 The planted fault of signoff/abarect.toml (its layout and netlist build, then
-four comparator runs, 43 s of wall time) and the two of signoff/rect_core.toml
-(LVS, 5 s) are not in the table.
+four comparator runs, 38 s of wall time) and the two of signoff/rect_core.toml
+(LVS, 4 s) are not in the table.
 
-The whole `.ci/run` took 23 minutes 40 seconds of wall time and 153.4 CPU
+The whole `.ci/run` took 21 minutes 15 seconds of wall time and 137.3 CPU
 minutes (user and system time of `time` over the whole script, which also
-counts `make test`, the drawing and the extraction). The SLOW-change rows now
-run at four corners on the shorter bench, 771 CPU seconds against 731 for two
-corners of the longer bench in the run of commit 949d46a.
+counts `make test`, the drawing and the extraction). The SLOW-change rows run
+at four corners on the shorter bench.
 
-The same machine has run at two speeds. The run of commit a5cf141 took
+The same machine has run at different speeds. The run of commit a5cf141 took
 18 minutes 52 seconds and 115.5 CPU minutes; the run of commit 949d46a, which
 changed only documents, printed the same figures in 24 minutes 36 seconds and
-150.8 CPU minutes, about 30% longer in every bench. The run of commit b206a55
-ran at the slower speed. The drawn driver-polarity fault would add about
-1,480 CPU seconds at that speed (note on the driver-polarity fault).
+150.8 CPU minutes, about 30% longer in every bench; and the run of commit
+b206a55, which had the SLOW-change rows at four corners but not the logic
+clamps, took 23 minutes 40 seconds and 153.4 CPU minutes. The drawn
+driver-polarity fault would add about 1,480 CPU seconds at the slower speed
+(note on the driver-polarity fault).
 
 The run before the core was redrawn in row pairs took 27 minutes (commit
 22f1ddb). The redrawn core's extracted netlist has one transistor a finger,

@@ -186,6 +186,9 @@ every extracted capacitor that touches a net:
 | all toggling nets | about 312 fF | 381 fF | 85.7 fF (budget 120 fF) |
 | GATEP, GATEN | 78 to 86 fF | 65.9 fF | 53.3 fF (budget 55 fF) |
 
+The native clamps on ARM and G of the start-up note, drawn later, raise ARM
+to 8.51 fF and G to 7.32 fF, and the toggling nets to 92.7 fF a side.
+
 The router drawing's figures are those of the design review of the drawn core,
 which listed only its twelve largest nets. Of each switch gate, 42 fF lies in
 the pass stage itself (the part extracted alone). DON and DOFF stay well under

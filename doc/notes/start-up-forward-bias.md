@@ -466,3 +466,68 @@ terminal over its well (0.385 V at ss_cold) and G over VDDC (0.338 V). What
 stays is the handover lag at every corner, the first cycles, ARM and G, and
 in slow mode the driver's drag of the well, which XMB4 held (0.385 V at tt in
 steady state, and at ff_hot the 0.358 V at 4.50 us).
+
+### Logic clamps
+
+Native diodes from ARM (1/4 um) and G (0.42/4 um) to VDDC, XMCLA and XMCLG in
+gate_comparator, hold both nodes in the first cycles, while VDDC is near 0 V
+and START is still too low for a hold. They are drawn left of the logic rows
+of each comparator, with their sources on one VDDC riser. ARM leaves the rows
+on gap track 5 and G on track 4, which it reaches from track 1 over a metal2
+hop. DRC and LVS are clean. The wiring of ARM rises from 5.74 to 8.51 fF and
+that of G from 3.55 to 7.32 fF, 92.7 fF a side over the toggling nets against
+85.7 fF (`signoff extract signoff/rect_core.toml`).
+
+On the drawn core (`signoff sim signoff/abarect.toml BENCH --corner CORNER
+--samples 0` on commit c6cb43d):
+
+| Figure | Before (XMB5 alone) | With the clamps |
+|---|---|---|
+| ARM over VDDC, startup_fast at ss_cold | 0.394 V | 0.267 V |
+| G over VDDC, startup_fast at ss_cold | 0.338 V | 0.250 V |
+| ARM over VDDC, startup_fast at tt | 0.356 V | 0.211 V |
+| forward_bias_v, startup_fast at ss_cold and tt | 0.471, 0.408 V | 0.464, 0.409 V |
+| forward_bias_v, startup_slow at ss_cold and tt | 0.455, 0.385 V | 0.455, 0.387 V |
+| fast at tt: PCE, control current | 83.44%, 100.66 uA | 83.40%, 101.21 uA |
+| fast at ss_hot: PCE, VOUT ratio | 82.76%, 0.8674 | 82.71%, 0.8673 |
+| comparator at tt: Von, Voff | -36.42, 75.72 mV | -36.41, 75.61 mV |
+| comparator_slow at tt: Von, Voff | -34.88, 66.16 mV | -34.89, 66.23 mV |
+
+In the first 0.5 us only the well lag is left over 0.3 V: the terminal over
+its well (0.385 V at ss_cold) and DOFF over the well with it (0.309 V). The
+gate latch's stack node G4 now goes 0.312 V below ground at ss_cold in the
+fast start-up (1.13 us, while START is high), against 0.292 V before. Its
+keeper XMG9N is gated by AB, which is only at VDDC, near 1.2 V, then; this was
+not examined further.
+
+The clean-clone sign-off run of commit c6cb43d, with XMB5 and the clamps, on
+the drawn core:
+
+| Bench, corner | forward_bias_v | Worst three |
+|---|---|---|
+| startup_fast, tt | 0.409 V | RFP over WELLP at 1.13 us, RFN over WELLN at 1.17 us (0.408 V), DONN over WELLN at 1.47 us (0.377 V) |
+| startup_fast, ss_cold | 0.464 V | RFN over WELLN at 1.39 us, RFP over WELLP at 1.36 us (0.456 V), DONP over WELLP at 1.51 us (0.426 V) |
+| startup_fast, ss_hot | 0.378 V | RFN over WELLN at 1.24 us, RFP over WELLP at 1.28 us (0.377 V), DONN over WELLN at 1.39 us (0.337 V) |
+| startup_fast, ff_hot | 0.339 V | RFP over WELLP at 0.99 us, RFN over WELLN at 1.03 us (0.337 V), DONP over WELLP at 1.36 us (0.319 V) |
+| startup_slow, tt | 0.387 V | RFN over WELLN at 55.05 us, RFP over WELLP at 32.55 us (0.385 V), DONN over WELLN at 4.86 us (0.379 V) |
+| startup_slow, ss_cold | 0.455 V | RFN over WELLN at 4.91 us, RFP over WELLP at 4.35 us (0.399 V), DONN over WELLN at 5.00 us (0.354 V) |
+| startup_slow, ss_hot | 0.338 V | RFP over WELLP at 4.43 us, RFN over WELLN at 3.88 us (0.302 V), DONN over WELLN at 3.89 us (0.300 V) |
+| startup_slow, ff_hot | 0.359 V | RFP over WELLP at 4.49 us, DONP over WELLP at 4.49 us (0.351 V), DOFFP over WELLP at 4.50 us (0.326 V) |
+
+Outside the well, in the same run: ARM at most 0.267 V and G at most 0.250 V
+over VDDC, G at most 0.193 V below ground, START at most 0.062 V over CHARGE,
+G4 0.312 V below ground (fast, ss_cold, 1.13 us) and the low terminal 0.312 V
+below the substrate (fast, ss_hot, 1.40 us). The first 0.5 us read 0.385 V at
+ss_cold, all of it the well lag.
+
+What is left over 0.3 V:
+
+- the handover lag at every corner in both modes, and DON and DOFF over the
+  well with it (0.46 V at ss_cold);
+- the first-cycle lag (0.385 V at ss_cold), for which no candidate without a
+  steady-state cost is known;
+- in slow mode the driver's drag of the well, in steady state at tt (0.387 V)
+  and at ff_hot near 4.5 us, which XMB4 held on the extracted core and in its
+  drawing; it waits for comparator decks that set the well as the rectifier
+  does;
+- G4 and the low terminal, both within 12 mV of the limit.
