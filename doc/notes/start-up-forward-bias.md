@@ -376,8 +376,8 @@ on the drawn core. G goes at most 0.239 V below ground at any corner and mode
 
 Each trial added the devices to the schematic and, undrawn, to the folded
 extracted netlist of the drawn core, and ran `signoff sim
-signoff/abarect.toml BENCH --corner CORNER --samples 0` on a scratch copy.
-The first row is the clean-clone run of commit a5cf141.
+signoff/abarect.toml BENCH --corner CORNER --samples 0` on a scratch copy of
+commit 32c17bc. The first row is the clean-clone run of commit a5cf141.
 
 | Trial | Devices | startup_fast, ss_cold | startup_slow, tt | startup_slow, ff_hot | startup_slow, ss_cold | fast at tt: PCE, control current |
 |---|---|---|---|---|---|---|
@@ -409,7 +409,9 @@ The first row is the clean-clone run of commit a5cf141.
 
 XMB4 at 1/0.5 um and XMB5 were drawn above each MP, DRC and LVS clean, with
 53.9 fF of wiring on each switch gate (53.3 fF before). On that drawn core
-(`signoff sim signoff/abarect.toml BENCH --corner CORNER --samples 0`):
+(`signoff sim signoff/abarect.toml BENCH --corner CORNER --samples 0` on
+commit 908f018, and slow_change on commit bab980f, which adds the shorter
+SLOW-change bench to it):
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -425,14 +427,16 @@ the switch closes, XMB4 lifts the well to the terminal, the sense devices lose
 their forward body bias, DON falls back and AB resets the latch 17 ns after
 turn-on, which the deck reads as turn-off. Started from 0 V instead, so that
 XMB2 first sets the well at VOUT as in the rectifier, the same deck read Von
--36.6 mV and Voff 86.2 mV (ngspice on a copy of the run deck). The deck's
+-36.6 mV and Voff 86.2 mV (ngspice on a copy of that run's deck). The deck's
 thresholds thus depend on where the floating well starts, and XMB4 moves the
 turn-off threshold by about 10 mV. XMB4 is left out until the decks set the
 well as the rectifier does and its threshold shift is measured in both modes.
 
 ### XMB5 as built
 
-XMB5 alone is built and drawn (DRC and LVS clean). On the drawn core:
+XMB5 alone is built and drawn (DRC and LVS clean). On the drawn core
+(`signoff sim signoff/abarect.toml BENCH --corner CORNER --samples 0` on
+commit 64f4910):
 
 | Bench, corner | Before (clean-clone run of commit a5cf141) | With XMB5 |
 |---|---|---|
