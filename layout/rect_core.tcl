@@ -236,7 +236,7 @@ foreach {gate_x well_x} [list $gatep_x $wellp_x [mirror $gatep_x] [mirror $wellp
 device XMB5 sky130_fd_pr__nfet_05v0_nvt 2 2 1 {guard 0 viagate 0 topc 1 botc 0}
 set ring_right [expr {16.6 + [ring_x 0.5 20]}]
 set ring_top [expr {$pass_mp_y + [ring_y pfet 20]}]
-proc diode_x {x} { expr {$::diode_side ? 2.0 * $::axis - $x : $x} }
+proc diode_x {x} { expr {$::diode_side ? [mirror $x] : $x} }
 proc diode_rect {layer x1 y1 x2 y2} { rect $layer [diode_x $x1] $y1 [diode_x $x2] $y2 }
 foreach diode_side {0 1} {
     place dev_XMB5 [diode_x 28.4] 53.6

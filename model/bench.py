@@ -36,10 +36,9 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 def spiceinit() -> str:
     """The .spiceinit lines of each block deck: signoff's own, else SPICEINIT."""
-    given = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if os.environ.get("SPICE_USERINIT_DIR") and given.is_file():
-        return given.read_text()
-    return SPICEINIT
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    given = Path(folder) / ".spiceinit" if folder else None
+    return given.read_text() if given and given.is_file() else SPICEINIT
 
 
 def deck_text(name: str, header: Path, netlist: Path) -> str:
