@@ -150,7 +150,9 @@ lingered near 1.0 V and the fast start-up stalled at 1.18 V of VOUT
 (start-up-stall note).
 
 The whole `.ci/run` of commit c6cb43d took 21 minutes 15 seconds and 137.3 CPU
-minutes on 8 cores (CPU note).
+minutes on 8 cores (CPU note). The run of commit 09e5b87, which tidies the
+layout script and the model bench without changing the drawing or the decks,
+printed the same figures in 21 minutes 21 seconds and 140.5 CPU minutes.
 
 ## Layout
 

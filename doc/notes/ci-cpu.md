@@ -28,7 +28,10 @@ four comparator runs, 38 s of wall time) and the two of signoff/rect_core.toml
 The whole `.ci/run` took 21 minutes 15 seconds of wall time and 137.3 CPU
 minutes (user and system time of `time` over the whole script, which also
 counts `make test`, the drawing and the extraction). The SLOW-change rows run
-at four corners on the shorter bench.
+at four corners on the shorter bench. The run of commit 09e5b87, which changes
+only the layout script's wording and the model bench's .spiceinit lookup,
+printed the same values.csv of both configurations in 21 minutes 21 seconds
+and 140.5 CPU minutes.
 
 The same machine has run at different speeds. The run of commit a5cf141 took
 18 minutes 52 seconds and 115.5 CPU minutes; the run of commit 949d46a, which
