@@ -546,3 +546,9 @@ keep the figures of the run of commit a5cf141, which this run repeats within
        well diode XMB5 was added, the wiring table and the fast bench at
        ss_hot ran again on the drawn core: 53.3 fF on each switch gate and a
        VOUT ratio of 0.8674. Done.
+   * - D1
+     - The clamp was said to hold VOUT within the devices' rating, and the
+       input range did not say that the rectifier runs.
+     - low
+     - README and datasheet corrected.
+     - clamp_dc bench (clamp-hold note): 5 mA at 5.62 to 6.60 V. Done.

@@ -7,8 +7,12 @@ terminal to ground. Each PMOS switch is driven by its own gate-control
 comparator, which compares the terminal with VOUT through PMOS of matched
 threshold. The SLOW pin switches the comparators' bias between a fast mode for a
 13.56 MHz carrier and a slow, low-current mode for 1 MHz. Dynamic bulk switches
-tie each switch well to the higher of its terminal and VOUT, and a shunt clamp
-keeps VOUT below the 5 V devices' limit. The rectifier runs from its own output.
+tie each switch well to the higher of its terminal and VOUT. Within the input
+range VOUT is set by the rectifier's own drop. The shunt clamp sinks 5 mA only
+at 5.62 to 6.60 V of VOUT over the corners (clamp_dc bench on the schematic
+clamp, design note on the clamp hold), above the 5.5 V gate rating, so it does
+not protect the devices from a coupling above 5.0 V peak. The rectifier runs
+from its own output.
 
 The technique follows the threshold-matched comparator and dynamic bulk switches
 of "Efficiency-enhanced CMOS rectifier for wireless telemetry" (Chen, Chen and
@@ -35,7 +39,7 @@ Liu, Electronics Letters, 2007), Fig. 2.
 
 | Port | Direction | Function |
 |---|---|---|
-| RFP, RFN | input | Coil terminals, 3.3 to 5.0 V peak differential at 1 or 13.56 MHz |
+| RFP, RFN | input | Coil terminals, 3.3 to 5.0 V peak differential with the rectifier running, at 1 or 13.56 MHz |
 | VOUT | output | Rectified output, for 2 kOhm with 1 nF |
 | GND | ground | Substrate and return |
 | SLOW | input | Low or open selects fast mode, high (above about 1 V) selects slow mode |

@@ -18,7 +18,7 @@ supply of its own and runs from its output.
   for 1 MHz; an open pin selects fast mode, which also works at 1 MHz
 - Dynamic bulk switches tie each switch well to the higher of its terminal and
   VOUT
-- Shunt clamp holds VOUT at 4.62 V or less at 5.0 V peak input
+- VOUT at most 4.62 V at 5.0 V peak input, set by the rectifier
 - Starts from 0 V in 3.4 us (fast) and 7.0 us (slow) at the worst corner
 - 5 V devices only (g5v0d10v5), core area 12,556 um2
 
@@ -44,7 +44,7 @@ supply of its own and runs from its output.
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFP, RFN | input | Coil terminals, 3.3 to 5.0 V peak differential, 1 or 13.56 MHz |
+| RFP, RFN | input | Coil terminals, 3.3 to 5.0 V peak differential with the rectifier running, 1 or 13.56 MHz |
 | VOUT | output | Rectified output; decouple with 1 nF |
 | GND | ground | Substrate and return |
 | SLOW | input | High (1.8 V, above about 1 V) selects slow mode; low or open selects fast mode |
@@ -53,7 +53,7 @@ supply of its own and runs from its output.
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
-| Input peak, RFP - RFN | 3.3 | 5.0 | V |
+| Input peak, RFP - RFN, rectifier running | 3.3 | 5.0 | V |
 | Carrier, fast mode | | 13.56 | MHz |
 | Carrier, slow mode | | 1 | MHz |
 | Load | 2 kOhm with 1 nF | | |
@@ -82,7 +82,7 @@ comes from the clean-clone `.ci/run` of commit c6cb43d
 | Start-up to 90% of VOUT, slow mode | from 0 V | 6.02 | 6.52 | 7.02 | us | extracted |
 | Junction forward bias, fast start-up | from 0 V | 0.34 | 0.41 | 0.46 | V | extracted |
 | Junction forward bias, slow start-up | from 0 V | 0.34 | 0.39 | 0.45 | V | extracted |
-| VOUT at 5.0 V peak, clamp holding | 13.56 MHz | 4.54 | 4.62 | 4.62 | V | extracted |
+| VOUT at 5.0 V peak | 13.56 MHz | 4.54 | 4.62 | 4.62 | V | extracted |
 | Clamp loop phase margin | 2 kOhm with 1 nF | 67.9 | 71.1 | 74.6 | deg | schematic clamp |
 | Voff minus Von at 1 mV/ns, fast mode | comparator deck | 103.7 | 112.0 | 116.2 | mV | extracted |
 | Voff minus Von at 0.07 mV/ns, slow mode | comparator deck | 99.3 | 101.1 | 102.0 | mV | extracted |
@@ -131,10 +131,10 @@ The clamp is supplied as a schematic.
 
 **Coil and tuning.** The benches use a 1 uH coil at 13.56 MHz and a 10 uH coil
 at 1 MHz, each tuned with a capacitor across RFP and RFN that allows 3 pF for the
-rectifier's input. The input peak is the peak of RFP - RFN, and it falls where a
-switch closes: the terminal rises above VOUT by its slope times the turn-on
-time, so VOUT sits about 13% below the input peak at 13.56 MHz and 10% below at
-1 MHz.
+rectifier's input. The input peak is the peak of RFP - RFN with the rectifier
+running, and it falls where a switch closes: the terminal rises above VOUT by
+its slope times the turn-on time, so VOUT sits about 13% below the input peak
+at 13.56 MHz and 10% below at 1 MHz.
 
 **The SLOW pin.** SLOW has a 10 kOhm series resistor in the benches and a weak
 pull-down inside, so an unpowered controller leaves the rectifier in fast mode.
@@ -143,14 +143,20 @@ during a 1 MHz run, VOUT stays above its settled value (lowest one-period mean
 1.008 of it at tt) and each switch settles to two gate edges a period.
 
 **The clamp.** The clamp is a diode-stack shunt from VOUT to GND. At 5.0 V peak
-it holds VOUT at 4.62 V at tt and 4.61 V at ss and -20 C, above the
-specification's 4.6 V stretch goal (design note on the clamp hold). Its leakage at 4.5 V
-and ff, 85 C is 3.0 uA in the clamp_dc bench (design note on the clamp hold).
+VOUT is 4.62 V at tt and 4.61 V at ss and -20 C, set by the rectifier, and the
+clamp hardly conducts there. This is above the specification's 4.6 V stretch
+goal. The clamp sinks 5 mA only at 6.14 V of VOUT at tt, 6.60 V at ss and
+-20 C and 5.62 V at ff and 85 C, above the 5.5 V gate rating, so the input
+must stay within 5.0 V peak. These three figures come from the clamp_dc bench
+on the schematic clamp, run on commit dbe14c6 (design note on the clamp hold).
+Its leakage at 4.5 V and ff, 85 C is 3.0 uA in the same bench.
 
 **Start-up.** From 0 V, the START signal holds each switch gate at VDDC and
 the sense outputs at ground, so the switches start as diodes into VOUT. START
 falls and the comparators take over between 1.12 and 1.43 V of VOUT over the
-corners and both modes.
+corners and both modes. Below the input range, a slowly rising carrier at ss
+and -20 C can leave the rectifier stuck just above the handover, with VOUT well
+below its running value while the lightly loaded terminals peak above 3.3 V.
 
 ## Rows not met
 
