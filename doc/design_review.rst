@@ -551,4 +551,4 @@ keep the figures of the run of commit a5cf141, which this run repeats within
        input range did not say that the rectifier runs.
      - low
      - README and datasheet corrected.
-     - clamp_dc bench (clamp-hold note): 5 mA at 5.62 to 6.60 V. Done.
+     - clamp_dc bench at four corners (clamp-hold note). Done.

@@ -10,9 +10,9 @@ threshold. The SLOW pin switches the comparators' bias between a fast mode for a
 tie each switch well to the higher of its terminal and VOUT. Within the input
 range VOUT is set by the rectifier's own drop. The shunt clamp sinks 5 mA only
 at 5.62 to 6.60 V of VOUT over the corners (clamp_dc bench on the schematic
-clamp, design note on the clamp hold), above the 5.5 V gate rating, so it does
-not protect the devices from a coupling above 5.0 V peak. The rectifier runs
-from its own output.
+clamp, run on commit dbe14c6, design note on the clamp hold), above the 5.5 V
+gate rating, so it does not protect the devices from a coupling above 5.0 V
+peak. The rectifier runs from its own output.
 
 The technique follows the threshold-matched comparator and dynamic bulk switches
 of "Efficiency-enhanced CMOS rectifier for wireless telemetry" (Chen, Chen and

@@ -147,9 +147,9 @@ VOUT is 4.62 V at tt and 4.61 V at ss and -20 C, set by the rectifier, and the
 clamp hardly conducts there. This is above the specification's 4.6 V stretch
 goal. The clamp sinks 5 mA only at 6.14 V of VOUT at tt, 6.60 V at ss and
 -20 C and 5.62 V at ff and 85 C, above the 5.5 V gate rating, so the input
-must stay within 5.0 V peak. These three figures come from the clamp_dc bench
-on the schematic clamp, run on commit dbe14c6 (design note on the clamp hold).
-Its leakage at 4.5 V and ff, 85 C is 3.0 uA in the same bench.
+must stay within 5.0 V peak. The clamp's leakage at 4.5 V and ff, 85 C is
+3.0 uA. These clamp figures come from the clamp_dc bench on the schematic
+clamp, run on commit dbe14c6 (design note on the clamp hold).
 
 **Start-up.** From 0 V, the START signal holds each switch gate at VDDC and
 the sense outputs at ground, so the switches start as diodes into VOUT. START

@@ -15,10 +15,10 @@ searched, and every candidate tuned to the leakage limit reached 6.4 to 6.9 V at
 A fix needs more loop gain, a gain stage between the stack and the shunt or a
 reference-based detector. The clamp's 5 mA point is at 6.14 V at tt, 6.60 V at
 ss_cold, 6.00 V at ss_hot and 5.62 V at ff_hot, above the 5.5 V gate rating
-(`signoff sim signoff/abarect.toml clamp_dc --corner CORNER --schematic
---samples 0` on commit dbe14c6, one corner a run, the clamp a schematic in
-each). The clamp therefore does not protect the devices from a coupling above
-5.0 V peak, and the input must stay within the input range.
+(`signoff sim signoff/abarect.toml clamp_dc --schematic --samples 0` at each
+corner in turn, on commit dbe14c6). The clamp therefore does not protect the
+devices from a coupling above 5.0 V peak, so the input must stay within
+5.0 V peak.
 
 ## On the redrawn core
 
